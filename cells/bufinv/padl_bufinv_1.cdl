@@ -1,0 +1,27 @@
+* padl_bufinv_1 rail splitter
+*
+* X = A through two inverters (MN1/MP1, MN2/MP2). X_N = !A through an
+* always-on transmission gate (MN3/MP3) and an inverter (MN4/MP4), so that
+* both outputs are two stages from A and switch together.
+*
+* Widths. The output inverters are the size of sg13g2_inv_1 (0.74/1.12 um),
+* so X and X_N have equal drive. The first inverter is that of sg13g2_buf_1
+* (0.55/0.84 um). The transmission gate was swept on this schematic at the
+* typical corner (cells/bufinv/match.sp, 50 ps input slew, 5 fF on each
+* output). MP3 sets the X_N fall as A rises and MN3 the X_N rise as A falls.
+* At 0.30/0.50 um the crossing times of X and X_N differ by under 3 ps
+* there. At long input slews X_N lags X, because MN4/MP4 see the ramp of A
+* through the gate while MN2/MP2 see the edge restored by MN1/MP1. The
+* Liberty tables give the delays of the extracted layout over the grid.
+*
+.SUBCKT padl_bufinv_1 A X X_N VDD VSS
+*.PININFO A:I X:O X_N:O VDD:B VSS:B
+MN1 n1 A VSS VSS sg13_lv_nmos m=1 w=0.55u l=0.13u ng=1
+MP1 n1 A VDD VDD sg13_lv_pmos m=1 w=0.84u l=0.13u ng=1
+MN2 X n1 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP2 X n1 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN3 A VDD n2 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP3 A VSS n2 VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MN4 X_N n2 VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
+MP4 X_N n2 VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,7 @@
+* LEF test cell with an unknown PININFO direction
+
+.SUBCKT padl_test_inv A X VDD VSS
+*.PININFO A:Q X:O VDD:B VSS:B
+MN X A VSS VSS sg13_lv_nmos W=0.74u L=0.13u
+MP X A VDD VDD sg13_lv_pmos W=1.12u L=0.13u
+.ENDS

@@ -1,0 +1,4 @@
+SITE  CoreSite
+    CLASS       CORE ;
+    SYMMETRY    Y ;
+END  CoreSite
