@@ -3,6 +3,7 @@
 CELLS := padl_bufinv_1
 PYTHON := build/venv/bin/python
 SIGNOFF := signoff
+STAGE := python3 tools/stage.py
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
@@ -38,8 +39,8 @@ views: all
 	cp build/lef/padl.lef lef/padl.lef
 
 test: all
-	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/padl.toml
+	$(STAGE) tests $(PYTHON) -m pytest -q tests
+	$(STAGE) signoff $(SIGNOFF) run signoff/padl.toml
 
 clean:
 	rm -rf build/gds build/lef build/signoff build/extracted
