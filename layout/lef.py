@@ -7,15 +7,20 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-DBU = 0.001
-SITE_WIDTH = 480
-ROW_HEIGHT = 3780
-RAIL_HALF_WIDTH = 220
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-BOUNDARY = (189, 4)
-METAL1 = (8, 0)
-METAL1_LABEL = (8, 25)
-METAL2 = (10, 0)
+from tech import template  # noqa: E402
+from tech.rules import DBU, LAYERS  # noqa: E402
+
+SITE_WIDTH = round(template.SITE_WIDTH / DBU)
+ROW_HEIGHT = round(template.CELL_HEIGHT / DBU)
+VSS_RAIL = tuple(round(y / DBU) for y in template.VSS_RAIL_Y)
+VDD_RAIL = tuple(round(y / DBU) for y in template.VDD_RAIL_Y)
+
+BOUNDARY = LAYERS["prBoundary"]
+METAL1 = LAYERS["Metal1"]
+METAL1_LABEL = LAYERS["Metal1.text"]
+METAL2 = LAYERS["Metal2"]
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 RAIL_USES = {"VDD": "POWER", "VSS": "GROUND"}
@@ -194,8 +199,8 @@ def macro_lines(cell, ports, where):
 
     # Check the rails span the cell
     rail_boxes = {
-        "VSS": kdb.Box(0, -RAIL_HALF_WIDTH, width, RAIL_HALF_WIDTH),
-        "VDD": kdb.Box(0, ROW_HEIGHT - RAIL_HALF_WIDTH, width, ROW_HEIGHT + RAIL_HALF_WIDTH),
+        "VSS": kdb.Box(0, VSS_RAIL[0], width, VSS_RAIL[1]),
+        "VDD": kdb.Box(0, VDD_RAIL[0], width, VDD_RAIL[1]),
     }
     for rail, rail_box in rail_boxes.items():
         if not (kdb.Region(rail_box) - region_of(rail)).is_empty():

@@ -14,10 +14,10 @@ MACRO padl_bufinv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.82 0.62 1.98 1.57 ;
+        RECT 1.79 0.62 2.01 1.57 ;
         RECT 2.52 1.55 2.68 1.81 ;
-        RECT 1.82 1.57 2.52 1.79 ;
-        RECT 1.82 1.79 1.98 3.065 ;
+        RECT 1.79 1.57 2.52 1.79 ;
+        RECT 1.79 1.79 2.01 3.065 ;
     END
   END A
   PIN X

@@ -25,7 +25,7 @@ P_EDGE = 3.185
 # Left Activ edge of each inverter or gate, left to right
 ISLANDS = {"inv4": 0.13, "tg": 1.24, "inv1": 2.35, "inv2": 3.37}
 
-# Middle-band track of the gate contacts and their wires
+# Middle-band track of the gate contacts and their wires, on a Metal2 track
 TRACK = 1.68
 GAP1 = (1.025, 1.155)
 GAP2 = (2.135, 2.265)
@@ -91,12 +91,12 @@ def build(drive):
     draw.rect("Metal1", x + 0.045, TRACK - 0.08, column("tg", 0).x + 0.08, TRACK + 0.08)
 
     # A: transmission gate input and gate of inv1
-    a_x = vertical("tg", 1, 0.08)
+    a_x = vertical("tg", 1, 0.11)
     x = gate_x("inv1")
     poly_contact(draw, x - 0.155, TRACK, pad=(x - 0.305, TRACK - 0.15, x + 0.065, TRACK + 0.15))
-    pin(draw, "A", a_x - 0.08, TRACK - 0.11, x - 0.075, TRACK + 0.11)
-    draw.rect("Metal1.pin", a_x - 0.08, placed["tg"][0].diffusions[1].metal[0],
-              a_x + 0.08, placed["tg"][1].diffusions[1].metal[1])
+    pin(draw, "A", a_x - 0.11, TRACK - 0.11, x - 0.075, TRACK + 0.11)
+    draw.rect("Metal1.pin", a_x - 0.11, placed["tg"][0].diffusions[1].metal[0],
+              a_x + 0.11, placed["tg"][1].diffusions[1].metal[1])
 
     # n1: inv1 output to the gate of inv2
     n1_x = vertical("inv1", 1, 0.08)

@@ -1,6 +1,6 @@
 # Design review
 
-The design was reviewed twice before the first cell was drawn. The table below names, for each finding, the test or run that keeps it fixed, or the step of the plan that will build it. A finding whose part is not built yet has a row in `signoff/pending`.
+Two reviews of the design found the faults below before the first cell was drawn. The table names, for each finding, the test or run that keeps it fixed, or the step of the order of work that will build it. A finding whose part is not built yet has a row in `signoff/pending`.
 
 ## First review
 
