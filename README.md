@@ -38,3 +38,4 @@ The library is signed off by `signoff`, a tool that this project needs and does 
 | `signoff/` | the sign-off configuration and the pending list |
 | `tests/` | pytest tests; `cases/` holds inputs written here |
 | `docs/` | the design review table |
+| `tools/` | the stage timer that CI uses to print the wall, CPU and 2-core time of each stage |
