@@ -8,8 +8,11 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from layout.devices import Diffusion, Gate, Strip, draw_strip, join_gates, poly_contact  # noqa: E402
+from layout.devices import (GATE_LENGTH, Diffusion, Gate, Strip, draw_strip,  # noqa: E402
+                            join_gates, poly_contact)
 from layout.row import frame, pin, rails  # noqa: E402
+from tech import template as row  # noqa: E402
+from tech.rules import um  # noqa: E402
 
 SITES = 9
 
@@ -29,6 +32,9 @@ ISLANDS = {"inv4": 0.13, "tg": 1.24, "inv1": 2.35, "inv2": 3.37}
 TRACK = 1.68
 GAP1 = (1.025, 1.155)
 GAP2 = (2.135, 2.265)
+
+# Centres of the tie-gate poly contacts, each offset towards its rail strap
+TIE_CONTACT_X = {"VDD": 0.98, "VSS": 2.28}
 
 
 def strips(draw, drive):
@@ -104,20 +110,30 @@ def build(drive):
     poly_contact(draw, x - 0.145, TRACK, pad=(x - 0.295, TRACK - 0.15, x + 0.065, TRACK + 0.15))
     draw.rect("Metal1", n1_x - 0.08, TRACK - 0.08, x - 0.065, TRACK + 0.08)
 
-    # transmission gate nMOS gate to VDD, up through the gap beside inv4
+    # Pads of the tie gates sit Gat.d from the tie Activ, contact Cnt.d inside
+    reach = um("Cnt.d") + um("Cnt.a") / 2
+    wn, wp = WIDTHS[drive]["tg"]
     x = gate_x("tg")
-    leg = N_EDGE + 0.30 + 0.07
-    draw.rect("GatPoly", GAP1[0], leg, x + 0.065, leg + 0.13)
-    draw.rect("GatPoly", GAP1[0], leg, GAP1[1], 3.56)
-    poly_contact(draw, 0.98, 3.41, pad=(0.83, 3.26, GAP1[1], 3.56))
-    draw.rect("Metal1", column("inv4", 1).x - 0.08, 3.28, 1.06, 3.78)
+
+    # transmission gate nMOS gate to VDD, up through the gap beside inv4
+    leg = N_EDGE + wn + um("Gat.d")
+    top = row.WELL_TIE_ACTIV_Y[0] - um("Gat.d")
+    contact = (TIE_CONTACT_X["VDD"], top - reach)
+    draw.rect("GatPoly", GAP1[0], leg, x + GATE_LENGTH / 2, leg + GATE_LENGTH)
+    draw.rect("GatPoly", GAP1[0], leg, GAP1[1], top)
+    poly_contact(draw, *contact, pad=(contact[0] - reach, top - 2 * reach, GAP1[1], top))
+    draw.rect("Metal1", column("inv4", 1).x - 0.08, contact[1] - reach + um("Cnt.d") - um("M1.c1"),
+              contact[0] + um("Cnt.a") / 2, row.CELL_HEIGHT)
 
     # transmission gate pMOS gate to VSS, down through the gap beside inv1
-    leg = P_EDGE - 0.50 - 0.07
-    draw.rect("GatPoly", x - 0.065, leg - 0.13, GAP2[1], leg)
-    draw.rect("GatPoly", GAP2[0], 0.22, GAP2[1], leg)
-    poly_contact(draw, 2.28, 0.37, pad=(2.13, 0.22, 2.43, 0.52))
-    draw.rect("Metal1", 2.20, 0.0, column("inv1", 0).x + 0.08, 0.50)
+    leg = P_EDGE - wp - um("Gat.d")
+    bottom = row.SUBSTRATE_TIE_ACTIV_Y[1] + um("Gat.d")
+    contact = (TIE_CONTACT_X["VSS"], bottom + reach)
+    draw.rect("GatPoly", x - GATE_LENGTH / 2, leg - GATE_LENGTH, GAP2[1], leg)
+    draw.rect("GatPoly", GAP2[0], bottom, GAP2[1], leg)
+    poly_contact(draw, *contact, pad=(contact[0] - reach, bottom, contact[0] + reach, bottom + 2 * reach))
+    draw.rect("Metal1", contact[0] - um("Cnt.a") / 2, 0.0, column("inv1", 0).x + 0.08,
+              contact[1] + um("Cnt.a") / 2 + um("M1.c1"))
 
     rails(draw, width)
     return layout
