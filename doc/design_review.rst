@@ -1,0 +1,344 @@
+Design review
+=============
+
+Reviews of the PADL design found the faults in the table below before the parts
+that they concern were built. R1 to R12 come from the first review, S1 to S11
+from the reviews and trials that followed it, and C1 to C4 from the second
+review, which found its cases by reading the design. A fault is rated high when
+it gives a wrong result or silently breaks a check, medium when it hits a limit
+or overruns a budget, and low when it is only an inconvenience. Where the test
+or run that keeps a fault fixed is not built yet, its row gives the step of the
+order of work (PADL architecture, section "Order of work") and, where one
+exists, the row of ``signoff/pending`` that stands for it until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 33 8 27 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - With negative slack, ``repair_timing`` may swap ``A`` with ``CI`` on
+       ``padl_fa_1`` or one ``_N`` pin with another, so only one rail of a pair
+       moves and the pair carries two unrelated signals. The routed block still
+       passes LVS, because the database that it is compared with already holds
+       the swap.
+     - high
+     - Pin swapping is switched off in every block (``SKIP_PIN_SWAP = 1``), and
+       a Tcl hook makes PADL instances and pair nets ``dont_touch``. A pair
+       check and a gate-level function check against ``a + b`` run on the final
+       netlists.
+     - The pair check with a swapped-pair case is not built yet (step 4), and
+       its pending row is ``plan:check:pair``. The function check on every
+       study block is not built yet (step 7), and its pending row is
+       ``plan:check:function``.
+   * - R2
+     - The ihp-sg13g2 platform does not pass ``ADDITIONAL_LIBS`` on to
+       OpenROAD, so PADL instances have no timing arcs. Every path is cut at a
+       PADL cell, and the PADL build appears faster than it is.
+     - high
+     - The PADL Liberty is given in ``ADDITIONAL_TYP_LIBS`` and
+       ``ADDITIONAL_SLOW_LIBS``. The study stops with an error if OpenROAD has
+       loaded no ``padl_*`` cell or if no PADL instance lies on the critical
+       path of a PADL build.
+     - The study's check, with a case that leaves the Liberty out and must
+       fail, is not built yet (step 7).
+   * - R3
+     - When the design is flattened and ``abc`` runs first, ``extract_fa``
+       finds 32 ``$fa`` and no carry-select ``$_MUX_`` in the CCS adder. Most
+       carries then pass through kit inverters and NAND gates, and
+       ``padl_ccs_1`` is never used.
+     - high
+     - The RTL writes ``fa``, ``sel`` and ``sumx`` module instances, and the
+       Yosys script keeps the hierarchy through ``extract_fa -fa`` and the
+       techmap. Flattening, folding and ``abc`` come only after them.
+     - The count check after mapping is not built yet (step 7). Its pending
+       row is ``plan:check:count``.
+   * - R4
+     - When a kit inverter drives four chained ``padl_tgprop_1`` cells, STA
+       loads it with one ``CI`` pin, while the real inverter drives the whole
+       ladder. The ``arcs`` check times each stage from the same ideal ramp, so
+       it passes as well.
+     - high
+     - Besides the DPL carry slice, the ngspice cross-check simulates the
+       longest mux-logic path at the slow corner. The longest chain that passes
+       sets the limit on transmission gates between restoring stages, and a
+       netlist check applies that limit to every block.
+     - The mux-logic cross-check and the stage-limit check, with a case one
+       stage past the limit, are not built yet (step 10). Their pending row is
+       ``plan:check:muxlogic_cross``.
+   * - R5
+     - If ``make`` wrote the LEF and Liberty files in place, CI would overwrite
+       the committed views before ``signoff run``. The ``[[rebuilt]]``
+       comparison would then always pass.
+     - high
+     - Built views go under ``build/`` and are compared with the committed
+       ones, which change only when ``make views`` copies the built views over
+       them.
+     - ``make`` writes ``build/lef/padl.lef``,
+       ``build/lib/padl_typ_1p20V_25C.lib`` and
+       ``build/lib/padl_slow_1p08V_125C.lib``. Only ``make views`` copies them
+       to ``lef/`` and ``lib/``, and ``signoff run`` compares each pair as a
+       ``rebuilt`` item.
+   * - R6
+     - In ``adder32_ccs`` at the slow corner the low carry pair drives 17
+       ``padl_ccs_1`` cells, and about 6 fF of imbalance between its rails
+       (34 um of wire) already reaches the rail-skew limit. While both select
+       rails are high, two nMOS pass devices short ``A0_N`` to ``A1_N`` and the
+       outputs glitch.
+     - high
+     - Pair nets are ``dont_touch``, and a pair that needs more drive gets
+       matched buffers on both rails. The slow-corner arrival difference of
+       every pair is reported, and the rail-skew bench sweeps beyond the worst
+       one found.
+     - The rail-skew limit of 30 ps is the ``[[spec]]`` row ``rail_skew`` in
+       ``signoff/padl.toml``. The splitter's skew over the grid is in the
+       generated report ``cells/bufinv/skew.md``, and pin A of
+       ``padl_bufinv_1`` takes its ``max_transition`` from it. The routed skew
+       report (``plan:check:rail_skew_report``) and the bench
+       (``plan:bench:rail_skew``) are not built yet (steps 7 and 8).
+   * - R7
+     - Cut at a ``max_capacitance`` of 0.02 pF, the kit's load index leaves a
+       mux-logic cell with a single load point. Its table then shows no load
+       dependence, although that one point re-simulates correctly.
+     - high
+     - Seven loads run from 0.001 pF to the cell's ``max_capacitance``, spaced
+       as in the kit, so no table is cut short.
+     - ``tests/test_char.py::test_loads_below_kit_second_point`` sets a
+       ``max_capacitance`` below 0.0234 pF and expects seven distinct loads.
+   * - R8
+     - Step 1 held the rule table, template, device drawing, two cells, the
+       characteriser, the block and CI, about 20 to 35 hours of work for one
+       issue. CI would have stayed red for days.
+     - medium
+     - The work is split into eleven steps of about three hours that each end
+       with CI green. The XOR fault, which was in no step, now belongs to the
+       step that draws ``padl_xor2_1``.
+     - No test of its own. Every step must end with CI green, and the parts of
+       later steps are rows in ``signoff/pending``.
+   * - R9
+     - A deck for every pair, side state and slew means about 70 ngspice runs
+       for two cells but about 826 for eleven cells at both corners. At 2 to
+       5 s a run that is 14 to 35 minutes on 2 cores.
+     - medium
+     - A deck holds the seven loads of one slew, and only the slowest side
+       state of a pair, found by screening at two corners of the grid, gets a
+       full table. Each ngspice run uses one thread, so the job count bounds
+       the load.
+     - ``.ci/run`` prints the ngspice run count and the mean CPU time of one
+       run for each corner, read from ``build/char/runs.txt``, which the
+       characteriser in ``char/`` writes.
+   * - R10
+     - ``signoff`` plants each fault in a copy of the project and its build. A
+       ``build`` step that ran ``make`` would repeat most of CI for every
+       fault.
+     - medium
+     - A fault's ``build`` step remakes only the cell that it patches, because
+       ``logic`` and ``lvs`` read nothing else.
+     - ``make cell CELL=name`` rebuilds one cell and the LEF. The first
+       ``[[fault]]`` to use it comes with ``padl_xor2_1`` in step 3 (pending
+       row ``plan:fault:xor2_rails_swapped``).
+   * - R11
+     - Two adders built with and without PADL, plus the kit's own ``a + b``,
+       make five routed blocks rather than four. Each takes 3 to 5 minutes on
+       2 cores at a tight clock.
+     - medium
+     - All five blocks are budgeted and run with ``NUM_CORES=1``, and the
+       kit-only blocks start with CI, in parallel with characterisation. Every
+       study SDC uses a 0.6 ns virtual clock.
+     - The study stage time printed by CI is not built yet (step 7).
+   * - R12
+     - The budget added up to exactly 60 minutes and was measured on 8 cores.
+       A run of 40 minutes on 8 cores can take more than 60 on 2 cores and end
+       in a time-out.
+     - medium
+     - The 2-core time of a stage is the larger of its CPU time over two and
+       its wall time, and the sum must stay under 45 minutes. Checks are never
+       dropped or narrowed to stay within it.
+     - ``.ci/run`` prints the wall, CPU and 2-core time of each stage and their
+       sum. The timing is done by ``tools/stage.py``, which is tested in
+       ``tests/test_stage.py``.
+   * - S1
+     - Over the full grid at the typical corner, ``sg13g2_inv_1`` extracted by
+       ``signoff extract`` misses the kit's Liberty by more than 10% in 39 of
+       196 figures, with ngspice faster in the middle of the grid. A 10% test
+       at a few points either fails a correct characteriser or passes on points
+       where it can catch nothing.
+     - high
+     - The comparison covers the whole grid with a median bound, a bound on
+       every point and a check that rise and fall keep the kit's order where
+       they differ widely. The differences are printed at both corners.
+     - The kit comparison ``python -m char.kitcompare``, run by ``make test``
+       on ``sg13g2_inv_1``, requires a median error within 10% at the typical
+       corner, every point within 25%, and the kit's rise and fall order where
+       the two differ by more than 20%. Its unit tests are in
+       ``tests/test_kitcompare.py``.
+   * - S2
+     - The budget left out the kit cells of the study builds, 15 types with 39
+       input pins after ``abc`` or about 80 tables a corner. At 13 to 21 s a
+       table they would add 17 to 27 minutes on 2 cores.
+     - medium
+     - The project's characterisation of those kit cells is kept as a
+       committed, generated file instead of being redone in every run. CI
+       characterises three fixed cells from it again and fails if a table
+       moves by more than 1%, within a budget row of 2 minutes.
+     - The freshness check and its stage time are not built yet (step 7).
+   * - S3
+     - On a real ``padl_bufinv_1`` driving the B pair, one DPL XOR is already
+       12 to 18% slower than on ideal sources, and each added cell slows it
+       further. A bench that divides by the one-cell delay hides the optimistic
+       select arcs, and a sweep of 1, 4, 8, 16 and 32 cannot resolve a limit of
+       two or three.
+     - high
+     - The reference is now the cell's Liberty delay at the same slew and load,
+       and the sweep covers 1, 2, 3, 4 and 8 cells. A failure at one cell is
+       listed as a miss with its value, and the fold step keeps within the
+       fan-out limit.
+     - The shared-rail bench with its spec row is not built yet (step 3), and
+       the fan-out check on every block is not built yet (step 7). Both stand
+       in the pending row ``plan:review2:2``.
+   * - S4
+     - Unless ``CORNERS`` is set, ORFS on ihp-sg13g2 reads only the typical
+       Liberty, so ``repair_design`` holds pin A of the splitter to its limit
+       with typical slews. Slow-corner slews are about 1.5 times larger, and
+       the rail skew there reaches about 1.5 times the rail-skew limit.
+     - high
+     - Each block sets ``CORNERS = typ slow``, so OpenROAD repairs slews
+       against both Liberty files. A slew violation at a PADL input at either
+       corner fails the block.
+     - The splitter's ``max_transition`` is written in both corner Liberty
+       files (typical and slow). The block's slew report at both corners is not
+       built yet (step 4), and its pending row is ``plan:block:padl_showcase``.
+   * - S5
+     - The trial behind the per-bit carry figure put one transmission gate on
+       each carry node, although the carry stage is a 2:1 multiplexer whose
+       node also carries the off branch. With both branches, the sum stage and
+       3 fF of wire, a stage takes 71 to 78 ps at the typical corner, which
+       puts the ripple target about 30% out of reach.
+     - medium
+     - The carry-stage table now gives the full stage with and without wire.
+       The ripple target is expected to stay in the pending list with its
+       measured value.
+     - The carry-chain bench on extracted cells, with the chain's own loads, is
+       not built yet (step 8). Its pending row is ``plan:bench:carry_chain``.
+   * - S6
+     - The CCS forecast counted only the carry stages and left out the splitter
+       and XOR ahead of the chain (130 to 190 ps) and the 17 select loads at
+       the 16-bit boundary (60 to 90 ps). The trial decks also shorted each sum
+       inverter, because ngspice ignores case and merged the pass node ``s``
+       with the port ``S``.
+     - high
+     - A forecast is now taken from a deck of the whole path, with the front
+       end and the real select load. Bench nets are named so that no internal
+       net matches a port when case is ignored.
+     - The STA cross-check of the study is not built yet (step 7). Its pending
+       row is ``plan:check:sta_cross``.
+   * - S7
+     - The plan's ``adder32_ccs`` rippled 16 carry stages in each half and
+       selected the upper half once. That is a carry-select adder, not the
+       paper's look-ahead CCS with about eight multiplexers on the critical
+       path, so the study would have measured a different adder from the one
+       that it names.
+     - high
+     - ``adder32_ccs`` follows the structure of "A 1.5ns 32b CMOS ALU in Double
+       Pass-Transistor Logic" (Figs. 3 and 4), with conditional carries in
+       4-bit groups that are selected again across groups.
+     - The adder study and its count check are not built yet (step 7). Their
+       pending rows are ``plan:study:adder32_ccs:path`` and
+       ``plan:check:count``.
+   * - S8
+     - With one pair of ``sg13g2_inv_2`` driving the data rails of 40 CCS
+       multiplexers, the ngspice operating point settled with both rails of
+       every carry pair high. The data rails sank to about 0.4 V through
+       transmission gates that were both on, and the chain never switched.
+     - high
+     - Sharing is bounded by the data-pin fan-out limit from the shared-rail
+       bench. A start-up bench ramps the supply of a showcase slice at both
+       corners, with each data rail on the driver that it has in the block.
+     - The fan-out check on every block is not built yet (step 7), and its
+       pending row is ``plan:review2:2``. The start-up bench is not built yet
+       (step 8).
+   * - S9
+     - The trial RTL built the upper 16-bit half once for each carry-in, which
+       gave 137 ``padl_ccs_1``, 24 of them in duplicate group chains and 8 with
+       a constant select. Area and power would include 32 idle cells and their
+       splitters, and a netlist cleaned up by merging would fail a count of
+       one cell per ``sel``.
+     - high
+     - Only the stages of the upper half that depend on the lower carry are
+       built twice, its group chains once, and a stage with a constant select
+       has no multiplexer. The count check gives the count that follows from
+       the RTL.
+     - The count check of the study is not built yet (step 7). Its pending row
+       is ``plan:check:count``.
+   * - S10
+     - ``extract_fa`` recognises the three-input sum XORs of the CCS adder but
+       makes no ``$fa`` of them, so they stay kit XORs. Thirty of them sit
+       between a PADL carry and a splitter into an upper-sum select, which puts
+       a kit cell on a carry net of the critical path.
+     - medium
+     - Each sum of the CCS RTL is a ``sumx`` instance that the map puts on
+       ``padl_xor2_1`` with the carry on the A pair. A carry net is now the
+       output pair of a carry cell that drives the select or data pair of
+       another carry cell or of a sum XOR.
+     - The count check, with a case that leaves one sum on a kit XOR, is not
+       built yet (step 7). Its pending row is ``plan:check:count``.
+   * - S11
+     - R3's test asked for 48 ``padl_fa_1`` and 17 ``padl_ccs_1`` in the CCS
+       adder, counts that the look-ahead RTL never gives, and that RTL has no
+       ``fa`` for each bit.
+     - low
+     - The ripple RTL keeps one ``fa`` for each bit while the CCS RTL is built
+       from ``sel`` and ``sumx`` instances, and R3's test gives the counts of
+       each.
+     - The count check of the study is not built yet (step 7). Its pending row
+       is ``plan:check:count``.
+   * - C1 (second review, case 1)
+     - The study times PADL cells with the project's characteriser but kit
+       cells with the kit's Liberty, which misses ngspice on extracted layout
+       by up to 17%. Part or all of a measured gain could then be a difference
+       between the two models.
+     - high
+     - Every study build gets a second timing in which the kit cells use the
+       project's characterisation of their ``signoff extract`` netlists. PADL
+       meets the target only if its path is shorter under both sets of
+       Liberty.
+     - The second timing of the study is not built yet (step 7). Its pending
+       row is ``plan:review2:1``.
+   * - C2 (second review, case 2)
+     - While one input of a DPL cell switches, a quiet data rail is loaded
+       through the pass transistors of every cell on it. Each characterised
+       copy has its own ideal source and STA treats the rail as quiet, so
+       neither the extra delay of the shared driver nor the glitch on the rail
+       is in any figure.
+     - high
+     - At the slow corner the gate-input arcs are simulated again with the
+       quiet data rails on their real shared driver. The number of data pins
+       on one pair is limited to what keeps within 10% of that simulation, and
+       the limit is checked in every block and given in the datasheet.
+     - The cross-check and the fan-out check are not built yet (steps 3 and 7).
+       Their pending row is ``plan:review2:2``.
+   * - C3 (second review, case 3)
+     - Nothing in a ``$fa`` cell says which of its inputs is the carry, so the
+       map may place the ripple carry on ``A``. The XOR stage of every bit then
+       lies on the carry path, and no structural check notices.
+     - high
+     - The map step orders the ``$fa`` inputs so that the carry lands on
+       ``CI``/``CI_N``. The count check fails when a ``CO``/``CO_N`` pair
+       between two full adders ends on any other pins.
+     - The ordered map and this part of the count check are not built yet
+       (step 7). Their pending row is ``plan:review2:3``.
+   * - C4 (second review, case 4)
+     - Matched kit buffers on both rails are the design's way to drive a heavy
+       pair, but the pair check as first written rejects any netlist that
+       contains them.
+     - medium
+     - The pair check follows each rail back through kit buffers. It accepts
+       the pair only if both paths hold the same number of identical buffers
+       and end, the right way round, at the true and complement outputs of one
+       cell.
+     - The buffer-aware pair check is not built yet (steps 4 and 7). Its
+       pending row is ``plan:review2:4``.

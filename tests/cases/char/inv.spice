@@ -1,0 +1,5 @@
+* test_inv, an inverter for the characteriser tests
+.subckt test_inv A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ends test_inv

@@ -1,0 +1,283 @@
+"""Characteriser tests"""
+
+import json
+import math
+import shutil
+
+import numpy
+import pytest
+
+from char import characterise, logic, spice
+from char.characterise import Cell, Deck, KIT_LOADS, SEARCH_LOADS, limit_crossing, loads, slowest
+from char.spice import SimulationError
+from tests.conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "char"
+
+
+# cell logic
+
+def test_expression_precedence():
+    function = logic.Expression("!A&B | C^D")
+    assert function({"A": 0, "B": 1, "C": 0, "D": 0}) == 1
+    assert function({"A": 1, "B": 1, "C": 1, "D": 1}) == 0
+    assert function({"A": 1, "B": 0, "C": 1, "D": 0}) == 1
+
+
+@pytest.mark.parametrize("text", ["", "A &", "(A | B", "A $ B"])
+def test_garbled_expression_fails(text):
+    with pytest.raises(logic.ExpressionError):
+        logic.Expression(text)
+
+
+def test_pairs_switch_together_and_legal_vectors_only():
+    found = logic.conditions(["A", "A_N", "B", "B_N"], {"X": logic.Expression("A^B")}, "(A ^ A_N) & (B ^ B_N)")
+    groups = {condition["group"] for condition in found}
+    assert groups == {("A", "A_N"), ("B", "B_N")}
+    assert len(found) == 8
+    for condition in found:
+        for vector in (condition["before"], condition["after"]):
+            assert vector["A"] != vector["A_N"] and vector["B"] != vector["B_N"]
+
+
+def test_senses_of_a_pair():
+    found = logic.conditions(["A", "A_N", "B", "B_N"], {"X": logic.Expression("A&B")}, "(A ^ A_N) & (B ^ B_N)")
+    assert logic.sense("A", ("A", "A_N"), "X", found) == "positive_unate"
+    assert logic.sense("A_N", ("A", "A_N"), "X", found) == "negative_unate"
+    found = logic.conditions(["A", "A_N", "B", "B_N"], {"X": logic.Expression("A^B")}, "(A ^ A_N) & (B ^ B_N)")
+    assert logic.sense("B", ("B", "B_N"), "X", found) == "non_unate"
+
+
+def test_no_legal_vector_fails():
+    with pytest.raises(logic.ExpressionError):
+        logic.legal_vectors(["A", "A_N"], "A & A_N & !A")
+
+
+# grid
+
+def test_loads_of_the_kit():
+    assert loads(0.3) == list(KIT_LOADS)
+
+
+def test_loads_below_kit_second_point():
+    axis = loads(0.02)
+    assert len(set(axis)) == 7 and axis == sorted(axis)
+    assert axis[0] == 0.001 and axis[-1] == 0.02
+
+
+@pytest.mark.parametrize("limit", [0.001, 0.0009, 0.0])
+def test_loads_at_or_below_lightest_fail(limit):
+    with pytest.raises(ValueError):
+        loads(limit)
+
+
+def test_slowest_in_both_orders():
+    assert slowest([("a", 0.101), ("b", 0.100)]) == 0
+    assert slowest([("b", 0.100), ("a", 0.101)]) == 1
+
+
+@pytest.mark.parametrize("candidates", [[], [("a", float("nan"))]])
+def test_slowest_without_a_number_fails(candidates):
+    with pytest.raises(ValueError):
+        slowest(candidates)
+
+
+def test_limit_crossing():
+    points = [(1.0, 10.0), (2.0, 20.0), (3.0, 40.0)]
+    assert limit_crossing(points, 30.0) == pytest.approx(2.5)
+    assert limit_crossing(points, 40.0) == 3.0
+    assert limit_crossing(points, 9.99) is None
+
+
+# waveforms
+
+def test_crossing_just_inside_the_end():
+    times = numpy.array([0.0, 1.0, 2.0])
+    values = numpy.array([0.0, 0.5, 1.0])
+    assert spice.crossing(times, values, 0.999, True) == pytest.approx(1.998)
+
+
+def test_crossing_just_past_the_end_fails():
+    times = numpy.array([0.0, 1.0, 2.0])
+    values = numpy.array([0.0, 0.5, 1.0])
+    with pytest.raises(SimulationError):
+        spice.crossing(times, values, 1.001, True)
+
+
+def test_crossing_before_a_limit_fails():
+    times = numpy.array([0.0, 1.0, 2.0])
+    values = numpy.array([0.0, 0.5, 1.0])
+    with pytest.raises(SimulationError):
+        spice.crossing(times, values, 0.75, True, before=1.4)
+
+
+def test_falling_crossing_after_a_start():
+    times = numpy.array([0.0, 1.0, 2.0, 3.0])
+    values = numpy.array([1.0, 0.0, 1.0, 0.0])
+    assert spice.crossing(times, values, 0.5, False, after=1.5) == pytest.approx(2.5)
+
+
+def test_integral():
+    times = numpy.array([0.0, 1.0, 2.0])
+    assert spice.integral(times, numpy.array([0.0, 2.0, 2.0]), 0.5, 2.0) == pytest.approx(0.5 * 1.5 + 2.0)
+    with pytest.raises(SimulationError):
+        spice.integral(times, numpy.array([0.0, 2.0, 2.0]), 0.5, 2.1)
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "garbled_waves.txt", "short_row_waves.txt", "no_header_waves.txt"])
+def test_bad_waveform_file_fails(name):
+    with pytest.raises(SimulationError):
+        spice.read_waves(CASES / name)
+
+
+def test_printed_values():
+    assert spice.read_printed(CASES / "printed.out", ["leak0", "leak1"]) == {"leak0": 1.5e-10, "leak1": 2.0e-11}
+    with pytest.raises(SimulationError):
+        spice.read_printed(CASES / "printed.out", ["leak2"])
+    with pytest.raises(SimulationError):
+        spice.read_printed(CASES / "missing.out", ["leak0"])
+
+
+# cells and decks
+
+def inverter(tmp_path, text=None):
+    netlist = tmp_path / "inv.spice"
+    netlist.write_text(text or (CASES / "inv.spice").read_text())
+    return Cell("test_inv", netlist, {"Y": "!A"}, area=1.0)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        Cell("test_inv", tmp_path / "none.spice", {"Y": "!A"})
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        inverter(tmp_path, "* empty\n.subckt other A Y VDD VSS\n.ends\n")
+
+
+def waves_of(deck, output):
+    """Synthetic waves of a deck: the input ramps, and the output follows the given function of time."""
+    times = numpy.linspace(0, characterise.START + 2 * deck.window + 0.01, 4001)
+    vdd = deck.vdd
+    rise = numpy.clip((times - characterise.START) / deck.ramp, 0, 1)
+    fall = numpy.clip((times - characterise.START - deck.window) / deck.ramp, 0, 1)
+    found = {"time": times * 1e-9}
+    for copy in range(len(deck.copies)):
+        found[f"v({deck.node(copy, 'A')})"] = vdd * (rise - fall)
+        found[f"v({deck.node(copy, 'Y')})"] = output(times, vdd, deck)
+        for source in ("vdd", "a"):
+            found[f"i(v{copy}_{source})"] = numpy.zeros_like(times)
+    return found
+
+
+def test_measure_of_an_ideal_inverter(tmp_path):
+    cell = inverter(tmp_path)
+    deck = Deck(cell, "typ_1p20V_25C", ("A",), {}, 0.0186, [{"Y": 0.001}])
+
+    def ideal(times, vdd, deck):
+        delay = 0.05
+        middle = characterise.START + deck.ramp / 2
+        return vdd * (1 - ((times > middle + delay) & (times < middle + deck.window + delay)))
+
+    result = deck.measure(waves_of(deck, ideal))
+    assert result[0][1]["outputs"]["Y"]["delay"] == pytest.approx(0.05, abs=0.002)
+    assert result[0][0]["outputs"]["Y"]["delay"] == pytest.approx(0.05, abs=0.002)
+
+
+def test_output_that_never_switches_fails(tmp_path):
+    cell = inverter(tmp_path)
+    deck = Deck(cell, "typ_1p20V_25C", ("A",), {}, 0.0186, [{"Y": 0.001}])
+    with pytest.raises(SimulationError):
+        deck.measure(waves_of(deck, lambda times, vdd, deck: numpy.full_like(times, vdd)))
+
+
+def test_output_still_moving_at_the_window_end_fails(tmp_path):
+    cell = inverter(tmp_path)
+    deck = Deck(cell, "typ_1p20V_25C", ("A",), {}, 0.0186, [{"Y": 0.001}])
+
+    def slow(times, vdd, deck):
+        start = characterise.START
+        return vdd * numpy.clip(1 - (times - start) / (3 * deck.window), 0, 1)
+
+    with pytest.raises(SimulationError):
+        deck.measure(waves_of(deck, slow))
+
+
+# max_capacitance from the search runs
+
+def searched(transition, skew_ps=None):
+    """Search results in which the transition and skew grow in proportion to the load."""
+    copies = []
+    for load in SEARCH_LOADS:
+        outputs = {"X": {"transition": transition * load, "delay": 0.1},
+                   "X_N": {"transition": transition * load, "delay": 0.1 + (skew_ps or 0) * load / 1000}}
+        copies.append({1: {"outputs": outputs}, 0: {"outputs": outputs}})
+    return copies
+
+
+def splitter(tmp_path):
+    netlist = tmp_path / "split.spice"
+    netlist.write_text((CASES / "split.spice").read_text())
+    return Cell("test_split", netlist, {"X": "A", "X_N": "!A"})
+
+
+def test_max_capacitance_where_the_transition_reaches_its_limit(tmp_path):
+    cell = splitter(tmp_path)
+    found, reasons = characterise.max_capacitances(cell, {"typ_1p20V_25C": searched(4.0)})
+    assert found["X"] == pytest.approx(characterise.MAX_TRANSITION_OUT / 4.0, rel=0.01)
+    assert found["X"] <= characterise.MAX_TRANSITION_OUT / 4.0
+
+
+def test_max_capacitance_of_a_splitter_held_by_skew(tmp_path):
+    cell = splitter(tmp_path)
+    runs = {"typ_1p20V_25C": searched(4.0, 100.0), "slow_1p08V_125C": searched(4.0, 200.0)}
+    found, reasons = characterise.max_capacitances(cell, runs, 30.0)
+    assert found["X"] == max(load for load in SEARCH_LOADS if load * 200.0 <= 30.0)
+    assert "slow" in reasons["X"]
+
+
+def test_transition_limit_out_of_the_search_range_fails(tmp_path):
+    cell = splitter(tmp_path)
+    with pytest.raises(SimulationError):
+        characterise.max_capacitances(cell, {"typ_1p20V_25C": searched(0.5)})
+
+
+# ngspice
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
+def test_ngspice_error_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.run(tmp_path / "run", ["* broken deck", "v1 a 0 1", "r1 a 0 nonsense", ".control", "op", ".endc", ".end"])
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError):
+        spice.run(tmp_path / "run", ["* deck", ".end"])
+
+
+# inputs of the command
+
+def test_rail_skew_limit(tmp_path):
+    from char.__main__ import rail_skew_limit
+    assert rail_skew_limit(ROOT / "benches" / "limits.sp") == 30.0
+    for text in ("* none\n", ".param rail_skew_max=30p\n.param rail_skew_max=31p\n", ".param rail_skew_max=30\n"):
+        path = tmp_path / "limits.sp"
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            rail_skew_limit(path)
+
+
+def test_lef_area():
+    from char.__main__ import lef_area
+    assert lef_area(CASES.parent / "lef" / "padl_test_inv.lef", "padl_test_inv") > 0
+    with pytest.raises(ValueError):
+        lef_area(CASES.parent / "lef" / "padl_test_inv.lef", "padl_none_1")
+
+
+def test_cell_name_without_a_function_fails():
+    from char.__main__ import function_folder
+    assert function_folder("padl_bufinv_1").name == "bufinv"
+    with pytest.raises(ValueError):
+        function_folder("sg13g2_inv_1")

@@ -1,0 +1,115 @@
+"""Liberty, specify and skew report tests"""
+
+import os
+import re
+import shutil
+
+import pytest
+
+from char import libread, liberty, specify
+from char.spice import SimulationError, read_printed, run
+from tests.conftest import ROOT
+
+TYPICAL = ROOT / "lib" / "padl_typ_1p20V_25C.lib"
+SLOW = ROOT / "lib" / "padl_slow_1p08V_125C.lib"
+KIT_ROOT = os.environ.get("PDK_ROOT", "")
+
+
+def test_header_is_the_kits():
+    kit = libread.read(os.path.join(KIT_ROOT, liberty.KIT_LIBERTY.format(corner="slow_1p08V_125C")))
+    ours = libread.read(SLOW)
+    for key in liberty.UNITS + liberty.DEFAULTS + liberty.THRESHOLDS + liberty.NOMINAL:
+        assert ours.attributes[key] == kit.attributes[key], key
+    assert ours.complex["capacitive_load_unit"] == kit.complex["capacitive_load_unit"]
+    assert ours.one("operating_conditions").attributes == kit.one("operating_conditions").attributes
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(libread.LibertyError):
+        liberty.kit_header(tmp_path / "nokit", "typ_1p20V_25C")
+
+
+def test_kit_of_another_corner_fails(tmp_path):
+    folder = tmp_path / os.path.dirname(liberty.KIT_LIBERTY)
+    folder.mkdir(parents=True)
+    source = os.path.join(KIT_ROOT, liberty.KIT_LIBERTY.format(corner="slow_1p08V_125C"))
+    shutil.copy(source, tmp_path / liberty.KIT_LIBERTY.format(corner="typ_1p20V_25C"))
+    with pytest.raises(libread.LibertyError):
+        liberty.kit_header(tmp_path, "typ_1p20V_25C")
+
+
+@pytest.mark.parametrize("text", ["", "library (x) {", "library (x) { a : 1 }", "cell (x) { }",
+                                  "library (x) { values (\"1, 2\", \"3\"); } extra"])
+def test_garbled_liberty_fails(text):
+    with pytest.raises(libread.LibertyError):
+        libread.parse(text)
+
+
+def test_table_of_wrong_shape_fails():
+    group = libread.parse('library (x) { t () { index_1 ("1, 2"); index_2 ("1, 2"); values ("1, 2"); } }')
+    with pytest.raises(libread.LibertyError):
+        group.one("t").table()
+
+
+def test_specify_is_the_typical_table_entry():
+    library = libread.read(TYPICAL)
+    written = specify.read_specify((ROOT / "cells" / "bufinv" / "padl_bufinv_1.v").read_text())
+    assert set(written) == {("A", "X"), ("A", "X_N")}
+    arcs = specify.delays(library, "padl_bufinv_1")
+    for related, output, rise, fall in arcs:
+        assert written[related, output] == pytest.approx((rise, fall), abs=0.00006)
+    assert any(abs(rise - fall) > 0.0002 for _, _, rise, fall in arcs), "no arc would show a swapped edge"
+
+
+def test_specify_rewrite_replaces_one_block():
+    text = "module m;\nendmodule\n"
+    block = f"{specify.BEGIN} from x\n  specify\n    (A => Y) = (1.0000, 2.0000);\n{specify.END}"
+    once = specify.rewrite(text, block)
+    assert specify.rewrite(once, block) == once
+    with pytest.raises(ValueError):
+        specify.rewrite(f"{specify.BEGIN} from x\nendmodule\n", block)
+    with pytest.raises(ValueError):
+        specify.rewrite("module m;\n", block)
+
+
+def test_max_capacitance_against_a_hand_calculation():
+    # Output transition at the shortest slew grows by 4.016 ns/pF (rise) and 2.990 ns/pF (fall) for
+    # sg13g2_inv_1 between 0.18 and 0.3 pF in the kit's typical Liberty, and the splitter's output
+    # inverters have its size (0.74/1.12 um).
+    cell = libread.read(TYPICAL).one("cell", "padl_bufinv_1")
+    for output in ("X", "X_N"):
+        pin = cell.one("pin", output)
+        load = pin.number("max_capacitance")
+        timing = pin.one("timing")
+        rise = timing.one("rise_transition").table()[1][0, -1]
+        fall = timing.one("fall_transition").table()[1][0, -1]
+        assert rise == pytest.approx(0.0068 + 4.016 * load, rel=0.10)
+        assert fall == pytest.approx(0.0058 + 2.990 * load, rel=0.10)
+
+
+def skew_entry(report, corner, slew, index):
+    """Load and skew of one entry of the skew report."""
+    text = report.read_text()
+    section = text.split(f"## {corner}, A rising")[1].split("##")[0]
+    rows = [line for line in section.splitlines() if line.startswith("|")]
+    loads = [float(cell.split()[0]) for cell in rows[0].strip("|").split("|")[1:]]
+    for line in rows[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if float(cells[0]) == slew:
+            return loads[index], float(cells[1 + index])
+    raise ValueError(f"no slew {slew} in the report")
+
+
+def test_skew_report_against_a_second_deck(tmp_path):
+    netlist = ROOT / "build" / "extracted" / "padl_bufinv_1.spice"
+    if not netlist.is_file():
+        raise SimulationError(f"{netlist} is missing: run make first")
+    load, reported = skew_entry(ROOT / "cells" / "bufinv" / "skew.md", "slow_1p08V_125C", 0.3294, 3)
+    deck = (ROOT / "tests" / "cases" / "char" / "bufinv_skew_check.sp").read_text()
+    deck = deck.replace("{netlist}", str(netlist)).replace(".param supply=1.08",
+                                                          f".param slew_ns=0.3294 load_pf={load} supply=1.08")
+    run(tmp_path / "run", deck.splitlines(), outputs=())
+    simulated = read_printed(tmp_path / "run" / "ngspice.out", ["skew_ps"])["skew_ps"]
+    print(f"skew at 0.3294 ns, {load} pF, slow corner: report {reported} ps, second deck {simulated:.1f} ps")
+    assert abs(reported) > 10, "pick an entry large enough to show a factor of 2 or a swapped sign"
+    assert simulated == pytest.approx(reported, abs=2 + 0.05 * abs(reported))
