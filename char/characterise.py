@@ -2,8 +2,6 @@
 
 import concurrent.futures
 import json
-import re
-import tomllib
 from pathlib import Path
 
 import numpy
@@ -306,9 +304,9 @@ def table_decks(cell, corner, group, side, slews, load_axes):
              Deck(cell, corner, group, side, slew, copies)) for slew in slews]
 
 
-def characterise(cell, folder, jobs=2, skew_limit_ps=None):
+def characterise(cell, folder, jobs=2, skew_limit_ps=None, runner=None):
     """Every figure of the Liberty of one cell at both corners."""
-    runner = Runner(folder, jobs)
+    runner = runner or Runner(folder, jobs)
     if cell.max_capacitance:
         max_caps = dict(cell.max_capacitance)
         reasons = {pin: "given" for pin in max_caps}

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 
 from char import libread
-from char.__main__ import KIT_LIBERTY, describe
+from char.cells import KIT_LIBERTY, describe
 from char.characterise import characterise
 from char.liberty import KIT_LIBERTY as KIT_CORNER_LIBERTY
 from char.spice import CORNERS, SimulationError

@@ -4,9 +4,11 @@ import argparse
 import json
 import os
 import sys
+import tomllib
 from pathlib import Path
 
 from char import libread
+from char.cells import function_folder
 from char.characterise import KIT_LOADS, KIT_SLEWS
 from char.spice import CORNERS
 
@@ -171,8 +173,6 @@ def main(argv=None):
     parser.add_argument("results", nargs="+", help="characterisation results, build/char/CELL.json")
     arguments = parser.parse_args(argv)
     try:
-        import tomllib
-        from char.__main__ import function_folder
         results, functions = [], {}
         for path in arguments.results:
             result = json.loads(Path(path).read_text())

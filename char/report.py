@@ -3,7 +3,6 @@
 import argparse
 import json
 import sys
-import tomllib
 from pathlib import Path
 
 CORNER_ORDER = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -77,7 +76,7 @@ def main(argv=None):
         else:
             for corner, (count, cpu) in runs(results).items():
                 print(f"ngspice {corner}: {count} runs, {cpu:.1f} s CPU, {cpu / count:.2f} s CPU a run")
-    except (OSError, ValueError, KeyError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
+    except (OSError, ValueError, KeyError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
     return 0

@@ -94,10 +94,12 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        matched buffers on both rails. The slow-corner arrival difference of
        every pair is reported, and the rail-skew bench sweeps beyond the worst
        one found.
-     - The rail-skew limit of 30 ps is the ``[[spec]]`` row ``rail_skew`` in
-       ``signoff/padl.toml``. The splitter's skew over the grid is in the
+     - The rail-skew limit of 30 ps is ``rail_skew_max`` in
+       ``benches/limits.sp``. The splitter's skew over the grid is in the
        generated report ``cells/bufinv/skew.md``, and pin A of
-       ``padl_bufinv_1`` takes its ``max_transition`` from it. The routed skew
+       ``padl_bufinv_1`` takes its ``max_transition``, and X and X_N their
+       ``max_capacitance``, from it. ``tests/test_liberty.py`` compares one
+       entry of the report with a second deck. The routed skew
        report (``plan:check:rail_skew_report``) and the bench
        (``plan:bench:rail_skew``) are not built yet (steps 7 and 8).
    * - R7
@@ -129,8 +131,8 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        full table. Each ngspice run uses one thread, so the job count bounds
        the load.
      - ``.ci/run`` prints the ngspice run count and the mean CPU time of one
-       run for each corner, read from ``build/char/runs.txt``, which the
-       characteriser in ``char/`` writes.
+       run for each corner (``make runs``, from the result files that the
+       characteriser in ``char/`` writes under ``build/char/``).
    * - R10
      - ``signoff`` plants each fault in a copy of the project and its build. A
        ``build`` step that ran ``make`` would repeat most of CI for every
@@ -186,6 +188,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        characterises three fixed cells from it again and fails if a table
        moves by more than 1%, within a budget row of 2 minutes.
      - The freshness check and its stage time are not built yet (step 7).
+       Its pending row is ``plan:check:kitlib_freshness``.
    * - S3
      - On a real ``padl_bufinv_1`` driving the B pair, one DPL XOR is already
        12 to 18% slower than on ideal sources, and each added cell slows it
@@ -260,7 +263,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        corners, with each data rail on the driver that it has in the block.
      - The fan-out check on every block is not built yet (step 7), and its
        pending row is ``plan:review2:2``. The start-up bench is not built yet
-       (step 8).
+       (step 8), and its pending row is ``plan:bench:start_up``.
    * - S9
      - The trial RTL built the upper 16-bit half once for each carry-in, which
        gave 137 ``padl_ccs_1``, 24 of them in duplicate group chains and 8 with

@@ -1,8 +1,5 @@
 """Characteriser tests"""
 
-import json
-import math
-import shutil
 
 import numpy
 import pytest
@@ -245,7 +242,16 @@ def test_transition_limit_out_of_the_search_range_fails(tmp_path):
 
 # ngspice
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is missing")
+def test_cpu_time_of_a_run_against_the_process_usage(tmp_path):
+    import resource
+    deck = ["* one resistor", "v1 a 0 1", "r1 a 0 1k", ".control", "set num_threads=1", "tran 1n 200u", ".endc", ".end"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = spice.run(tmp_path / "run", deck, outputs=())
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    usage = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    assert cpu > 0 and cpu == pytest.approx(usage, rel=0.05, abs=0.02)
+
+
 def test_ngspice_error_fails(tmp_path):
     with pytest.raises(SimulationError):
         spice.run(tmp_path / "run", ["* broken deck", "v1 a 0 1", "r1 a 0 nonsense", ".control", "op", ".endc", ".end"])
@@ -260,7 +266,7 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 # inputs of the command
 
 def test_rail_skew_limit(tmp_path):
-    from char.__main__ import rail_skew_limit
+    from char.cells import rail_skew_limit
     assert rail_skew_limit(ROOT / "benches" / "limits.sp") == 30.0
     for text in ("* none\n", ".param rail_skew_max=30p\n.param rail_skew_max=31p\n", ".param rail_skew_max=30\n"):
         path = tmp_path / "limits.sp"
@@ -270,14 +276,77 @@ def test_rail_skew_limit(tmp_path):
 
 
 def test_lef_area():
-    from char.__main__ import lef_area
+    from char.cells import lef_area
     assert lef_area(CASES.parent / "lef" / "padl_test_inv.lef", "padl_test_inv") > 0
     with pytest.raises(ValueError):
         lef_area(CASES.parent / "lef" / "padl_test_inv.lef", "padl_none_1")
 
 
 def test_cell_name_without_a_function_fails():
-    from char.__main__ import function_folder
+    from char.cells import function_folder
     assert function_folder("padl_bufinv_1").name == "bufinv"
     with pytest.raises(ValueError):
         function_folder("sg13g2_inv_1")
+
+
+# side states, with a stand-in for ngspice
+
+class Standin:
+    """Answers every deck from a delay model of side state, slew index and load index."""
+
+    def __init__(self, delay):
+        self.delay, self.count, self.cpu, self.decks = delay, {}, {}, []
+
+    def all(self, named):
+        found = {}
+        for name, deck in named:
+            self.decks.append(name)
+            slew = characterise.KIT_SLEWS.index(deck.slew)
+            copies = []
+            for load in range(len(deck.copies)):
+                copy = {}
+                for edge in (1, 0):
+                    delay = self.delay(deck.side, slew, load)
+                    outputs = {pin: {"delay": delay, "transition": 2 * delay} for pin in deck.condition(edge)["changes"]}
+                    copy[edge] = {"outputs": outputs, "supply_j": 1e-15, "charges_c": {pin: 1e-15 for pin in deck.group},
+                                  "window_ns": 1.0, "load_pf": deck.copies[load]}
+                copies.append(copy)
+            found[name] = copies
+        return found
+
+    def leakage(self, cell, corner):
+        return [1e-10] * len(cell.vectors)
+
+
+def xor(tmp_path):
+    netlist = tmp_path / "xor.spice"
+    netlist.write_text((CASES / "xor.spice").read_text())
+    return Cell("test_xor", netlist, {"X": "A^B", "X_N": "!(A^B)"}, legal="(A ^ A_N) & (B ^ B_N)", area=1.0,
+                max_capacitance={"X": 0.3, "X_N": 0.3})
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_slowest_side_state_at_each_grid_corner(tmp_path, slow_first):
+    first, second = ({"B": 1, "B_N": 0}, {"B": 0, "B_N": 1})[:: 1 if slow_first else -1]
+
+    def delay(side, slew, load):
+        # one side state is slower at the shortest slew and lightest load, the other at the far corner
+        return 0.11 + 0.01 * slew if side == first else 0.10 + 0.01 * (slew + load)
+
+    runner = Standin(delay)
+    result = characterise.characterise(xor(tmp_path), tmp_path, runner=runner)
+    table = next(arc for arc in result["corners"]["typ_1p20V_25C"]["arcs"]
+                 if arc["output"] == "X" and arc["group"] == ["A", "A_N"])["tables"]["cell_rise"]
+    assert table[0][0] == pytest.approx(0.11)
+    assert table[6][6] == pytest.approx(0.22)
+    assert table[1][0] == pytest.approx(0.12)
+    assert len([name for name in runner.decks if name.startswith("typ_1p20V_25C/A_A_N/")]) == 2 * 7
+
+
+def test_one_slower_side_state_gets_the_only_full_table(tmp_path):
+    runner = Standin(lambda side, slew, load: 0.1 + 0.01 * (slew + load) + 0.05 * side.get("B", 0))
+    result = characterise.characterise(xor(tmp_path), tmp_path, runner=runner)
+    table = next(arc for arc in result["corners"]["slow_1p08V_125C"]["arcs"]
+                 if arc["output"] == "X" and arc["group"] == ["A", "A_N"])["tables"]["cell_fall"]
+    assert table[2][3] == pytest.approx(0.15 + 0.05)
+    assert len([name for name in runner.decks if name.startswith("slow_1p08V_125C/A_A_N/")]) == 2 * 2 + 5

@@ -1,7 +1,6 @@
 """Liberty, specify and skew report tests"""
 
 import os
-import re
 import shutil
 
 import pytest

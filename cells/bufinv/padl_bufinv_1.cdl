@@ -11,8 +11,14 @@
 * output). MP3 sets the X_N fall as A rises and MN3 the X_N rise as A falls.
 * At 0.30/0.50 um the crossing times of X and X_N differ by under 3 ps
 * there. At long input slews X_N lags X, because MN4/MP4 see the ramp of A
-* through the gate while MN2/MP2 see the edge restored by MN1/MP1. The
-* Liberty tables give the delays of the extracted layout over the grid.
+* through the gate while MN2/MP2 see the edge restored by MN1/MP1. At heavy
+* loads the rails also part, because X rises through MP2 while X_N falls
+* through MN4 and the pMOS is the weaker. The Liberty limits the slew at A and
+* the load on X and X_N to keep the rails within the rail-skew limit
+* (cells/bufinv/skew.md). Narrowing MN2/MN4 to 0.66 um balanced the slow
+* corner and allowed 0.127 pF instead of 0.047 pF, but made the worst delay
+* up to 7% slower, so the sizes were kept. A pMOS wide enough to balance both
+* corners (1.32 um) does not fit one finger under the row's pSD (pSD.i).
 *
 .SUBCKT padl_bufinv_1 A X X_N VDD VSS
 *.PININFO A:I X:O X_N:O VDD:B VSS:B
