@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import json
+import threading
 from pathlib import Path
 
 import numpy
@@ -191,12 +192,16 @@ class Runner:
         self.jobs = jobs
         self.count = {}
         self.cpu = {}
+        self.lock = threading.Lock()
+
+    def tally(self, corner, cpu):
+        with self.lock:
+            self.count[corner] = self.count.get(corner, 0) + 1
+            self.cpu[corner] = self.cpu.get(corner, 0.0) + cpu
 
     def one(self, name, deck):
         folder = self.folder / name
-        cpu = spice.run(folder, deck.lines())
-        self.count[deck.corner] = self.count.get(deck.corner, 0) + 1
-        self.cpu[deck.corner] = self.cpu.get(deck.corner, 0.0) + cpu
+        self.tally(deck.corner, spice.run(folder, deck.lines()))
         return deck.measure(spice.read_waves(folder / "waves.txt"))
 
     def all(self, named):
@@ -229,9 +234,7 @@ class Runner:
                   for name, high in zip(names, sources)]
         lines += [f"print {name}" for name in names] + [".endc", ".end"]
         folder = self.folder / corner / "leakage"
-        cpu = spice.run(folder, lines, outputs=())
-        self.count[corner] = self.count.get(corner, 0) + 1
-        self.cpu[corner] = self.cpu.get(corner, 0.0) + cpu
+        self.tally(corner, spice.run(folder, lines, outputs=()))
         printed = spice.read_printed(folder / "ngspice.out", names)
         return [printed[name] * vdd for name in names]
 
@@ -248,9 +251,13 @@ def splitter_pairs(cell):
 
 
 def search(cell, runner):
-    """Shortest-slew runs of the first input over the search loads, at both corners."""
-    group = logic.groups(cell.inputs)[0]
-    side = next(condition["side"] for condition in cell.conditions if condition["group"] == group)
+    """Shortest-slew runs over the search loads at both corners, from the first input and side state
+    that switch every output both ways."""
+    switching = [(condition["group"], condition["side"]) for condition in cell.conditions
+                 if condition["edge"] == 1 and set(condition["changes"]) == set(cell.outputs)]
+    if not switching:
+        raise SimulationError(f"{cell.name}: no input switches every output")
+    group, side = switching[0]
     copies = [{pin: load for pin in cell.outputs} for load in SEARCH_LOADS]
     named = [(f"{corner}/search", Deck(cell, corner, group, side, KIT_SLEWS[0], copies)) for corner in CORNERS]
     found = runner.all(named)

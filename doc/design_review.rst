@@ -240,7 +240,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - The STA cross-check of the study is not built yet (step 7). Its pending
        row is ``plan:check:sta_cross``.
    * - S7
-     - The plan's ``adder32_ccs`` rippled 16 carry stages in each half and
+     - The first design of ``adder32_ccs`` rippled 16 carry stages in each half and
        selected the upper half once. That is a carry-select adder, not the
        paper's look-ahead CCS with about eight multiplexers on the critical
        path, so the study would have measured a different adder from the one
