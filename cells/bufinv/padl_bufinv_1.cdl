@@ -18,7 +18,10 @@
 * (cells/bufinv/skew.md). Narrowing MN2/MN4 to 0.66 um balanced the slow
 * corner and allowed 0.127 pF instead of 0.047 pF, but made the worst delay
 * up to 7% slower, so the sizes were kept. A pMOS wide enough to balance both
-* corners (1.32 um) does not fit one finger under the row's pSD (pSD.i).
+* corners (1.32 um) does not fit one finger under the row's pSD (pSD.i). On
+* this schematic at 10 fF, an X inverter of 1.48/1.96 um narrowed the skew at
+* slow input edges, but it gives X 1.8 times the drive of X_N and needs a
+* pMOS of two fingers, so it was not taken either.
 *
 .SUBCKT padl_bufinv_1 A X X_N VDD VSS
 *.PININFO A:I X:O X_N:O VDD:B VSS:B
