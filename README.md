@@ -12,7 +12,7 @@ The delays are the entries of `lib/padl_typ_1p20V_25C.lib` at an input slew of 0
 
 `padl_bufinv_1` splits a single-rail signal into a rail pair. X comes through two inverters and X_N through an always-on transmission gate and an inverter, so that both outputs are two stages from A. The output inverters have the size of `sg13g2_inv_1`. The remaining cells of the library are listed in `signoff/pending` until they are drawn.
 
-The two rails of the splitter part when the input edge is slow, because the X_N inverter sees the ramp of A through the gate, and when the load is heavy, because X rises through a pMOS while X_N falls through an nMOS. The Liberty therefore limits both, so that the rails stay within the rail-skew limit of 30 ps (`benches/limits.sp`) at both corners:
+The two rails of the splitter part when the input edge is slow, because the X_N inverter sees the ramp of A through the gate, and when the load is heavy, because X rises through a pMOS while X_N falls through an nMOS. The Liberty therefore limits both against the rail-skew limit of 30 ps (`benches/limits.sp`). The `max_capacitance` of X and X_N is the largest load at which the skew stays within the limit at the shortest input slew at both corners. The `max_transition` of A is the largest input slew at which the slow-corner skew stays within it at every load up to that `max_capacitance`. Both values are written in both Liberty files.
 
 | Pin | Limit | Value |
 |---|---|---|
