@@ -2,13 +2,12 @@
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
-from char.cells import KIT_LIBERTY, describe
+from char.cells import describe
 from char.characterise import characterise
-from char.spice import SimulationError
+from char.spice import SimulationError, kit_liberty
 
 
 def main(argv=None):
@@ -24,11 +23,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
-    kit_liberty = arguments.kit_liberty or KIT_LIBERTY.format(root=os.environ.get("PDK_ROOT", ""))
     netlist = arguments.netlist or f"build/extracted/{arguments.cell}.spice"
     folder = arguments.folder or f"build/char/{arguments.cell}"
     try:
-        cell, skew_limit = describe(arguments.cell, netlist, arguments.config, arguments.lef, kit_liberty)
+        kit = arguments.kit_liberty or kit_liberty("typ_1p20V_25C")
+        cell, skew_limit = describe(arguments.cell, netlist, arguments.config, arguments.lef, kit)
         print(f"char: {cell.name}: inputs {' '.join(cell.inputs)}, outputs {' '.join(cell.outputs)}, "
               f"{len(cell.conditions)} arc conditions, {arguments.jobs} jobs", flush=True)
         result = characterise(cell, folder, arguments.jobs, skew_limit)

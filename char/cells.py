@@ -4,10 +4,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from char import libread
 from char.characterise import Cell
-
-KIT_LIBERTY = "{root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-
 
 def function_folder(name):
     """cells/<function>/ of a PADL cell named padl_<function>_<drive>."""
@@ -49,21 +47,15 @@ def lef_area(lef, name):
 
 def kit_cell(liberty, name):
     """Functions, area and max_capacitance of a kit cell, read from the kit's Liberty."""
-    text = Path(liberty).read_text()
-    start = text.find(f"cell ({name})")
-    if start < 0:
-        raise ValueError(f"{liberty} has no cell {name}")
-    end = text.find("\n  cell (", start + 1)
-    body = text[start:end if end > 0 else len(text)]
-    area = float(re.search(r"area : ([0-9.]+);", body).group(1))
+    cell = libread.read(liberty).one("cell", name)
     functions, caps = {}, {}
-    for match in re.finditer(r'pin \((\w+)\) \{\s*direction : "output";\s*function : "([^"]+)";'
-                             r'.*?max_capacitance : ([0-9.]+);', body, re.S):
-        functions[match.group(1)] = match.group(2)
-        caps[match.group(1)] = float(match.group(3))
+    for pin in cell.all("pin"):
+        if pin.attributes.get("direction") == "output" and "function" in pin.attributes:
+            functions[pin.name] = pin.attributes["function"]
+            caps[pin.name] = pin.number("max_capacitance")
     if not functions:
         raise ValueError(f"{liberty}: cell {name} has no output with a function")
-    return functions, area, caps
+    return functions, cell.number("area"), caps
 
 
 def describe(name, netlist, config, lef, kit_liberty, limits="benches/limits.sp"):

@@ -64,6 +64,17 @@ def limit_crossing(points, limit):
     return points[-1][0]
 
 
+def last_within(points, limit):
+    """Last abscissa before the first point past the limit, or None when the first point is past it.
+
+    A curve that comes back within the limit later does not count, because it need not grow steadily.
+    """
+    if not points:
+        raise ValueError("no points")
+    past = next((index for index, (_, value) in enumerate(points) if value > limit), len(points))
+    return points[past - 1][0] if past else None
+
+
 class Cell:
     """Pins, functions and netlist of a cell to characterise."""
 
@@ -294,14 +305,13 @@ def max_capacitances(cell, searched, skew_limit_ps=None):
                 points.append((load, max(abs(copy[edge]["outputs"][true_pin]["delay"]
                                              - copy[edge]["outputs"][complement]["delay"]) * 1000 for edge in (1, 0))))
 
-            # Skew need not grow steadily with load, so take the last load before the first one past the limit.
-            past = next((index for index, (_, value) in enumerate(points) if value > skew_limit_ps), len(points))
-            if past == 0:
+            within = last_within(points, skew_limit_ps)
+            if within is None:
                 raise SimulationError(f"{cell.name}: the rail skew of {true_pin}/{complement} exceeds "
                                       f"{skew_limit_ps} ps at {SEARCH_LOADS[0]} pF ({corner})")
             for pin in (true_pin, complement):
-                if points[past - 1][0] < found[pin]:
-                    found[pin], reasons[pin] = points[past - 1][0], f"rail skew {skew_limit_ps:g} ps ({corner})"
+                if within < found[pin]:
+                    found[pin], reasons[pin] = within, f"rail skew {skew_limit_ps:g} ps ({corner})"
     return found, reasons
 
 
@@ -484,8 +494,8 @@ def skew(cell, result, runner, axes, limit_ps):
             limit = round_down(crossing, 4)
             checked = verify_skew(cell, runner, axes, pin, true_pin, complement, limit)
             if checked > limit_ps:
-                below = [slew for slew, value in zip(KIT_SLEWS, worst) if value <= limit_ps]
-                limit, checked = below[-1], worst[KIT_SLEWS.index(below[-1])]
+                limit = last_within(list(zip(KIT_SLEWS, worst)), limit_ps)
+                checked = worst[KIT_SLEWS.index(limit)]
             found[pin] = {"pair": [true_pin, complement], "limit_ps": limit_ps, "tables_ps": tables,
                           "max_transition": limit, "worst_at_max_transition_ps": checked}
     return found

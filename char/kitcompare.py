@@ -1,7 +1,6 @@
 """Characteriser against the kit's Liberty"""
 
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
@@ -9,10 +8,9 @@ from pathlib import Path
 import numpy
 
 from char import libread
-from char.cells import KIT_LIBERTY, describe
+from char.cells import describe
 from char.characterise import characterise
-from char.liberty import KIT_LIBERTY as KIT_CORNER_LIBERTY
-from char.spice import CORNERS, SimulationError
+from char.spice import CORNERS, SimulationError, kit_liberty
 
 MEDIAN_PCT = 10.0
 POINT_PCT = 25.0
@@ -95,11 +93,10 @@ def main(argv=None):
     parser.add_argument("--netlist", help="default: build/extracted/CELL.spice")
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
-    root = os.environ.get("PDK_ROOT", "")
     status = 0
     try:
         netlist = arguments.netlist or f"build/extracted/{arguments.cell}.spice"
-        cell, _ = describe(arguments.cell, netlist, None, None, KIT_LIBERTY.format(root=root))
+        cell, _ = describe(arguments.cell, netlist, None, None, kit_liberty("typ_1p20V_25C"))
         start = time.process_time()
         result = characterise(cell, Path("build/char") / arguments.cell, arguments.jobs)
         own = time.process_time() - start
@@ -108,7 +105,7 @@ def main(argv=None):
         print(f"kitcompare: {cell.name} took {runs} runs and {cpu:.1f} s of ngspice CPU "
               f"({own:.1f} s in Python) at both corners")
         for corner in CORNERS:
-            liberty = libread.read(Path(root) / KIT_CORNER_LIBERTY.format(corner=corner))
+            liberty = libread.read(kit_liberty(corner))
             tables = kit_tables(liberty, cell.name, result, corner)
             print_tables(corner, tables)
             median, failures = judge(tables, corner == "typ_1p20V_25C")

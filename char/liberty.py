@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import sys
 import tomllib
 from pathlib import Path
@@ -10,9 +9,7 @@ from pathlib import Path
 from char import libread
 from char.cells import function_folder
 from char.characterise import KIT_LOADS, KIT_SLEWS
-from char.spice import CORNERS
-
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+from char.spice import CORNERS, KIT_LIBERTY, SimulationError, kit_root
 
 # Header attributes taken over from the kit's Liberty of the same corner
 UNITS = ("delay_model", "current_unit", "leakage_power_unit", "pulling_resistance_unit", "time_unit",
@@ -179,11 +176,8 @@ def main(argv=None):
             description = tomllib.loads((function_folder(result["cell"]) / "cell.toml").read_text())
             functions[result["cell"]] = description[result["cell"]]["function"]
             results.append(result)
-        kit_root = os.environ.get("PDK_ROOT")
-        if not kit_root:
-            raise ValueError("PDK_ROOT is not set")
-        write(results, functions, arguments.corner, kit_root, arguments.output)
-    except (OSError, ValueError, KeyError) as error:
+        write(results, functions, arguments.corner, kit_root(), arguments.output)
+    except (OSError, ValueError, KeyError, SimulationError) as error:
         print(f"liberty: {error}", file=sys.stderr)
         return 1
     print(f"liberty: wrote {arguments.output}")

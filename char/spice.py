@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy
 
 KIT = "ihp-sg13g2"
+KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 CORNERS = {
     "typ_1p20V_25C": {"section": "mos_tt", "vdd": 1.2, "temp": 25},
     "slow_1p08V_125C": {"section": "mos_ss", "vdd": 1.08, "temp": 125},
@@ -20,12 +21,21 @@ class SimulationError(RuntimeError):
     pass
 
 
-def spiceinit():
-    """The kit's .spiceinit, which loads the PSP model and sets the model search path."""
+def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SimulationError("PDK_ROOT is not set")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    return Path(root)
+
+
+def kit_liberty(corner):
+    """The kit's standard-cell Liberty of a corner."""
+    return kit_root() / KIT_LIBERTY.format(corner=corner)
+
+
+def spiceinit():
+    """The kit's .spiceinit, which loads the PSP model and sets the model search path."""
+    path = kit_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit"
     if not path.is_file():
         raise SimulationError(f"no kit .spiceinit at {path}")
     return path

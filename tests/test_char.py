@@ -350,3 +350,26 @@ def test_one_slower_side_state_gets_the_only_full_table(tmp_path):
                  if arc["output"] == "X" and arc["group"] == ["A", "A_N"])["tables"]["cell_fall"]
     assert table[2][3] == pytest.approx(0.15 + 0.05)
     assert len([name for name in runner.decks if name.startswith("slow_1p08V_125C/A_A_N/")]) == 2 * 2 + 5
+
+
+@pytest.mark.parametrize("values, expected", [
+    ((10.0, 31.0, 20.0), 1.0),
+    ((10.0, 20.0, 31.0), 2.0),
+    ((10.0, 30.0, 29.0), 3.0),
+    ((30.1, 10.0, 10.0), None),
+])
+def test_last_within_stops_at_the_first_point_past_the_limit(values, expected):
+    assert characterise.last_within(list(zip((1.0, 2.0, 3.0), values)), 30.0) == expected
+
+
+def test_last_within_without_points_fails():
+    with pytest.raises(ValueError):
+        characterise.last_within([], 30.0)
+
+
+def test_kit_cell_from_the_kit_liberty():
+    from char.cells import kit_cell
+    functions, area, caps = kit_cell(spice.kit_liberty("typ_1p20V_25C"), "sg13g2_inv_1")
+    assert functions == {"Y": "!(A)"} and area == pytest.approx(5.4432) and caps == {"Y": 0.3}
+    with pytest.raises(ValueError):
+        kit_cell(spice.kit_liberty("typ_1p20V_25C"), "nokit_inv_1")
