@@ -45,7 +45,8 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        loaded no ``padl_*`` cell or if no PADL instance lies on the critical
        path of a PADL build.
      - The study's check, with a case that leaves the Liberty out and must
-       fail, is not built yet (step 7).
+       fail, is not built yet (steps 4 and 7). Its pending row is
+       ``plan:check:padl_in_timing``.
    * - R3
      - When the design is flattened and ``abc`` runs first, ``extract_fa``
        finds 32 ``$fa`` and no carry-select ``$_MUX_`` in the CCS adder. Most
