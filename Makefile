@@ -1,6 +1,6 @@
 # PADL cell library
 
-CELLS := padl_bufinv_1
+CELLS := padl_bufinv_1 padl_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SPLITTERS := padl_bufinv_1
 KIT_CHECK := sg13g2_inv_1

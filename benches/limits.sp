@@ -5,3 +5,6 @@
 * rails, so the outputs glitch. The characteriser sets the max_transition and max_capacitance
 * of the rail splitter so that its own rails stay within it, and the rail-skew bench sweeps past it.
 .param rail_skew_max=30p
+
+* Data ratio. A DPL cell's Liberty holds no droop of a shared data rail, so a pair drives only as many data pins as stay within 10% of the table.
+.param data_ratio_max=1.10

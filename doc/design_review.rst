@@ -2,7 +2,7 @@ Design review
 =============
 
 Reviews of the PADL design found the faults in the table below before the parts
-that they concern were built. R1 to R12 come from the first review, S1 to S11
+that they concern were built. R1 to R12 come from the first review, S1 to S12
 from the reviews and trials that followed it, and C1 to C4 from the second
 review, which found its cases by reading the design. A fault is rated high when
 it gives a wrong result or silently breaks a check, medium when it hits a limit
@@ -121,7 +121,8 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        with CI green. The XOR fault, which was in no step, now belongs to the
        step that draws ``padl_xor2_1``.
      - No test of its own. Every step must end with CI green, and the parts of
-       later steps are rows in ``signoff/pending``.
+       later steps are rows in ``signoff/pending``. The XOR fault is the
+       ``[[fault]]`` entry ``xor2_rails_swapped`` of step 3.
    * - R9
      - A deck for every pair, side state and slew means about 70 ngspice runs
        for two cells but about 826 for eleven cells at both corners. At 2 to
@@ -141,9 +142,11 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - medium
      - A fault's ``build`` step remakes only the cell that it patches, because
        ``logic`` and ``lvs`` read nothing else.
-     - ``make cell CELL=name`` rebuilds one cell and the LEF. The first
-       ``[[fault]]`` to use it comes with ``padl_xor2_1`` in step 3 (pending
-       row ``plan:fault:xor2_rails_swapped``).
+     - ``make cell CELL=name`` rebuilds one cell, the LEF and the cell's
+       extracted netlist. The ``[[fault]]`` entry ``xor2_rails_swapped``
+       (``tests/faults/xor2_rails_swapped.patch``, B and B_N of
+       ``padl_xor2_1`` swapped in its schematic and layout) builds with it, and
+       ``signoff run`` reports it caught by ``logic``.
    * - R11
      - Two adders built with and without PADL, plus the kit's own ``a + b``,
        make five routed blocks rather than four. Each takes 3 to 5 minutes on
@@ -201,9 +204,12 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        and the sweep covers 1, 2, 3, 4 and 8 cells. A failure at one cell is
        listed as a miss with its value, and the fold step keeps within the
        fan-out limit.
-     - The shared-rail bench with its spec row is not built yet (step 3), and
-       the fan-out check on every block is not built yet (step 7). Both stand
-       in the pending row ``plan:review2:2``.
+     - ``benches/shared_rail.sp`` with its script ``benches/shared_rail.py``
+       runs as a ``[[bench]]`` with the ``data_fanout`` spec row at both
+       corners. One cell already gives 1.224 (typical) and 1.245 (slow) times
+       the Liberty delay, so the row is pending as ``padl:spec:data_fanout``
+       with these values. The fan-out check on every block is not built yet
+       (step 7), and its pending row is ``plan:review2:2``.
    * - S4
      - Unless ``CORNERS`` is set, ORFS on ihp-sg13g2 reads only the typical
        Liberty, so ``repair_design`` holds pin A of the splitter to its limit
@@ -300,6 +306,19 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        each.
      - The count check of the study is not built yet (step 7). Its pending row
        is ``plan:check:count``.
+   * - S12
+     - The characteriser simulates full tables only for the side state with
+       the slowest delay, and keeps that state's output transition. On
+       ``sg13g2_xor2_1`` (X falling, 0.0966 ns, 0.0234 pF) the other state
+       gives a 43% longer transition, which STA would pass on to the next
+       stage. Found while characterising the kit cells for the comparison
+       with ``padl_xor2_1``.
+     - medium
+     - None yet. ``padl_xor2_1`` is not affected, because its two side states
+       agreed within 1 ps at the shortest and longest slew, and
+       ``padl_bufinv_1`` has no side state. The fix must come before the kit
+       Liberty of the study is written (step 7).
+     - Pending row ``char:transition_side_state``.
    * - C1 (second review, case 1)
      - The study times PADL cells with the project's characteriser but kit
        cells with the kit's Liberty, which misses ngspice on extracted layout
@@ -323,8 +342,12 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        quiet data rails on their real shared driver. The number of data pins
        on one pair is limited to what keeps within 10% of that simulation, and
        the limit is checked in every block and given in the datasheet.
-     - The cross-check and the fan-out check are not built yet (steps 3 and 7).
-       Their pending row is ``plan:review2:2``.
+     - The shared-rail bench (``benches/shared_rail.sp``, spec row
+       ``data_fanout``) simulates the A-to-X arc of ``padl_xor2_1`` again at
+       both corners with its B pair on a real ``padl_bufinv_1``. Its limit is
+       not met yet (pending row ``padl:spec:data_fanout``). The fan-out check
+       in every block is not built yet (step 7), and its pending row is
+       ``plan:review2:2``.
    * - C3 (second review, case 3)
      - Nothing in a ``$fa`` cell says which of its inputs is the carry, so the
        map may place the ripple carry on ``A``. The XOR stage of every bit then

@@ -75,4 +75,115 @@ MACRO padl_bufinv_1
   END
 END padl_bufinv_1
 
+MACRO padl_xor2_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN padl_xor2_1 0 0 ;
+  SIZE 4.8 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.405 1.81 2.565 2.07 ;
+        RECT 2.07 1.83 2.405 2.05 ;
+        RECT 2.565 1.83 2.57 2.05 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.075 1.325 2.235 1.585 ;
+        RECT 2.07 1.345 2.075 1.565 ;
+        RECT 2.235 1.345 2.57 1.565 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.19 0.44 3.45 0.655 ;
+        RECT 1.195 0.655 1.405 1.125 ;
+        RECT 3.235 0.655 3.445 1.11 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.195 2.32 1.405 3.1 ;
+        RECT 3.235 2.32 3.445 3.1 ;
+        RECT 1.19 3.1 3.45 3.34 ;
+    END
+  END B_N
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.17 0.67 0.39 3.095 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.25 0.67 4.47 3.095 ;
+    END
+  END X_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.71 2.155 0.87 3.56 ;
+        RECT 3.77 2.155 3.93 3.56 ;
+        RECT 0 3.56 4.8 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.71 0.22 0.87 1.27 ;
+        RECT 3.77 0.22 3.93 1.27 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.16 0.835 2.48 1.125 ;
+      RECT 1.73 0.85 1.89 2.92 ;
+      RECT 2.75 0.85 2.91 1.6 ;
+      RECT 0.58 1.55 0.74 1.6 ;
+      RECT 3.9 1.55 4.06 1.81 ;
+      RECT 0.58 1.6 1.73 1.76 ;
+      RECT 2.75 1.6 3.9 1.76 ;
+      RECT 0.58 1.76 0.74 1.81 ;
+      RECT 2.75 1.76 2.91 2.92 ;
+      RECT 2.24 2.32 2.4 2.475 ;
+      RECT 2.215 2.475 2.425 2.765 ;
+      RECT 2.24 2.765 2.4 2.92 ;
+    LAYER Metal2 ;
+      RECT 1.2 0.835 1.4 2.52 ;
+      RECT 2.22 0.835 2.42 0.88 ;
+      RECT 2.175 0.88 3.44 1.08 ;
+      RECT 2.22 1.08 2.42 1.125 ;
+      RECT 3.24 1.08 3.44 2.765 ;
+      RECT 2.22 2.475 2.42 2.765 ;
+      RECT 1.2 2.52 2.22 2.72 ;
+      RECT 2.42 2.52 2.465 2.72 ;
+  END
+END padl_xor2_1
+
 END LIBRARY

@@ -1,0 +1,215 @@
+"""Shared-rail bench tests"""
+
+import importlib.util
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from tests.conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "shared_rail"
+LIBERTY = CASES / "xor2.lib"
+
+# case Liberty at 0.0966 ns and 0.01 pF, by hand between its loads of 0.005 and 0.015 pF
+TABLE = {"rise": 0.110e-9, "fall": 0.100e-9}
+
+SPEC = importlib.util.spec_from_file_location("shared_rail", ROOT / "benches" / "shared_rail.py")
+shared_rail = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(shared_rail)
+
+
+def write_log(path, ratios, overrides=None):
+    """A run log whose delays are the table's times a ratio for each count, or for one count, state and edge."""
+    overrides = overrides or {}
+    lines = ["", "No. of Data Rows : 2220"]
+    for state in shared_rail.STATES:
+        for count in shared_rail.COUNTS:
+            for edge in shared_rail.EDGES:
+                ratio = overrides.get((count, state, edge), ratios.get(count, 1.0))
+                lines.append(f"delay_n{count}_b{state}_{edge}    =  {ratio * TABLE[edge]:.6e} "
+                             f"targ=  4.000000e-10 trig=  2.805000e-10")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run(capsys, run_log, liberty=LIBERTY):
+    """Exit status and printed figures of the post script."""
+    status = shared_rail.main(["--run-log", str(run_log), "--liberty", str(liberty)])
+    printed = capsys.readouterr()
+    figures = {}
+    for line in printed.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, printed.err
+
+
+def assert_fails(capsys, run_log, liberty=LIBERTY, says=""):
+    status, figures, errors = run(capsys, run_log, liberty)
+    assert status != 0
+    assert figures == {}
+    reason = errors.strip().splitlines()[-1]
+    assert reason.startswith("shared_rail: ") and says in reason
+
+
+# table lookup
+
+def test_interpolation_at_grid_points():
+    index = [[0.0186, 0.0966, 0.174], [0.001, 0.005, 0.015]]
+    values = [[0.060, 0.070, 0.090], [0.080, 0.100, 0.120], [0.100, 0.120, 0.150]]
+    assert shared_rail.interpolate(index, values, 0.0966, 0.005) == pytest.approx(0.100, abs=1e-12)
+    assert shared_rail.interpolate(index, values, 0.174, 0.015) == pytest.approx(0.150, abs=1e-12)
+    assert shared_rail.interpolate(index, values, 0.0186, 0.001) == pytest.approx(0.060, abs=1e-12)
+
+
+def test_interpolation_between_points():
+    # tx = 0.25, ty = 0.75: 0.75*0.25*1 + 0.25*0.25*3 + 0.75*0.75*2 + 0.25*0.75*5
+    index = [[0.1, 0.3], [0.01, 0.03]]
+    values = [[1.0, 2.0], [3.0, 5.0]]
+    assert shared_rail.interpolate(index, values, 0.15, 0.025) == pytest.approx(2.4375)
+
+
+def test_extrapolation_beyond_the_table():
+    index = [[0.1, 0.3], [0.01, 0.03]]
+    values = [[1.0, 2.0], [3.0, 5.0]]
+    assert shared_rail.interpolate(index, values, 0.4, 0.01) == pytest.approx(4.0)
+
+
+def test_case_liberty_at_the_bench_point():
+    point = shared_rail.deck_parameters(ROOT / "benches" / "shared_rail.sp", ("slew", "load"))
+    assert point["slew"] == pytest.approx(96.6e-12)
+    assert point["load"] == pytest.approx(10e-15)
+    delays = shared_rail.liberty_delays(LIBERTY, point["slew"], point["load"])
+    assert delays["rise"] == pytest.approx(TABLE["rise"])
+    assert delays["fall"] == pytest.approx(TABLE["fall"])
+
+
+def test_limit_is_the_benches():
+    assert shared_rail.ratio_limit(ROOT / "benches" / "limits.sp") == pytest.approx(1.10)
+
+
+# ratios and fan-out
+
+def test_ngspice_output_reads(capsys):
+    status, figures, _ = run(capsys, CASES / "run.log")
+    assert status == 0
+    assert figures["ratio_n1"] == pytest.approx(1.274851e-10 / TABLE["fall"], abs=1e-4)
+    assert figures["ratio_n8"] == pytest.approx(2.525098e-10 / TABLE["fall"], abs=1e-4)
+    assert figures["fanout"] == 0
+
+
+def test_just_past_at_two_gives_one(tmp_path, capsys):
+    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {1: 1.05, 2: 1.101, 3: 1.05, 4: 1.05, 8: 1.05}))
+    assert status == 0
+    assert figures["ratio_n2"] == pytest.approx(1.101, abs=1e-4)
+    assert figures["fanout"] == 1
+
+
+def test_just_within_gives_more(tmp_path, capsys):
+    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {1: 1.05, 2: 1.099, 3: 1.099, 4: 1.12, 8: 1.3}))
+    assert status == 0
+    assert figures["fanout"] == 3
+    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {1: 1.01, 2: 1.02, 3: 1.03, 4: 1.04, 8: 1.099}))
+    assert figures["fanout"] == 8
+
+
+def test_fanout_zero_when_one_is_past(tmp_path, capsys):
+    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {1: 1.11, 2: 1.05, 3: 1.05, 4: 1.05, 8: 1.05}))
+    assert status == 0
+    assert figures["fanout"] == 0
+
+
+@pytest.mark.parametrize("first, second", [((0, "rise"), (1, "fall")), ((1, "fall"), (0, "rise")),
+                                           ((0, "fall"), (1, "rise")), ((1, "rise"), (0, "fall")),
+                                           ((0, "rise"), (0, "fall")), ((1, "fall"), (1, "rise"))])
+def test_worst_state_and_edge_is_picked(tmp_path, capsys, first, second):
+    overrides = {(2, *first): 1.15, (2, *second): 1.25}
+    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {}, overrides))
+    assert status == 0
+    assert figures["ratio_n2"] == pytest.approx(1.25, abs=1e-4)
+    assert figures["ratio_n1"] == pytest.approx(1.0, abs=1e-4)
+    assert figures["fanout"] == 1
+
+
+def test_each_edge_is_divided_by_its_own_table(tmp_path, capsys):
+    # Equal delays of 0.105 ns are within the rise table and past the fall table.
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"delay_n{count}_b{state}_{edge} = 1.05e-10\n" for count in shared_rail.COUNTS
+                           for state in shared_rail.STATES for edge in shared_rail.EDGES))
+    status, figures, _ = run(capsys, log)
+    assert status == 0
+    assert figures["ratio_n1"] == pytest.approx(1.05, abs=1e-4)
+
+
+# checks that cannot run
+
+def test_missing_run_log_fails(tmp_path, capsys):
+    assert_fails(capsys, tmp_path / "run.log", says="is missing")
+
+
+def test_garbled_line_fails(capsys):
+    assert_fails(capsys, CASES / "garbled.log", says="delay_n2_b1_rise")
+
+
+def test_missing_count_fails(capsys):
+    assert_fails(capsys, CASES / "missing_count.log", says="delay_n4_b0_rise")
+
+
+@pytest.mark.parametrize("value", ["0", "-1.2e-10", "nan", ""])
+def test_delay_that_is_no_delay_fails(tmp_path, capsys, value):
+    log = write_log(tmp_path / "run.log", {})
+    log.write_text(log.read_text().replace("delay_n3_b0_fall    =  1.000000e-10", f"delay_n3_b0_fall    =  {value}"))
+    assert_fails(capsys, log, says="delay_n3_b0_fall")
+
+
+def test_delay_printed_twice_fails(tmp_path, capsys):
+    log = write_log(tmp_path / "run.log", {})
+    log.write_text(log.read_text() + "delay_n1_b0_rise = 1.2e-10\n")
+    assert_fails(capsys, log, says="twice")
+
+
+def test_missing_liberty_arc_fails(capsys):
+    assert_fails(capsys, CASES / "run.log", CASES / "no_arc.lib", says="0 timing arcs from A")
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    assert_fails(capsys, CASES / "run.log", tmp_path / "padl_typ_1p20V_25C.lib", says="is missing")
+
+
+@pytest.mark.parametrize("old, new, says", [("padl_xor2_1", "padl_bufinv_1", "groups cell padl_xor2_1"),
+                                            ("cell_fall", "fall_transition", "groups cell_fall"),
+                                            ("pin (X)", "pin (X_N)", "groups pin X"),
+                                            ('index_2 ("0.001, 0.005, 0.015");\n          values ( \\',
+                                             'values ( \\', "index_1 and index_2")])
+def test_missing_cell_pin_or_table_fails(tmp_path, capsys, old, new, says):
+    liberty = tmp_path / "case.lib"
+    liberty.write_text(LIBERTY.read_text().replace(old, new))
+    assert_fails(capsys, CASES / "run.log", liberty, says=says)
+
+
+def test_missing_limit_fails(tmp_path, capsys):
+    limits = tmp_path / "limits.sp"
+    limits.write_text("* no ratio here\n.param rail_skew_max=30p\n")
+    status = shared_rail.main(["--run-log", str(CASES / "run.log"), "--liberty", str(LIBERTY),
+                               "--limits", str(limits)])
+    assert status != 0
+    assert "data_ratio_max" in capsys.readouterr().err
+
+
+# as signoff runs it
+
+def test_signoff_environment(tmp_path):
+    shutil.copy(CASES / "run.log", tmp_path / "run.log")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="typ_1p20V_25C")
+    script = ROOT / "benches" / "shared_rail.py"
+    done = subprocess.run([sys.executable, str(script), "--liberty", str(LIBERTY)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "fanout = 0" in done.stdout.splitlines()
+    (tmp_path / "run.log").unlink()
+    done = subprocess.run([sys.executable, str(script), "--liberty", str(LIBERTY)], cwd=ROOT,
+                          env=environment, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""

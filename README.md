@@ -4,11 +4,12 @@ PADL is a cell library for IHP SG13G2 that adds dual-rail double pass-transistor
 
 ## Cells
 
-| Cell | Inputs | Outputs | Function | Width | Typical delay, A to X / X_N (rise, fall) |
-|---|---|---|---|---|---|
-| `padl_bufinv_1` | A | X, X_N | X = A, X_N = !A | 9 sites (4.32 um) | 103.8, 102.5 ps / 106.2, 104.3 ps |
+| Cell | Inputs | Outputs | Function | Width | Typical delay to X / X_N (rise, fall) | Data-pin fan-out limit |
+|---|---|---|---|---|---|---|
+| `padl_bufinv_1` | A | X, X_N | X = A, X_N = !A | 9 sites (4.32 um) | from A: 103.8, 102.5 ps / 106.2, 104.3 ps at 0.0109 pF | |
+| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 10 sites (4.80 um) | from A: 141.8, 129.4 ps / 141.6, 129.5 ps at 0.0233 pF | 1, not met (see below) |
 
-The delays are the entries of `lib/padl_typ_1p20V_25C.lib` at an input slew of 0.0966 ns and a load of 0.0109 pF on each output, written by `make` (`python -m char` and `python -m char.liberty`) and copied by `make views`.
+The widths are those of `lef/padl.lef`, written by `make` (`layout/lef.py`). The delays are entries of `lib/padl_typ_1p20V_25C.lib` at an input slew of 0.0966 ns, written by `make` (`python -m char` and `python -m char.liberty`) and copied by `make views`. The fan-out limit is the bound of the `data_fanout` row in `signoff/padl.toml`, which `signoff run` checks with `benches/shared_rail.sp`.
 
 `padl_bufinv_1` splits a single-rail signal into a rail pair. X comes through two inverters and X_N through an always-on transmission gate and an inverter, so that both outputs are two stages from A. The output inverters have the size of `sg13g2_inv_1`. The remaining cells of the library are listed in `signoff/pending` until they are drawn.
 
@@ -21,6 +22,17 @@ The two rails of the splitter part when the input edge is slow, because the X_N 
 
 OpenSTA checks both, so OpenROAD's `repair_design` keeps the edge at A sharp. The skew over the whole grid is in `cells/bufinv/skew.md`.
 
+`padl_xor2_1` is a double pass-transistor XOR2/XNOR2. The A pair selects and the B pair is passed, so X = A ? !B : B, and each pass node is restored by an inverter of the size of `sg13g2_inv_1`. Every pull-up and pull-down of a pass node runs through one nMOS and one pMOS pass transistor (0.50 and 0.90 um). Both rails of every pair must be driven, and a pair with both rails equal gives `x` on both outputs of the Verilog model. `signoff/padl.toml` gives the legal inputs as `(A ^ A_N) & (B ^ B_N)`. The B pins load their driver about 2.5 times as much as the A pins (9.4 against 3.8 fF), because the B rails carry the charge of the pass nodes.
+
+A data pair on a real driver droops while the select pair switches, and the select-to-output delay grows beyond the Liberty, which is characterised with ideal sources on every pin. The data-pin fan-out limit is the largest number of `padl_xor2_1` B pairs on one `padl_bufinv_1` for which the A-to-X delay stays within 1.10 times the Liberty delay (`data_ratio_max` in `benches/limits.sp`). `benches/shared_rail.sp` measures it for 1, 2, 3, 4 and 8 cells at 0.0966 ns and 0.01 pF, at both corners. The library sets the limit at one cell, and that is not met yet.
+
+| Cells on one splitter | 1 | 2 | 3 | 4 | 8 |
+|---|---|---|---|---|---|
+| Delay over Liberty, typical | 1.224 | 1.398 | 1.556 | 1.701 | 2.215 |
+| Delay over Liberty, slow | 1.245 | 1.449 | 1.636 | 1.809 | 2.421 |
+
+The figures come from `signoff run signoff/padl.toml --only spec`, which runs the bench on the extracted cells. On the schematic (`cells/xor2/sweep.sp`), no pass width brought one cell within 1.10, while splitter outputs of 2.5 times `sg13g2_inv_1` did. Until such a splitter exists, count on the table delays of a select arc being 22 to 25% optimistic for a data pair on a unit-drive output.
+
 ## Building
 
 You need the machine's tools on the PATH: KLayout, Magic, Netgen, ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. Python packages are installed by `make` into `build/venv`.
@@ -28,7 +40,7 @@ You need the machine's tools on the PATH: KLayout, Magic, Netgen, ngspice, the I
     make          # GDS, LEF, extracted netlists, characterisation and Liberty, under build/
     make test     # the tests, the kit comparison, then signoff run signoff/padl.toml
 
-`make cell CELL=padl_bufinv_1` rebuilds one cell, the library LEF and the cell's extracted netlist. `make views` copies the rebuilt LEF, Liberty files and skew report over the committed ones and rewrites the `specify` block of every Verilog model from the typical Liberty. CI compares the committed views with the rebuilt ones, so run it after a change to a cell and commit the result.
+`make cell CELL=padl_xor2_1` rebuilds one cell, the library LEF and the cell's extracted netlist. `make views` copies the rebuilt LEF, Liberty files and skew report over the committed ones and rewrites the `specify` block of every Verilog model from the typical Liberty. CI compares the committed views with the rebuilt ones, so run it after a change to a cell and commit the result.
 
 ## Characterisation
 
@@ -54,19 +66,21 @@ Note that `$PDK` on this machine names another kit. The Makefile sets `PDK=ihp-s
 
 The library is signed off by `signoff`, a tool that this project needs and does not contain. `make test` runs `signoff run signoff/padl.toml` on the views that `make` has just built. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, with its reason, and no release is cut while that list holds a row.
 
-`signoff/padl.limits.toml` is the specification's part of the configuration and is never edited. `signoff/padl.toml` lists the cells, their views, the Liberty file of each corner and the rebuilt files.
+`signoff/padl.limits.toml` is the specification's part of the configuration and is never edited. `signoff/padl.toml` lists the cells, their views, the legal inputs of each DPL cell, the Liberty file of each corner, the rebuilt files, the shared-rail bench with its spec row, and the planted faults.
+
+A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project, followed by the fault's build step, after which a named check must fail. `xor2_rails_swapped.patch` swaps B and B_N of `padl_xor2_1` in its schematic and its layout together, so that LVS still matches and only `logic` can catch it. Its build step, `make cell CELL=padl_xor2_1`, remakes only that cell.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | `tech/` | the rule table (`rules.py`) and the row template (`template.py`), each tested against the kit's files |
-| `layout/` | transistor drawing (`devices.py`), the row frame (`row.py`) and the LEF writer (`lef.py`) |
-| `cells/<function>/` | the schematic (`.cdl`), the layout script, the Verilog model, the functions that the characteriser reads (`cell.toml`), generated reports |
+| `layout/` | transistor drawing (`devices.py`), the row frame (`row.py`), device columns, contacts, straps and pins shared by the cell scripts (`cell.py`), and the LEF writer (`lef.py`) |
+| `cells/<function>/` | the schematic (`.cdl`), the layout script, the Verilog model, the functions that the characteriser reads (`cell.toml`), the sizing sweep of the schematic, generated reports |
 | `char/` | the characteriser, the Liberty reader and writer, the `specify` writer and the kit comparison |
 | `lef/`, `lib/` | the committed library LEF and Liberty files |
-| `benches/` | limits shared by the benches and the characteriser (`limits.sp`) |
+| `benches/` | limits shared by the benches and the characteriser (`limits.sp`), and the shared-rail bench (`shared_rail.sp` with its script `shared_rail.py`) |
 | `signoff/` | the sign-off configuration and the pending list |
-| `tests/` | pytest tests; `cases/` holds inputs written here |
+| `tests/` | pytest tests; `cases/` holds inputs written here, `faults/` the planted faults that `signoff` must catch |
 | `doc/` | the design review table (`design_review.rst`) |
 | `tools/` | the stage timer that CI uses to print the wall, CPU and 2-core time of each stage |
