@@ -93,7 +93,7 @@ def test_limit_is_the_benches():
 # ratios and fan-out
 
 def test_ngspice_output_reads(capsys):
-    status, figures, _ = run(capsys, CASES / "run.log")
+    status, figures, _ = run(capsys, CASES / "run_output.txt")
     assert status == 0
     assert figures["ratio_n1"] == pytest.approx(1.274851e-10 / TABLE["fall"], abs=1e-4)
     assert figures["ratio_n8"] == pytest.approx(2.525098e-10 / TABLE["fall"], abs=1e-4)
@@ -150,11 +150,11 @@ def test_missing_run_log_fails(tmp_path, capsys):
 
 
 def test_garbled_line_fails(capsys):
-    assert_fails(capsys, CASES / "garbled.log", says="delay_n2_b1_rise")
+    assert_fails(capsys, CASES / "garbled_output.txt", says="delay_n2_b1_rise")
 
 
 def test_missing_count_fails(capsys):
-    assert_fails(capsys, CASES / "missing_count.log", says="delay_n4_b0_rise")
+    assert_fails(capsys, CASES / "missing_count_output.txt", says="delay_n4_b0_rise")
 
 
 @pytest.mark.parametrize("value", ["0", "-1.2e-10", "nan", ""])
@@ -171,11 +171,11 @@ def test_delay_printed_twice_fails(tmp_path, capsys):
 
 
 def test_missing_liberty_arc_fails(capsys):
-    assert_fails(capsys, CASES / "run.log", CASES / "no_arc.lib", says="0 timing arcs from A")
+    assert_fails(capsys, CASES / "run_output.txt", CASES / "no_arc.lib", says="0 timing arcs from A")
 
 
 def test_missing_liberty_fails(tmp_path, capsys):
-    assert_fails(capsys, CASES / "run.log", tmp_path / "padl_typ_1p20V_25C.lib", says="is missing")
+    assert_fails(capsys, CASES / "run_output.txt", tmp_path / "padl_typ_1p20V_25C.lib", says="is missing")
 
 
 @pytest.mark.parametrize("old, new, says", [("padl_xor2_1", "padl_bufinv_1", "groups cell padl_xor2_1"),
@@ -186,13 +186,13 @@ def test_missing_liberty_fails(tmp_path, capsys):
 def test_missing_cell_pin_or_table_fails(tmp_path, capsys, old, new, says):
     liberty = tmp_path / "case.lib"
     liberty.write_text(LIBERTY.read_text().replace(old, new))
-    assert_fails(capsys, CASES / "run.log", liberty, says=says)
+    assert_fails(capsys, CASES / "run_output.txt", liberty, says=says)
 
 
 def test_missing_limit_fails(tmp_path, capsys):
     limits = tmp_path / "limits.sp"
     limits.write_text("* no ratio here\n.param rail_skew_max=30p\n")
-    status = shared_rail.main(["--run-log", str(CASES / "run.log"), "--liberty", str(LIBERTY),
+    status = shared_rail.main(["--run-log", str(CASES / "run_output.txt"), "--liberty", str(LIBERTY),
                                "--limits", str(limits)])
     assert status != 0
     assert "data_ratio_max" in capsys.readouterr().err
@@ -201,7 +201,7 @@ def test_missing_limit_fails(tmp_path, capsys):
 # as signoff runs it
 
 def test_signoff_environment(tmp_path):
-    shutil.copy(CASES / "run.log", tmp_path / "run.log")
+    shutil.copy(CASES / "run_output.txt", tmp_path / "run.log")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="typ_1p20V_25C")
     script = ROOT / "benches" / "shared_rail.py"
     done = subprocess.run([sys.executable, str(script), "--liberty", str(LIBERTY)], cwd=ROOT,
