@@ -36,7 +36,6 @@ TIE_CONTACT_X = {"VDD": 0.98, "VSS": 2.28}
 def build(drive):
     size = WIDTHS[drive]
     cell = CellDrawing(f"padl_bufinv_{drive}", SITES)
-    draw = cell.draw
     placed = {}
     for name, left in ISLANDS.items():
         widths = size["out"] if name in ("inv4", "inv2") else size[name]
@@ -81,20 +80,20 @@ def build(drive):
     leg = N_EDGE + wn + um("Gat.d")
     top = row.WELL_TIE_ACTIV_Y[0] - um("Gat.d")
     contact = (TIE_CONTACT_X["VDD"], top - reach)
-    draw.rect("GatPoly", GAP1[0], leg, x + GATE_LENGTH / 2, leg + GATE_LENGTH)
-    draw.rect("GatPoly", GAP1[0], leg, GAP1[1], top)
-    poly_contact(draw, *contact, pad=(contact[0] - reach, top - 2 * reach, GAP1[1], top))
-    draw.rect("Metal1", inv4.column(1) - STRAP, contact[1] - reach + um("Cnt.d") - um("M1.c1"),
+    cell.wire(GAP1[0], leg, x + GATE_LENGTH / 2, leg + GATE_LENGTH, "GatPoly")
+    cell.wire(GAP1[0], leg, GAP1[1], top, "GatPoly")
+    poly_contact(cell.draw, *contact, pad=(contact[0] - reach, top - 2 * reach, GAP1[1], top))
+    cell.wire(inv4.column(1) - STRAP, contact[1] - reach + um("Cnt.d") - um("M1.c1"),
               contact[0] + um("Cnt.a") / 2, row.CELL_HEIGHT)
 
     # transmission gate pMOS gate to VSS, down through the gap beside inv1
     leg = P_EDGE - wp - um("Gat.d")
     bottom = row.SUBSTRATE_TIE_ACTIV_Y[1] + um("Gat.d")
     contact = (TIE_CONTACT_X["VSS"], bottom + reach)
-    draw.rect("GatPoly", x - GATE_LENGTH / 2, leg - GATE_LENGTH, GAP2[1], leg)
-    draw.rect("GatPoly", GAP2[0], bottom, GAP2[1], leg)
-    poly_contact(draw, *contact, pad=(contact[0] - reach, bottom, contact[0] + reach, bottom + 2 * reach))
-    draw.rect("Metal1", contact[0] - um("Cnt.a") / 2, 0.0, inv1.column(0) + STRAP,
+    cell.wire(x - GATE_LENGTH / 2, leg - GATE_LENGTH, GAP2[1], leg, "GatPoly")
+    cell.wire(GAP2[0], bottom, GAP2[1], leg, "GatPoly")
+    poly_contact(cell.draw, *contact, pad=(contact[0] - reach, bottom, contact[0] + reach, bottom + 2 * reach))
+    cell.wire(contact[0] - um("Cnt.a") / 2, 0.0, inv1.column(0) + STRAP,
               contact[1] + um("Cnt.a") / 2 + um("M1.c1"))
 
     return cell.finish()
