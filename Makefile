@@ -4,7 +4,9 @@ CELLS := padl_bufinv_1 padl_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SPLITTERS := padl_bufinv_1
 KIT_CHECK := sg13g2_inv_1
+BLOCKS := padl_showcase
 JOBS ?= 2
+NUM_CORES ?= 2
 PYTHON := build/venv/bin/python
 SIGNOFF := signoff
 STAGE := python3 tools/stage.py
@@ -17,12 +19,19 @@ SOURCES := $(wildcard tech/*.py layout/*.py)
 CHAR := $(wildcard char/*.py)
 LIBS := $(CORNERS:%=build/lib/padl_%.lib)
 SKEW := $(foreach c,$(SPLITTERS),build/cells/$(call function,$(c))/skew.md)
+PLATFORM_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+LIBS_typ := $(PLATFORM_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib build/lib/padl_typ_1p20V_25C.lib
+LIBS_slow := $(PLATFORM_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib build/lib/padl_slow_1p08V_125C.lib
+RESULTS = build/$(1)/results/ihp-sg13g2/$(1)/base
 
-.PHONY: all cell extract char views test kitcheck runs venv clean
+.PHONY: all library cell extract char views block test kitcheck runs venv clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
-all: build/lef/padl.lef $(LIBS) $(SKEW)
+all: library block
+
+library: build/lef/padl.lef $(LIBS) $(SKEW)
 
 venv: build/venv/.installed
 
@@ -57,6 +66,36 @@ build/lib/padl_%.lib: $(CELLS:%=build/char/%.json) char/liberty.py
 
 build/cells/%/skew.md: build/char/padl_%_1.json char/report.py
 	$(PYTHON) -m char.report skew $< -o $@
+
+# blocks through ORFS, each in its own folder; the flow's own make must not
+# inherit this one's flags and variables
+block: $(BLOCKS:%=build/%/checked)
+
+build/%/flow.done: rtl/%.v flow/%/config.mk flow/%/constraint.sdc flow/padl.mk flow/padl_dont_touch.tcl \
+		build/lef/padl.lef $(LIBS) $(CELLS:%=build/gds/%.gds)
+	rm -rf build/$* && mkdir -p build/$*
+	@echo "ORFS: $* in build/$*, NUM_CORES=$(NUM_CORES), output in build/$*/flow.txt"
+	(cd build/$* && env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS make -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/$*/config.mk NUM_CORES=$(NUM_CORES) > flow.txt 2>&1) \
+		|| { tail -n 40 build/$*/flow.txt; exit 1; }
+	touch $@
+
+# report at both corners, then the pair and function checks on the final netlist
+.SECONDARY: $(BLOCKS:%=build/%/flow.done)
+
+build/%/checked: build/%/flow.done flow/report.tcl flow/blockreport.py flow/paircheck.py flow/function.py \
+		flow/%/testbench.v $(wildcard cells/*/padl_*.v)
+	$(foreach corner,typ slow,REPORT_ODB=$(call RESULTS,$*)/6_final.odb REPORT_SDC=$(call RESULTS,$*)/6_final.sdc \
+		REPORT_SPEF=$(call RESULTS,$*)/6_final.spef REPORT_LIBS="$(LIBS_$(corner))" REPORT_CORNER=$(corner) \
+		REPORT_OUT=build/$*/report_$(corner).txt openroad -exit -no_init -no_splash flow/report.tcl \
+		> build/$*/report_$(corner).out 2>&1 || { tail -n 20 build/$*/report_$(corner).out; exit 1; };)
+	$(PYTHON) flow/blockreport.py build/$*/report_typ.txt build/$*/report_slow.txt --skew-corner slow \
+		--block $* -o build/$*/report.md
+	$(PYTHON) flow/paircheck.py $(call RESULTS,$*)/6_final.v --liberty build/lib/padl_typ_1p20V_25C.lib \
+		--kit-liberty $(KIT_LIB)
+	$(PYTHON) flow/function.py $(call RESULTS,$*)/6_final.v --testbench flow/$*/testbench.v \
+		--top $*_testbench -o build/$*/function
+	touch $@
 
 # one cell and the library views, for a fault that patches one cell
 cell: build/venv/.installed

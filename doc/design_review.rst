@@ -31,9 +31,18 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        a Tcl hook makes PADL instances and pair nets ``dont_touch``. A pair
        check and a gate-level function check against ``a + b`` run on the final
        netlists.
-     - The pair check with a swapped-pair case is not built yet (step 4), and
-       its pending row is ``plan:check:pair``. The function check on every
-       study block is not built yet (step 7), and its pending row is
+     - ``flow/padl.mk`` sets ``SKIP_PIN_SWAP = 1`` and the hook
+       ``flow/padl_dont_touch.tcl`` for every block. ``flow/blockreport.py``
+       fails ``make block`` when a PADL instance or a net on a pin of a pair
+       is not ``dont_touch`` in the routed database
+       (``tests/test_blockreport.py::test_dont_touch_marks``). ``make block`` runs the
+       pair check (``flow/paircheck.py``) and the function check
+       (``flow/function.py`` with ``flow/padl_showcase/testbench.v``) on the
+       final netlist of ``padl_showcase``. ``tests/test_paircheck.py`` holds
+       the swapped-pair case ``tests/cases/paircheck/swapped.v``, which must
+       fail, and ``tests/test_function.py`` the routed netlist with one pair's
+       rails exchanged, which must fail. The function check of the study
+       blocks is not built yet (step 7), and its pending row is
        ``plan:check:function``.
    * - R2
      - The ihp-sg13g2 platform does not pass ``ADDITIONAL_LIBS`` on to
@@ -44,8 +53,15 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        ``ADDITIONAL_SLOW_LIBS``. The study stops with an error if OpenROAD has
        loaded no ``padl_*`` cell or if no PADL instance lies on the critical
        path of a PADL build.
-     - The study's check, with a case that leaves the Liberty out and must
-       fail, is not built yet (steps 4 and 7). Its pending row is
+     - ``flow/blockreport.py`` fails ``make block`` when OpenROAD holds no
+       ``padl_*`` library cell, when the critical path at either corner holds
+       no PADL instance, or when a PADL pin has no arrival.
+       ``tests/test_blockreport.py::test_liberty_left_out_fails`` reads a real
+       report of the routed showcase timed with the PADL Liberty left out
+       (``tests/cases/blockreport/no_padl_liberty.txt``), and
+       ``test_critical_path_without_padl_fails`` one whose critical path ends
+       at an output port. The same check on the PADL builds of the study is
+       not built yet (step 7). Its pending row is
        ``plan:check:padl_in_timing``.
    * - R3
      - When the design is flattened and ``abc`` runs first, ``extract_fa``
@@ -100,8 +116,10 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        generated report ``cells/bufinv/skew.md``, and pin A of
        ``padl_bufinv_1`` takes its ``max_transition``, and X and X_N their
        ``max_capacitance``, from it. ``tests/test_liberty.py`` compares one
-       entry of the report with a second deck. The routed skew
-       report (``plan:check:rail_skew_report``) and the bench
+       entry of the report with a second deck. ``make block`` writes the
+       arrival difference of every PADL input pair of ``padl_showcase`` at the
+       slow corner to ``build/padl_showcase/report.md``. The same report on
+       the study blocks (``plan:check:rail_skew_report``) and the bench
        (``plan:bench:rail_skew``) are not built yet (steps 7 and 8).
    * - R7
      - Cut at a ``max_capacitance`` of 0.02 pF, the kit's load index leaves a
@@ -220,8 +238,12 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        against both Liberty files. A slew violation at a PADL input at either
        corner fails the block.
      - The splitter's ``max_transition`` is written in both corner Liberty
-       files (typical and slow). The block's slew report at both corners is not
-       built yet (step 4), and its pending row is ``plan:block:padl_showcase``.
+       files (typical and slow), and ``flow/padl.mk`` sets
+       ``CORNERS = typ slow``. ``flow/blockreport.py`` lists every slew
+       violation of the routed showcase at both corners and fails ``make
+       block`` on one at a PADL input.
+       ``tests/test_blockreport.py::test_slew_violation_at_padl_input_fails``
+       and ``test_slew_just_past_limit`` keep it so.
    * - S5
      - The trial behind the per-bit carry figure put one transmission gate on
        each carry node, although the carry stage is a 2:1 multiplexer whose
@@ -367,5 +389,36 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        the pair only if both paths hold the same number of identical buffers
        and end, the right way round, at the true and complement outputs of one
        cell.
-     - The buffer-aware pair check is not built yet (steps 4 and 7). Its
+     - ``flow/paircheck.py`` follows each rail back through kit buffers,
+       which it recognises from the kit's Liberty functions.
+       ``tests/test_paircheck.py`` passes
+       ``tests/cases/paircheck/matched_buffers.v`` and fails
+       ``one_buffered.v`` and ``different_buffers.v``. It runs on the
+       showcase block. Running it on every study block is step 7, and its
        pending row is ``plan:review2:4``.
+   * - S13
+     - The hook marked PADL instances ``dont_touch`` before the power grid
+       stage, and OpenROAD's ``global_connect`` skips such instances (warning
+       ODB-0383). The routed showcase then had no VDD or VSS on any PADL cell,
+       and ``signoff``'s ``routed`` LVS found 62 unmatched supply nets. Found
+       in the first run of the block.
+     - high
+     - The hook connects VDD and VSS with the platform's own patterns before
+       it sets any mark.
+     - ``signoff``'s ``routed`` check (LVS of the routed block) in every
+       ``make test``.
+   * - S14
+     - The A and A_N pins of ``padl_xor2_1`` lie in one 0.5 um span between
+       the pass-node columns, boxed in on Metal2 by the cell's own straps, so
+       the router must stack their Via1 landings on one Metal2 track. With the
+       pins 0.485 um apart the landings were 0.195 um apart, under M2.b, and
+       the detailed router of the showcase needed 7 iterations and 110 s
+       (``make block``, ``NUM_CORES=2``).
+     - medium
+     - The pins are now 0.50 um apart, which Cnt.e and Gat.d allow, so that
+       stacked landings keep M2.b. The same block and settings then routed
+       in 6 iterations and 47 s. The pins remain reachable only through a stacked Via1 and
+       Via2 or a wrong-way Metal2 jog.
+     - The block stage time that ``.ci/run`` prints. A redrawn cell with
+       open Metal2 above A and below A_N is pending as
+       ``cell:padl_xor2_1:pin_access``.

@@ -87,9 +87,9 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.405 1.81 2.565 2.07 ;
-        RECT 2.07 1.83 2.405 2.05 ;
-        RECT 2.565 1.83 2.57 2.05 ;
+        RECT 2.405 1.82 2.565 2.08 ;
+        RECT 2.07 1.84 2.405 2.06 ;
+        RECT 2.565 1.84 2.57 2.06 ;
     END
   END A
   PIN A_N
@@ -97,9 +97,9 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.075 1.325 2.235 1.585 ;
-        RECT 2.07 1.345 2.075 1.565 ;
-        RECT 2.235 1.345 2.57 1.565 ;
+        RECT 2.075 1.32 2.235 1.58 ;
+        RECT 2.07 1.34 2.075 1.56 ;
+        RECT 2.235 1.34 2.57 1.56 ;
     END
   END A_N
   PIN B

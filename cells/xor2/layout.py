@@ -26,10 +26,12 @@ LEFT = {"x": 0.13, "pass": 1.15, "xn": 3.70}
 INVERTER_EDGES = (0.60, 3.185)
 PASS_EDGES = (0.73, 3.07)
 
-# Middle-band tracks: the pass nodes to the inverter gates, and the A_N and A pins
+# Middle-band tracks: the pass nodes to the inverter gates, and the A_N and A pins. The
+# pins share their Metal2 tracks, so they lie 0.50 apart, as far as Cnt.e and Gat.d allow
+# from the Activ, and a router can stack a Via1 on each with M2.b between the landings.
 TRACK = 1.68
-A_N_TRACK = 1.455
-A_TRACK = 1.94
+A_N_TRACK = 1.45
+A_TRACK = 1.95
 
 # Channels above and below the pass network, M1.e from the rails and M1.b from the contacts
 B_CHANNEL = (0.44, 0.655)

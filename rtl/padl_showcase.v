@@ -1,0 +1,62 @@
+// PADL showcase block
+
+module padl_showcase (clk, a, b, x, parity);
+  localparam WIDTH = 8;
+
+  input clk;
+  input [WIDTH-1:0] a;
+  input [WIDTH-1:0] b;
+  output reg [WIDTH-1:0] x;
+  output reg parity;
+
+  // input registers
+  reg [WIDTH-1:0] a_q;
+  reg [WIDTH-1:0] b_q;
+
+  always @(posedge clk) begin
+    a_q <= a;
+    b_q <= b;
+  end
+
+  // rail splitters
+  wire [WIDTH-1:0] a_t, a_c, b_t, b_c;
+
+  genvar i;
+  generate
+    for (i = 0; i < WIDTH; i = i + 1) begin : split
+      padl_bufinv_1 u_a (.A(a_q[i]), .X(a_t[i]), .X_N(a_c[i]));
+      padl_bufinv_1 u_b (.A(b_q[i]), .X(b_t[i]), .X_N(b_c[i]));
+    end
+  endgenerate
+
+  // XOR row, X = A ^ B
+  wire [WIDTH-1:0] x_t, x_c;
+
+  generate
+    for (i = 0; i < WIDTH; i = i + 1) begin : row
+      padl_xor2_1 u_xor (.A(a_t[i]), .A_N(a_c[i]), .B(b_t[i]), .B_N(b_c[i]),
+                         .X(x_t[i]), .X_N(x_c[i]));
+    end
+  endgenerate
+
+  // Parity tree over the row. Node k of the heap holds the XOR of its two
+  // children 2k and 2k+1, and the leaves WIDTH to 2*WIDTH-1 are the row.
+  wire [2*WIDTH-1:1] node_t, node_c;
+
+  assign node_t[2*WIDTH-1:WIDTH] = x_t;
+  assign node_c[2*WIDTH-1:WIDTH] = x_c;
+
+  generate
+    for (i = 1; i < WIDTH; i = i + 1) begin : tree
+      padl_xor2_1 u_xor (.A(node_t[2*i]), .A_N(node_c[2*i]),
+                         .B(node_t[2*i+1]), .B_N(node_c[2*i+1]),
+                         .X(node_t[i]), .X_N(node_c[i]));
+    end
+  endgenerate
+
+  // output registers
+  always @(posedge clk) begin
+    x <= x_t;
+    parity <= node_t[1];
+  end
+endmodule

@@ -1,0 +1,196 @@
+"""Function check tests"""
+
+import importlib.util
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from tests.conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "function"
+ROUTED = ROOT / "tests" / "fixtures" / "function" / "showcase_6_final.v"
+RTL = ROOT / "rtl" / "padl_showcase.v"
+TESTBENCH = ROOT / "flow" / "padl_showcase" / "testbench.v"
+TOP = "padl_showcase_testbench"
+KIT = (Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
+       / "verilog" / "sg13g2_stdcell.v")
+MISMATCH = re.compile(r"mismatch vector (\d+) a=(\w+) b=(\w+) expected x=(\w+) parity=(\w) got x=(\w+) parity=(\w)")
+
+SPEC = importlib.util.spec_from_file_location("function", ROOT / "flow" / "function.py")
+function = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(function)
+
+
+def progress(message):
+    print(f"test_function: {message}", flush=True)
+
+
+def run(capsys, tmp_path, netlist, *options, testbench=TESTBENCH, top=TOP):
+    """Exit status, printed lines and errors of the runner."""
+    status = function.main([str(netlist), "--testbench", str(testbench), "--top", top,
+                            "-o", str(tmp_path / "build"), *options])
+    printed = capsys.readouterr()
+    return status, printed.out.splitlines(), printed.err
+
+
+def edit(tmp_path, old, new):
+    """A copy of the routed netlist with one connection changed."""
+    text = ROUTED.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "edited.v"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def assert_mismatches(capsys, tmp_path, netlist):
+    """The testbench runs the netlist to its end and reports mismatches; the mismatch lines."""
+    status, lines, errors = run(capsys, tmp_path, netlist)
+    assert errors == ""
+    assert status == 1
+    assert any(re.fullmatch(r"FUNCTION FAIL mismatches=[1-9]\d* of \d+", line) for line in lines), lines
+    assert lines[-1] == f"function: {netlist} fails"
+    shown = [match for line in lines if (match := MISMATCH.fullmatch(line))]
+    assert 1 <= len(shown) <= 5
+    return shown
+
+
+def assert_cannot_run(capsys, tmp_path, netlist, says, *options, **keywords):
+    status, _, errors = run(capsys, tmp_path, netlist, *options, **keywords)
+    assert status == 2
+    assert errors.startswith("function: ") and says in errors, errors
+
+
+# tools and models
+
+def test_kit_models_are_present():
+    progress(f"kit models {KIT}")
+    assert KIT.is_file(), f"kit models {KIT} are missing, set PDK_ROOT"
+
+
+# correct designs
+
+@pytest.mark.parametrize("netlist, options", [(ROUTED, ()), (ROUTED, ("--specify",)), (RTL, ())],
+                         ids=["routed", "routed with delays", "rtl"])
+def test_correct_design_passes(capsys, tmp_path, netlist, options):
+    status, lines, errors = run(capsys, tmp_path, netlist, *options)
+    summary = [line for line in lines if line.startswith("FUNCTION")]
+    progress(f"{' '.join([netlist.name, *options])}: {summary}")
+    assert errors == ""
+    assert status == 0
+    assert len(summary) == 1 and int(re.fullmatch(r"FUNCTION PASS vectors=(\d+)", summary[0]).group(1)) > 200
+    assert (tmp_path / "build" / "simulation.txt").read_text().splitlines() == \
+        lines[lines.index(summary[0]):-1]
+
+
+# faulty netlists
+
+def test_swapped_rails_fail(capsys, tmp_path):
+    netlist = edit(tmp_path, ".A(\\a_t[3] ),\n    .A_N(\\a_c[3] ),", ".A(\\a_c[3] ),\n    .A_N(\\a_t[3] ),")
+    shown = assert_mismatches(capsys, tmp_path, netlist)
+    progress(f"A and A_N exchanged at row[3]: {len(shown)} mismatches shown")
+
+    # The inverted bit is legal, so it shows as a wrong value, never as x.
+    for match in shown:
+        expected, got = match.group(4), match.group(6)
+        assert "x" not in got and int(expected, 2) ^ int(got, 2) == 0b1000
+
+
+def test_illegal_pair_gives_x(capsys, tmp_path):
+    netlist = edit(tmp_path, ".A_N(\\a_c[3] ),", ".A_N(\\a_t[3] ),")
+    shown = assert_mismatches(capsys, tmp_path, netlist)
+    progress(f"A_N tied to the A rail at row[3]: {shown[0].group(0)}")
+    for match in shown:
+        assert match.group(6)[7 - 3] == "x" and match.group(7) == "x"
+
+
+def test_wrong_output_net_fails(capsys, tmp_path):
+    netlist = edit(tmp_path, "output45 (.A(net44),", "output45 (.A(net45),")
+    shown = assert_mismatches(capsys, tmp_path, netlist)
+    progress(f"x[2] driven from the x[3] register: {shown[0].group(0)}")
+    for match in shown:
+        got = match.group(6)
+        assert "x" not in got and got[7 - 2] == got[7 - 3]
+
+
+def test_timeout_fails(capsys, tmp_path):
+    status, lines, errors = run(capsys, tmp_path, ROUTED, "--define", "CYCLE_LIMIT=10")
+    progress(f"cycle limit of 10: {[line for line in lines if line.startswith('FUNCTION')]}")
+    assert status == 1 and errors == ""
+    assert "FUNCTION FAIL timeout cycles=10" in lines
+
+
+# checks that cannot run
+
+def test_missing_netlist_fails(capsys, tmp_path):
+    assert_cannot_run(capsys, tmp_path, tmp_path / "6_final.v", "6_final.v is missing")
+    progress("a missing netlist cannot run")
+
+
+def test_missing_model_fails(capsys, tmp_path):
+    assert_cannot_run(capsys, tmp_path, ROUTED, "extra.v is missing", "--model", str(tmp_path / "extra.v"))
+    progress("a missing model cannot run")
+
+
+def test_garbled_netlist_fails(capsys, tmp_path):
+    text = ROUTED.read_text()
+    netlist = tmp_path / "garbled.v"
+    netlist.write_text(text[:len(text) // 2])
+    assert_cannot_run(capsys, tmp_path, netlist, "iverilog failed")
+    assert not (tmp_path / "build" / f"{TOP}.vvp").exists()
+    progress("a netlist cut in half does not compile")
+
+
+def test_missing_tool_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert_cannot_run(capsys, tmp_path, ROUTED, "iverilog is not on the PATH")
+    progress("no iverilog on the PATH cannot run")
+
+
+def test_missing_pdk_root_fails(capsys, tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert_cannot_run(capsys, tmp_path, ROUTED, "PDK_ROOT is not set")
+    progress("no PDK_ROOT cannot run")
+
+
+def test_simulation_error_fails(capsys, tmp_path):
+    assert_cannot_run(capsys, tmp_path, RTL, "vvp failed with status 1",
+                      testbench=CASES / "fatal_testbench.v", top="fatal_testbench")
+    progress("a $fatal after a passing summary fails")
+
+
+def test_run_without_summary_fails(capsys, tmp_path):
+    assert_cannot_run(capsys, tmp_path, RTL, "found 0",
+                      testbench=CASES / "silent_testbench.v", top="silent_testbench")
+    progress("a testbench that ends without a summary fails")
+
+
+# summary parser
+
+def test_captured_summaries_read():
+    assert function.verdict((CASES / "pass_output.txt").read_text().splitlines()) is True
+    assert function.verdict((CASES / "fail_output.txt").read_text().splitlines()) is False
+    progress("captured passing and failing outputs read")
+
+
+@pytest.mark.parametrize("change, says", [
+    (lambda lines: [line for line in lines if not line.startswith("FUNCTION")], "found 0"),
+    (lambda lines: lines + ["FUNCTION PASS vectors=399"], "found 2"),
+    (lambda lines: [line.replace("vectors=399", "vectors=") for line in lines], "cannot read"),
+    (lambda lines: [line.replace("PASS", "PAST") for line in lines], "cannot read"),
+    (lambda lines: [line.replace("399", "399 extra") for line in lines], "cannot read"),
+    (lambda lines: [line.replace("399", "0") for line in lines], "no vectors"),
+    (lambda lines: [], "found 0")],
+    ids=["no summary", "two summaries", "no count", "misspelt", "trailing text", "no vectors", "empty"])
+def test_garbled_summary_fails(change, says):
+    lines = change((CASES / "pass_output.txt").read_text().splitlines())
+    with pytest.raises(function.FunctionError, match=says):
+        function.verdict(lines)
+    progress(f"summary {says}: {[line for line in lines if line.startswith('FUNCTION')]}")
+
+
+def test_failing_summary_without_reason_fails():
+    with pytest.raises(function.FunctionError, match="cannot read"):
+        function.verdict(["FUNCTION FAIL"])
+    progress("a failing summary needs a reason")

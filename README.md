@@ -29,18 +29,64 @@ A data pair on a real driver droops while the select pair switches, and the sele
 | Cells on one splitter | 1 | 2 | 3 | 4 | 8 |
 |---|---|---|---|---|---|
 | Delay over Liberty, typical | 1.224 | 1.398 | 1.556 | 1.701 | 2.215 |
-| Delay over Liberty, slow | 1.245 | 1.449 | 1.636 | 1.809 | 2.421 |
+| Delay over Liberty, slow | 1.245 | 1.449 | 1.636 | 1.809 | 2.420 |
 
 The figures come from `signoff run signoff/padl.toml --only spec`, which runs the bench on the extracted cells. On the schematic (`cells/xor2/sweep.sp`), no pass width brought one cell within 1.10, while splitter outputs of 2.5 times `sg13g2_inv_1` did. Until such a splitter exists, count on the table delays of a select arc being 22 to 25% optimistic for a data pair on a unit-drive output.
 
 ## Building
 
-You need the machine's tools on the PATH: KLayout, Magic, Netgen, ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. Python packages are installed by `make` into `build/venv`.
+You need the machine's tools on the PATH: KLayout, Magic, Netgen, ngspice, OpenROAD, Yosys, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, ORFS under `$FLOW_HOME`, and `signoff`. Python packages are installed by `make` into `build/venv`.
 
-    make          # GDS, LEF, extracted netlists, characterisation and Liberty, under build/
-    make test     # the tests, the kit comparison, then signoff run signoff/padl.toml
+    make library  # GDS, LEF, extracted netlists, characterisation and Liberty, under build/
+    make block    # the showcase block through ORFS, with its report, pair check and function check
+    make          # both
+    make test     # both, then the tests, the kit comparison and signoff run signoff/padl.toml
 
 `make cell CELL=padl_xor2_1` rebuilds one cell, the library LEF and the cell's extracted netlist. `make views` copies the rebuilt LEF, Liberty files and skew report over the committed ones and rewrites the `specify` block of every Verilog model from the typical Liberty. CI compares the committed views with the rebuilt ones, so run it after a change to a cell and commit the result.
+
+## Placing and routing with ORFS
+
+PADL cells are placed and routed by OpenROAD-flow-scripts (ORFS) on the `ihp-sg13g2` platform, beside the kit's cells. Run `make library` in PADL first, because the GDS of the cells is only written under `build/`, never committed. Then set `PADL_ROOT` in your design's `config.mk` and include `flow/padl.mk`:
+
+    export PADL_ROOT = /path/to/padl
+    include $(PADL_ROOT)/flow/padl.mk
+
+Instantiate the PADL cells by name in your RTL, and drive both pins of every input pair from the X and X_N outputs of one PADL cell, for example a `padl_bufinv_1` on each single-rail signal. Yosys reads the PADL Liberty as hard cells. `flow/padl.mk` sets these variables:
+
+| Variable | Value | Reason |
+|---|---|---|
+| `ADDITIONAL_LEFS` | `build/lef/padl.lef` | cell abstracts |
+| `ADDITIONAL_GDS` | `build/gds/<cell>.gds` for each cell in `PADL_CELLS` | merged into the final GDS |
+| `ADDITIONAL_TYP_LIBS`, `ADDITIONAL_SLOW_LIBS` | `build/lib/padl_typ_1p20V_25C.lib`, `build/lib/padl_slow_1p08V_125C.lib` | The platform passes `ADDITIONAL_LIBS` to Yosys only, so OpenROAD would time PADL cells without arcs. |
+| `CORNERS` | `typ slow` | Without it OpenROAD reads only the typical Liberty, and `repair_design` would hold the `max_transition` of the splitter's A to typical slews. |
+| `DONT_USE_CELLS` | `padl_*` added | Neither `abc` nor OpenROAD's resizer may insert a PADL cell on its own, for example `padl_bufinv_1` as a buffer. |
+| `SKIP_PIN_SWAP` | `1` | The Liberty functions name only the true rails, so a pin swap could move one rail of a pair. |
+| `PRE_FLOORPLAN_TCL` | `flow/padl_dont_touch.tcl` | marks every PADL instance, and every net on a pin of a pair, `dont_touch` |
+
+The hook connects VDD and VSS before it sets any mark, because OpenROAD's `global_connect` skips an instance that is `dont_touch`, and the power grid stage would otherwise leave every PADL cell unpowered. Note that a marked pair is never buffered by the flow, so a pair that needs more drive must get matched kit buffers on both rails in the netlist.
+
+## The showcase block
+
+`padl_showcase` (`rtl/padl_showcase.v`) shows the flow on a small registered datapath. Kit flip-flops register the 8-bit inputs `a` and `b`, a `padl_bufinv_1` splits every input bit into a rail pair, a row of eight `padl_xor2_1` forms `x = a ^ b`, and a tree of seven `padl_xor2_1` forms the parity of the row. Both rails pass from cell to cell, and `x` and `parity` are registered again. Its constraints (`flow/padl_showcase/constraint.sdc`) give a 1.5 ns clock, so the register-to-register path through the PADL cells is the critical one.
+
+`make block` runs ORFS in `build/padl_showcase` with `NUM_CORES` (2 by default) and checks the result:
+
+| Step | Command | Fails when |
+|---|---|---|
+| place and route | ORFS with `flow/padl_showcase/config.mk` | the flow stops |
+| timing at both corners | `flow/report.tcl` in OpenROAD, once for each corner with that corner's Liberty and the routed parasitics | the script stops |
+| block report | `flow/blockreport.py`, which writes `build/padl_showcase/report.md` | OpenROAD holds no `padl_*` library cell, a critical path holds no PADL instance, a PADL pin has no arrival, or a slew at a PADL input is over its limit |
+| pair check | `flow/paircheck.py` on the final netlist | an input pair is not driven by the X and X_N outputs of one PADL cell in that orientation, through equal chains of identical kit buffers |
+| function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b` or its parity, or is `x`, over 399 fixed and fixed-seed random vectors |
+
+`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path at each corner with the cells on it, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. A run of `make block` with `NUM_CORES=2` on 2026-12-20, with the views committed here, gave:
+
+| Corner | Critical path | Data arrival | Slack | Cell area | Slew violations |
+|---|---|---|---|---|---|
+| typical | `b_q[7]` through a splitter, a row XOR and three tree XORs to `parity` | 0.770 ns | 0.817 ns | 2182.7 um2 | none |
+| slow | the same | 1.228 ns | 0.396 ns | 2182.7 um2 | none |
+
+The largest arrival difference of a pair at the slow corner was 22.0 ps, at the A pair of a tree XOR. The XOR delays on this path are Liberty delays with ideal data sources, so they are optimistic by the shared-rail penalty described above.
 
 ## Characterisation
 
@@ -66,7 +112,7 @@ Note that `$PDK` on this machine names another kit. The Makefile sets `PDK=ihp-s
 
 The library is signed off by `signoff`, a tool that this project needs and does not contain. `make test` runs `signoff run signoff/padl.toml` on the views that `make` has just built. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, with its reason, and no release is cut while that list holds a row.
 
-`signoff/padl.limits.toml` is the specification's part of the configuration and is never edited. `signoff/padl.toml` lists the cells, their views, the legal inputs of each DPL cell, the Liberty file of each corner, the rebuilt files, the shared-rail bench with its spec row, and the planted faults.
+`signoff/padl.limits.toml` is the specification's part of the configuration and is never edited. `signoff/padl.toml` lists the cells, their views, the legal inputs of each DPL cell, the Liberty file of each corner, the routed showcase block, the rebuilt files, the shared-rail bench with its spec row, and the planted faults.
 
 A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project, followed by the fault's build step, after which a named check must fail. `xor2_rails_swapped.patch` swaps B and B_N of `padl_xor2_1` in its schematic and its layout together, so that LVS still matches and only `logic` can catch it. Its build step, `make cell CELL=padl_xor2_1`, remakes only that cell.
 
@@ -79,8 +125,10 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | `cells/<function>/` | the schematic (`.cdl`), the layout script, the Verilog model, the functions that the characteriser reads (`cell.toml`), the sizing sweep of the schematic, generated reports |
 | `char/` | the characteriser, the Liberty reader and writer, the `specify` writer and the kit comparison |
 | `lef/`, `lib/` | the committed library LEF and Liberty files |
+| `rtl/` | block RTL (`padl_showcase.v`) |
+| `flow/` | the ORFS settings for PADL (`padl.mk`) and their hook (`padl_dont_touch.tcl`), one folder of settings and testbench for each block, the report script (`report.tcl`), and the block report, pair check and function check (`blockreport.py`, `paircheck.py`, `function.py`) |
 | `benches/` | limits shared by the benches and the characteriser (`limits.sp`), and the shared-rail bench (`shared_rail.sp` with its script `shared_rail.py`) |
 | `signoff/` | the sign-off configuration and the pending list |
-| `tests/` | pytest tests; `cases/` holds inputs written here, `faults/` the planted faults that `signoff` must catch |
+| `tests/` | pytest tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere (a routed netlist of the showcase), `faults/` the planted faults that `signoff` must catch |
 | `doc/` | the design review table (`design_review.rst`) |
 | `tools/` | the stage timer that CI uses to print the wall, CPU and 2-core time of each stage |
