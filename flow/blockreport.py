@@ -57,13 +57,13 @@ def arrival(text, source, line):
 def slew_violations(lines, source):
     """Pin, limit, slew and slack of every max_slew violation."""
     found = []
-    for number_, line in lines:
+    for line_number, line in lines:
         match = SLEW_ROW.fullmatch(line.strip())
         if match:
             pin, limit, slew, slack = match.groups()
             found.append((pin, float(limit), float(slew), float(slack)))
         elif line.strip() not in ("max slew", "") and not line.startswith(("Pin ", "----")):
-            raise ReportError(f"{source}:{number_}: cannot read slew line {line!r}")
+            raise ReportError(f"{source}:{line_number}: cannot read slew line {line!r}")
     return found
 
 
@@ -77,7 +77,7 @@ def read_corner(path):
 
     # run
     run = {}
-    for line_number, line in found["run"]:
+    for _, line in found["run"]:
         key, _, value = line.partition(" ")
         run.setdefault(key, []).append(value)
     if "corner" not in run:

@@ -79,7 +79,7 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 | pair check | `flow/paircheck.py` on the final netlist | an input pair is not driven by the X and X_N outputs of one PADL cell in that orientation, through equal chains of identical kit buffers |
 | function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b` or its parity, or is `x`, over 399 fixed and fixed-seed random vectors |
 
-`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path at each corner with the cells on it, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. A run of `make block` with `NUM_CORES=2` on 2026-12-20, with the views committed here, gave:
+`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path at each corner with the cells on it, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The CI run of commit b0ec163 (`make block` with `NUM_CORES=2`) gave:
 
 | Corner | Critical path | Data arrival | Slack | Cell area | Slew violations |
 |---|---|---|---|---|---|
