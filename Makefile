@@ -20,7 +20,6 @@ CHAR := $(wildcard char/*.py)
 LIBS := $(CORNERS:%=build/lib/padl_%.lib)
 SKEW := $(foreach c,$(SPLITTERS),build/cells/$(call function,$(c))/skew.md)
 PLATFORM_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
-KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 LIBS_typ := $(PLATFORM_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib build/lib/padl_typ_1p20V_25C.lib
 LIBS_slow := $(PLATFORM_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib build/lib/padl_slow_1p08V_125C.lib
 RESULTS = build/$(1)/results/ihp-sg13g2/$(1)/base
@@ -80,9 +79,9 @@ build/%/flow.done: rtl/%.v flow/%/config.mk flow/%/constraint.sdc flow/padl.mk f
 		|| { tail -n 40 build/$*/flow.txt; exit 1; }
 	touch $@
 
-# report at both corners, then the pair and function checks on the final netlist
 .SECONDARY: $(BLOCKS:%=build/%/flow.done)
 
+# report at both corners, then the pair and function checks on the final netlist
 build/%/checked: build/%/flow.done flow/report.tcl flow/blockreport.py flow/paircheck.py flow/function.py \
 		flow/%/testbench.v $(wildcard cells/*/padl_*.v)
 	$(foreach corner,typ slow,REPORT_ODB=$(call RESULTS,$*)/6_final.odb REPORT_SDC=$(call RESULTS,$*)/6_final.sdc \
@@ -92,7 +91,7 @@ build/%/checked: build/%/flow.done flow/report.tcl flow/blockreport.py flow/pair
 	$(PYTHON) flow/blockreport.py build/$*/report_typ.txt build/$*/report_slow.txt --skew-corner slow \
 		--block $* -o build/$*/report.md
 	$(PYTHON) flow/paircheck.py $(call RESULTS,$*)/6_final.v --liberty build/lib/padl_typ_1p20V_25C.lib \
-		--kit-liberty $(KIT_LIB)
+		--kit-liberty $(PLATFORM_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 	$(PYTHON) flow/function.py $(call RESULTS,$*)/6_final.v --testbench flow/$*/testbench.v \
 		--top $*_testbench -o build/$*/function
 	touch $@

@@ -88,9 +88,12 @@ def read_corner(path):
         checks = json.loads("\n".join(line for _, line in found["path"]))["checks"]
     except (ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{source}: cannot read the critical path: {error}") from None
-    if len(checks) != 1 or "source_path" not in checks[0]:
+    if len(checks) != 1 or not isinstance(checks[0], dict):
         raise ReportError(f"{source}: expected one critical path, found {len(checks)}")
-    path_points = checks[0]["source_path"]
+    path_points = checks[0].get("source_path")
+    if any(key not in checks[0] for key in ("startpoint", "endpoint", "data_arrival_time", "slack")) \
+            or not path_points or any(key not in point for point in path_points for key in ("pin", "arrival", "slew")):
+        raise ReportError(f"{source}: the critical path lacks a point or a figure")
 
     # area
     area = [line.split() for _, line in found["area"]]

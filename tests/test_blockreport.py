@@ -191,6 +191,8 @@ def test_stage_delay_by_hand():
     ("\n== end", "\nrow[0].u_xor/A padl_xor2_1 input 0.7 0.7 1 yes\n== end", "cannot read pin line"),
     ('{"checks": [', '{"checks": [[', "critical path"),
     ("corner slow\n", "", "names no corner"),
+    ('"slack"', '"margin_of_slack"', "lacks a point or a figure"),
+    ('"pin": "b_q[7]$_DFF_P_/Q"', '"name": "b_q[7]$_DFF_P_/Q"', "lacks a point or a figure"),
     ("\n== end", "", "sections"),
 ])
 def test_garbled_report_fails(tmp_path, old, new, message):

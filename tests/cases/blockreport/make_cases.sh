@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/../../.."
 results=${1:-build/padl_showcase/results/ihp-sg13g2/padl_showcase/base}
 cases=tests/cases/blockreport
-kit=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+kit=$FLOW_HOME/platforms/ihp-sg13g2/lib
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
@@ -16,6 +16,9 @@ report() {
   REPORT_ODB=$results/6_final.odb REPORT_SDC=$sdc REPORT_SPEF=$results/6_final.spef \
     REPORT_LIBS="$*" REPORT_CORNER=$corner REPORT_OUT=$cases/$name.txt \
     openroad -exit -no_init -no_splash flow/report.tcl > "$work/$name.out" 2>&1
+
+  # Name the platform by its variable, as the Makefile does
+  sed -i "s#$FLOW_HOME/#\$FLOW_HOME/#" "$cases/$name.txt"
 }
 
 # constraints with one line added
