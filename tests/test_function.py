@@ -114,11 +114,16 @@ def test_wrong_output_net_fails(capsys, tmp_path):
         assert "x" not in got and got[7 - 2] == got[7 - 3]
 
 
-def test_timeout_fails(capsys, tmp_path):
-    status, lines, errors = run(capsys, tmp_path, ROUTED, "--define", "CYCLE_LIMIT=10")
-    progress(f"cycle limit of 10: {[line for line in lines if line.startswith('FUNCTION')]}")
-    assert status == 1 and errors == ""
-    assert "FUNCTION FAIL timeout cycles=10" in lines
+@pytest.mark.parametrize("limit, passing", [(10, False), (400, False), (401, True)])
+def test_cycle_limit(capsys, tmp_path, limit, passing):
+    # 399 vectors and a latency of two take 401 clock cycles
+    status, lines, errors = run(capsys, tmp_path, ROUTED, "--define", f"CYCLE_LIMIT={limit}")
+    progress(f"cycle limit of {limit}: {[line for line in lines if line.startswith('FUNCTION')]}")
+    assert errors == ""
+    if passing:
+        assert status == 0 and "FUNCTION PASS vectors=399" in lines
+    else:
+        assert status == 1 and f"FUNCTION FAIL timeout cycles={limit}" in lines
 
 
 # checks that cannot run

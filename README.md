@@ -75,7 +75,7 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 |---|---|---|
 | place and route | ORFS with `flow/padl_showcase/config.mk` | the flow stops |
 | timing at both corners | `flow/report.tcl` in OpenROAD, once for each corner with that corner's Liberty and the routed parasitics | the script stops |
-| block report | `flow/blockreport.py`, which writes `build/padl_showcase/report.md` | OpenROAD holds no `padl_*` library cell, a critical path holds no PADL instance, a PADL pin has no arrival, or a slew at a PADL input is over its limit |
+| block report | `flow/blockreport.py`, which writes `build/padl_showcase/report.md` | OpenROAD holds no `padl_*` library cell, a critical path holds no PADL instance, a PADL pin has no arrival, a PADL instance or pair net is not `dont_touch`, or a slew at a PADL input is over its limit |
 | pair check | `flow/paircheck.py` on the final netlist | an input pair is not driven by the X and X_N outputs of one PADL cell in that orientation, through equal chains of identical kit buffers |
 | function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b` or its parity, or is `x`, over 399 fixed and fixed-seed random vectors |
 
