@@ -42,7 +42,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        the swapped-pair case ``tests/cases/paircheck/swapped.v``, which must
        fail, and ``tests/test_function.py`` the routed netlist with one pair's
        rails exchanged, which must fail. The function check of the study
-       blocks is not built yet (step 7), and its pending row is
+       blocks is not built yet (step 8), and its pending row is
        ``plan:check:function``.
    * - R2
      - The ihp-sg13g2 platform does not pass ``ADDITIONAL_LIBS`` on to
@@ -61,7 +61,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        (``tests/cases/blockreport/no_padl_liberty.txt``), and
        ``test_critical_path_without_padl_fails`` one whose critical path ends
        at an output port. The same check on the PADL builds of the study is
-       not built yet (step 7). Its pending row is
+       not built yet (step 8). Its pending row is
        ``plan:check:padl_in_timing``.
    * - R3
      - When the design is flattened and ``abc`` runs first, ``extract_fa``
@@ -72,7 +72,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - The RTL writes ``fa``, ``sel`` and ``sumx`` module instances, and the
        Yosys script keeps the hierarchy through ``extract_fa -fa`` and the
        techmap. Flattening, folding and ``abc`` come only after them.
-     - The count check after mapping is not built yet (step 7). Its pending
+     - The count check after mapping is not built yet (steps 8 and 9). Its pending
        row is ``plan:check:count``.
    * - R4
      - When a kit inverter drives four chained ``padl_tgprop_1`` cells, STA
@@ -85,7 +85,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        sets the limit on transmission gates between restoring stages, and a
        netlist check applies that limit to every block.
      - The mux-logic cross-check and the stage-limit check, with a case one
-       stage past the limit, are not built yet (step 10). Their pending row is
+       stage past the limit, are not built yet (step 12). Their pending row is
        ``plan:check:muxlogic_cross``.
    * - R5
      - If ``make`` wrote the LEF and Liberty files in place, CI would overwrite
@@ -120,7 +120,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        arrival difference of every PADL input pair of ``padl_showcase`` at the
        slow corner to ``build/padl_showcase/report.md``. The same report on
        the study blocks (``plan:check:rail_skew_report``) and the bench
-       (``plan:bench:rail_skew``) are not built yet (steps 7 and 8).
+       (``plan:bench:rail_skew``) are not built yet (steps 8 and 10).
    * - R7
      - Cut at a ``max_capacitance`` of 0.02 pF, the kit's load index leaves a
        mux-logic cell with a single load point. Its table then shows no load
@@ -173,7 +173,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - All five blocks are budgeted and run with ``NUM_CORES=1``, and the
        kit-only blocks start with CI, in parallel with characterisation. Every
        study SDC uses a 0.6 ns virtual clock.
-     - The study stage time printed by CI is not built yet (step 7).
+     - The study stage time printed by CI is not built yet (steps 8 and 9).
    * - R12
      - The budget added up to exactly 60 minutes and was measured on 8 cores.
        A run of 40 minutes on 8 cores can take more than 60 on 2 cores and end
@@ -209,7 +209,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        committed, generated file instead of being redone in every run. CI
        characterises three fixed cells from it again and fails if a table
        moves by more than 1%, within a budget row of 2 minutes.
-     - The freshness check and its stage time are not built yet (step 7).
+     - The freshness check and its stage time are not built yet (step 9).
        Its pending row is ``plan:check:kitlib_freshness``.
    * - S3
      - On a real ``padl_bufinv_1`` driving the B pair, one DPL XOR is already
@@ -255,7 +255,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        The ripple target is expected to stay in the pending list with its
        measured value.
      - The carry-chain bench on extracted cells, with the chain's own loads, is
-       not built yet (step 8). Its pending row is ``plan:bench:carry_chain``.
+       not built yet (step 6). Its pending row is ``plan:bench:carry_chain``.
    * - S6
      - The CCS forecast counted only the carry stages and left out the splitter
        and XOR ahead of the chain (130 to 190 ps) and the 17 select loads at
@@ -266,8 +266,8 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - A forecast is now taken from a deck of the whole path, with the front
        end and the real select load. Bench nets are named so that no internal
        net matches a port when case is ignored.
-     - The STA cross-check of the study is not built yet (step 7). Its pending
-       row is ``plan:check:sta_cross``.
+     - The ngspice path check of the study is not built yet (step 8). Its pending
+       row is ``plan:check:path``.
    * - S7
      - The first design of ``adder32_ccs`` rippled 16 carry stages in each half and
        selected the upper half once. That is a carry-select adder, not the
@@ -278,7 +278,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - ``adder32_ccs`` follows the structure of "A 1.5ns 32b CMOS ALU in Double
        Pass-Transistor Logic" (Figs. 3 and 4), with conditional carries in
        4-bit groups that are selected again across groups.
-     - The adder study and its count check are not built yet (step 7). Their
+     - The adder study and its count check are not built yet (step 9). Their
        pending rows are ``plan:study:adder32_ccs:path`` and
        ``plan:check:count``.
    * - S8
@@ -290,9 +290,9 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - Sharing is bounded by the data-pin fan-out limit from the shared-rail
        bench. A start-up bench ramps the supply of a showcase slice at both
        corners, with each data rail on the driver that it has in the block.
-     - The fan-out check on every block is not built yet (step 7), and its
+     - The fan-out check on every block is not built yet (step 8), and its
        pending row is ``plan:review2:2``. The start-up bench is not built yet
-       (step 8), and its pending row is ``plan:bench:start_up``.
+       (step 10), and its pending row is ``plan:bench:start_up``.
    * - S9
      - The trial RTL built the upper 16-bit half once for each carry-in, which
        gave 137 ``padl_ccs_1``, 24 of them in duplicate group chains and 8 with
@@ -304,7 +304,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        built twice, its group chains once, and a stage with a constant select
        has no multiplexer. The count check gives the count that follows from
        the RTL.
-     - The count check of the study is not built yet (step 7). Its pending row
+     - The count check of the study is not built yet (step 9). Its pending row
        is ``plan:check:count``.
    * - S10
      - ``extract_fa`` recognises the three-input sum XORs of the CCS adder but
@@ -317,7 +317,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        output pair of a carry cell that drives the select or data pair of
        another carry cell or of a sum XOR.
      - The count check, with a case that leaves one sum on a kit XOR, is not
-       built yet (step 7). Its pending row is ``plan:check:count``.
+       built yet (step 9). Its pending row is ``plan:check:count``.
    * - S11
      - R3's test asked for 48 ``padl_fa_1`` and 17 ``padl_ccs_1`` in the CCS
        adder, counts that the look-ahead RTL never gives, and that RTL has no
@@ -326,7 +326,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - The ripple RTL keeps one ``fa`` for each bit while the CCS RTL is built
        from ``sel`` and ``sumx`` instances, and R3's test gives the counts of
        each.
-     - The count check of the study is not built yet (step 7). Its pending row
+     - The count check of the study is not built yet (step 9). Its pending row
        is ``plan:check:count``.
    * - S12
      - The characteriser simulates full tables only for the side state with
@@ -351,7 +351,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        project's characterisation of their ``signoff extract`` netlists. PADL
        meets the target only if its path is shorter under both sets of
        Liberty.
-     - The second timing of the study is not built yet (step 7). Its pending
+     - The second timing of the study is not built yet (step 9). Its pending
        row is ``plan:review2:1``.
    * - C2 (second review, case 2)
      - While one input of a DPL cell switches, a quiet data rail is loaded
@@ -368,7 +368,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        ``data_fanout``) simulates the A-to-X arc of ``padl_xor2_1`` again at
        both corners with its B pair on a real ``padl_bufinv_1``. Its limit is
        not met yet (pending row ``padl:spec:data_fanout``). The fan-out check
-       in every block is not built yet (step 7), and its pending row is
+       in every block is not built yet (step 8), and its pending row is
        ``plan:review2:2``.
    * - C3 (second review, case 3)
      - Nothing in a ``$fa`` cell says which of its inputs is the carry, so the
@@ -379,7 +379,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        ``CI``/``CI_N``. The count check fails when a ``CO``/``CO_N`` pair
        between two full adders ends on any other pins.
      - The ordered map and this part of the count check are not built yet
-       (step 7). Their pending row is ``plan:review2:3``.
+       (step 8). Their pending row is ``plan:review2:3``.
    * - C4 (second review, case 4)
      - Matched kit buffers on both rails are the design's way to drive a heavy
        pair, but the pair check as first written rejects any netlist that
@@ -394,7 +394,7 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        ``tests/test_paircheck.py`` passes
        ``tests/cases/paircheck/matched_buffers.v`` and fails
        ``one_buffered.v`` and ``different_buffers.v``. It runs on the
-       showcase block. Running it on every study block is step 7, and its
+       showcase block. Running it on every study block is step 8, and its
        pending row is ``plan:review2:4``.
    * - S13
      - The hook marked PADL instances ``dont_touch`` before the power grid
@@ -422,3 +422,44 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - The block stage time that ``.ci/run`` prints. A redrawn cell with
        open Metal2 above A and below A_N is pending as
        ``cell:padl_xor2_1:pin_access``.
+   * - S15
+     - OpenROAD's ``write_path_spice`` (26Q2) stopped with signal 11 on the
+       worst showcase path, which enters ``row[7].u_xor`` through ``B_N``. It
+       looks the path's input pin up in the output's Liberty function, which
+       names only the true rails, so every reported path through an ``_N``
+       pin would do the same.
+     - high
+     - The project's own path script writes the PADL stages from the routed
+       netlist and SPEF. A crash or a missing deck fails the check.
+     - The path check of the study is not built yet (step 8). Its pending row
+       is ``plan:check:path``, and it must hold a case on the showcase path
+       through ``B_N``.
+   * - S16
+     - On a path forced through true pins, ``write_path_spice`` held ``A``,
+       ``A_N`` and ``B_N`` of the ``B`` to ``X`` stage at 0 V, because a pin
+       that the function does not name counts as unknown. The pass node was
+       then fought between ``B`` and the grounded ``B_N``, and ``X`` never
+       switched. The tool also takes the side state from the first
+       sensitising cube, not from the ``when`` arc that set the delay.
+     - high
+     - Both rails of every pair are connected through their routed nets with
+       every side load, and each static pair is held on its real driver at the
+       state of the reported ``when`` arc. A deck fails unless every pair is
+       complementary at its start and at its end.
+     - The path check is not built yet (step 8). Its pending row is
+       ``plan:check:path``, and it must hold a case whose pair is not
+       complementary.
+   * - S17
+     - With both corners' Liberty files loaded, as ``CORNERS = typ slow``
+       does, the slow-corner deck of a 1.23 ns path had all its supply
+       sources and input edges at 1.200 V. The kit's Liberty has no
+       ``voltage_map``, and the tool took the supply of the first library
+       that it read.
+     - high
+     - Each corner's deck is written in a session that reads only that
+       corner's Liberty files, and a deck with a source other than that
+       corner's VDD fails.
+     - The path check is not built yet (step 8). Its pending row is
+       ``plan:check:path``, and it must hold a case at the wrong supply.
+       The chain bench (``benches/chain.py``) already times each corner in an
+       OpenSTA session that reads only that corner's Liberty files.
