@@ -43,6 +43,18 @@ def test_routed_corners_pass(tmp_path):
     assert "## Rail arrival difference, typ" not in text
 
 
+@pytest.mark.parametrize("reports", [("no_padl_liberty", "slow"), ("typ", "slew_everywhere")])
+def test_faulty_corner_exits_1(tmp_path, capsys, reports):
+    print(f"blockreport exit status with the fault in {reports}", flush=True)
+    output = tmp_path / "report.md"
+    code = blockreport.main([*(str(CASES / f"{name}.txt") for name in reports), "--skew-corner", "slow",
+                             "--block", "padl_showcase", "-o", str(output)])
+    printed = capsys.readouterr().out
+    assert code == 1
+    assert "blockreport: FAIL " in printed and "- FAIL " in output.read_text()
+    assert "- PASS" not in output.read_text()
+
+
 def test_liberty_left_out_fails():
     faults = blockreport.judge(corner("no_padl_liberty"))
     assert any("no padl_* library cell" in fault for fault in faults)
