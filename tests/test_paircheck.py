@@ -172,6 +172,26 @@ def test_missing_liberty_fails(tmp_path, capsys):
     assert "padl.lib is missing" in errors
 
 
+@pytest.mark.parametrize("old, new", [
+    ("module padl_showcase (clk,", "wire padl_showcase (clk,"),
+    ("module padl_showcase (clk,", "padl_showcase (clk,"),
+    ("module padl_showcase (clk,", "module (clk,"),
+    ("module padl_showcase (clk,", "module padl_showcase (clk,,"),
+    ("module padl_showcase (clk,", "module padl_showcase ((clk,"),
+    ("module padl_showcase (clk,", "module padl_showcase (clk[0],"),
+    ("    x);\n input clk;", "    x;\n input clk;"),
+    ("    x);\n input clk;", "    x) x;\n input clk;")])
+def test_bad_module_header_fails(tmp_path, capsys, old, new):
+    text = (CASES / "good.v").read_text()
+    assert text.count(old) == 1
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text(text.replace(old, new))
+    status, _, summary, errors = run(capsys, netlist)
+    progress(f"bad module header {new.splitlines()[0]!r}: {errors.strip()}")
+    assert status == 2 and summary == []
+    assert "6_final.v:1: expected a module header" in errors
+
+
 @pytest.mark.parametrize("old, new, says, line", [
     (" sg13g2_buf_1 input1 (.A(a[0]),\n    .X(net1));",
      " sg13g2_buf_1 input1 (.A(a[0])\n    .X(net1));", "cannot read", None),
