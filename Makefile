@@ -82,8 +82,8 @@ build/%/flow.done: rtl/%.v flow/%/config.mk flow/%/constraint.sdc flow/padl.mk f
 .SECONDARY: $(BLOCKS:%=build/%/flow.done)
 
 # report at both corners, then the pair and function checks on the final netlist
-build/%/checked: build/%/flow.done flow/report.tcl flow/blockreport.py flow/paircheck.py flow/function.py \
-		flow/%/testbench.v $(wildcard cells/*/padl_*.v)
+build/%/checked: build/%/flow.done flow/report.tcl flow/blockreport.py flow/paircheck.py flow/fanout.toml \
+		flow/function.py flow/%/testbench.v $(wildcard cells/*/padl_*.v) $(wildcard cells/*/cell.toml)
 	$(foreach corner,typ slow,REPORT_ODB=$(call RESULTS,$*)/6_final.odb REPORT_SDC=$(call RESULTS,$*)/6_final.sdc \
 		REPORT_SPEF=$(call RESULTS,$*)/6_final.spef REPORT_LIBS="$(LIBS_$(corner))" REPORT_CORNER=$(corner) \
 		REPORT_OUT=build/$*/report_$(corner).txt openroad -exit -no_init -no_splash flow/report.tcl \
@@ -91,7 +91,7 @@ build/%/checked: build/%/flow.done flow/report.tcl flow/blockreport.py flow/pair
 	$(PYTHON) flow/blockreport.py build/$*/report_typ.txt build/$*/report_slow.txt --skew-corner slow \
 		--block $* -o build/$*/report.md
 	$(PYTHON) flow/paircheck.py $(call RESULTS,$*)/6_final.v --liberty build/lib/padl_typ_1p20V_25C.lib \
-		--kit-liberty $(PLATFORM_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+		--kit-liberty $(PLATFORM_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib --fanout flow/fanout.toml
 	$(PYTHON) flow/function.py $(call RESULTS,$*)/6_final.v --testbench flow/$*/testbench.v \
 		--top $*_testbench -o build/$*/function
 	touch $@

@@ -3,6 +3,7 @@
 import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,6 +15,8 @@ TOKEN = re.compile(r"\s+|//[^\n]*|/\*.*?\*/|\\\S+|[A-Za-z_][\w$]*|\d+'[bdhoBDHO]
                    re.S)
 SIMPLE = re.compile(r"[A-Za-z_][\w$]*")
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign"}
+CELLS = ROOT / "cells"
+CELL_NAME = re.compile(r"padl_([a-z0-9]+)_(\d+)")
 
 # statement forms, one letter a word: k keyword, n name, 0 number, c constant
 REFERENCE = r"(?:n(?:\[0\])?|c)"
@@ -24,6 +27,10 @@ INSTANCE = re.compile(rf"nn\((?:\.n\({REFERENCE}?\)(?:,\.n\({REFERENCE}?\))*)?\)
 
 
 class NetlistError(ValueError):
+    pass
+
+
+class TableError(ValueError):
     pass
 
 
@@ -142,6 +149,68 @@ def read_cells(paths):
             for path in paths for cell in libread.read(path).all("cell")}
 
 
+def input_pairs(pins):
+    """True pins of the input pairs of a cell."""
+    return sorted(pin for pin, (direction, _) in pins.items()
+                  if direction == "input" and pins.get(pin + "_N", ("",))[0] == "input")
+
+
+def is_splitter(pins):
+    """A rail splitter makes an output pair from single-rail inputs."""
+    outputs = [pin for pin, (direction, _) in pins.items()
+               if direction == "output" and pins.get(pin + "_N", ("",))[0] == "output"]
+    return bool(outputs) and not input_pairs(pins)
+
+
+def read_limits(path):
+    """Data-pin fan-out limit of each splitter drive and the run that gave it."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"fan-out table {path} is missing")
+    try:
+        table = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: cannot read the fan-out table: {error}") from None
+    limits = {}
+    for cell, entry in table.items():
+        if not isinstance(entry, dict) or set(entry) != {"data_pairs", "run"}:
+            raise TableError(f"{path}: {cell} must be a table of exactly data_pairs and run")
+        count, run = entry["data_pairs"], entry["run"]
+        if type(count) is not int or count < 0:
+            raise TableError(f"{path}: data_pairs of {cell} is {count!r}, not a whole number of 0 or more")
+        if not isinstance(run, str) or not run.strip():
+            raise TableError(f"{path}: {cell} names no run")
+        limits[cell] = (count, run)
+    if not limits:
+        raise TableError(f"{path} holds no limit")
+    return limits
+
+
+def read_data_pins(padl, folder=CELLS):
+    """Data pins of every PADL cell, from data_pins in its cells/<function>/cell.toml."""
+    found = {}
+    for cell, pins in sorted(padl.items()):
+        pairs, match = input_pairs(pins), CELL_NAME.fullmatch(cell)
+        path = folder / match.group(1) / "cell.toml" if match else None
+        entry = None
+        if path is not None and path.is_file():
+            try:
+                table = tomllib.loads(path.read_text()).get(cell)
+            except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+                raise TableError(f"{path}: cannot read: {error}") from None
+            entry = table.get("data_pins") if isinstance(table, dict) else None
+
+        # A cell without an input pair has no data pins to declare.
+        if entry is None and pairs:
+            raise TableError(f"{path or cell}: no data_pins for {cell}, which has input pairs {pairs}")
+        entry = [] if entry is None else entry
+        if not isinstance(entry, list) or not all(isinstance(pin, str) for pin in entry) \
+                or len(set(entry)) != len(entry) or not set(entry) <= set(pairs):
+            raise TableError(f"{path}: data_pins of {cell} is {entry!r}, not a list of its input pairs {pairs}")
+        found[cell] = set(entry)
+    return found
+
+
 def find_buffers(kit):
     """Input pin of each kit cell whose only output is exactly its only input."""
     buffers = {}
@@ -234,30 +303,66 @@ def describe(rail, found):
     return text + (f" via {', '.join(reversed(chain))}" if chain else "")
 
 
-def check(design, report=say):
+def splitters_on(design, true, complement):
+    """Splitter instances that the rails of a pair trace back to."""
+    ends = {found[0][0] for found in (true, complement) if found[0]}
+    return sorted(name for name in ends if is_splitter(design.padl.get(design.netlist.instances[name][0], {})))
+
+
+def drive(design, splitters, loads, limits):
+    """Count and limit of each splitter under a data pair, as text, and the faults of the drive rule."""
+    text, faults = "", []
+    for name in splitters:
+        cell, count = design.netlist.instances[name][0], loads[name]
+        limit = limits.get(cell, (None,))[0]
+        text += f", {count} data pair{'s' if count != 1 else ''} on {name} ({cell}, limit " \
+                f"{'none' if limit is None else limit})"
+        if limit is None:
+            faults.append(f"{cell} has no data-pin fan-out limit")
+        elif count > limit:
+            faults.append(f"over the data-pin fan-out limit of {name}")
+    return text, faults
+
+
+def check(design, data_pins, limits, report=say):
     """Pair count and failure count over every input pair of every PADL instance."""
-    pairs = failed = 0
+    failed = 0
     found = [(name, cell, connections) for name, (cell, connections) in design.netlist.instances.items()
              if cell in design.padl or cell.startswith("padl_")]
     if not found:
         report(f"FAIL {design.netlist.path}: no PADL instance")
+
+    # trace each input pair
+    pairs = []
     for name, cell, connections in found:
         if cell not in design.padl:
             report(f"FAIL {name} {cell}: cell not in the PADL Liberty")
             failed += 1
             continue
-
-        # check each input pair
-        pins = design.padl[cell]
-        for pin in sorted(p for p, (direction, _) in pins.items()
-                          if direction == "input" and pins.get(p + "_N", ("",))[0] == "input"):
+        if is_splitter(design.padl[cell]) and cell not in limits:
+            report(f"FAIL {name} {cell}: splitter has no data-pin fan-out limit")
+            failed += 1
+        for pin in input_pairs(design.padl[cell]):
             true, complement = (trace(design, connections.get(rail)) for rail in (pin, pin + "_N"))
-            fault = verdict(design, pin, true, complement)
-            pairs += 1
-            failed += fault is not None
-            report(f"{'FAIL' if fault else 'PASS'} {name} {cell} {pin}/{pin}_N: "
-                   f"{describe(pin, true)}, {describe(pin + '_N', complement)}" + (f": {fault}" if fault else ""))
-    return pairs, failed
+            splitters = splitters_on(design, true, complement) if pin in data_pins[cell] else []
+            pairs.append((name, cell, pin, true, complement, splitters))
+
+    # count the data pairs on each splitter
+    loads = {}
+    for *_, splitters in pairs:
+        for splitter in splitters:
+            loads[splitter] = loads.get(splitter, 0) + 1
+
+    # judge each pair
+    for name, cell, pin, true, complement, splitters in pairs:
+        fault = verdict(design, pin, true, complement)
+        text, faults = drive(design, splitters, loads, limits)
+        faults = ([fault] if fault else []) + faults
+        failed += bool(faults)
+        report(f"{'FAIL' if faults else 'PASS'} {name} {cell} {pin}/{pin}_N: "
+               f"{describe(pin, true)}, {describe(pin + '_N', complement)}{text}"
+               + (f": {'; '.join(faults)}" if faults else ""))
+    return len(pairs), failed
 
 
 def main(argv=None):
@@ -265,10 +370,13 @@ def main(argv=None):
     parser.add_argument("netlist")
     parser.add_argument("--liberty", action="append", required=True, help="PADL Liberty, may be repeated")
     parser.add_argument("--kit-liberty", required=True)
+    parser.add_argument("--fanout", required=True, help="data-pin fan-out limits of the splitters")
     arguments = parser.parse_args(argv)
     try:
         padl = read_cells(arguments.liberty)
         kit = read_cells([arguments.kit_liberty])
+        limits = read_limits(arguments.fanout)
+        data_pins = read_data_pins(padl)
         netlist = read_netlist(arguments.netlist)
     except (ValueError, OSError) as error:
         print(f"paircheck: {error}", file=sys.stderr)
@@ -277,7 +385,9 @@ def main(argv=None):
     design = Design(netlist, padl, kit)
     say(f"paircheck: {netlist.path}: {len(netlist.instances)} instances, "
         f"{len(padl)} PADL cells, {len(design.buffers)} kit buffers")
-    pairs, failed = check(design)
+    for cell, (limit, run) in sorted(limits.items()):
+        say(f"paircheck: data-pin fan-out limit of {cell}: {limit} ({run})")
+    pairs, failed = check(design, data_pins, limits)
     say(f"pair check: {pairs} pairs, {failed} failed")
     return 0 if pairs and not failed else 1
 

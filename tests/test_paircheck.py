@@ -3,6 +3,7 @@
 import importlib.util
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -11,6 +12,10 @@ from tests.conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "paircheck"
 PADL = ROOT / "lib" / "padl_typ_1p20V_25C.lib"
+BUFINV_4 = CASES / "bufinv_4.lib"
+FANOUT = CASES / "fanout.toml"
+PROJECT_FANOUT = ROOT / "flow" / "fanout.toml"
+ROUTED = ROOT / "tests" / "fixtures" / "function" / "showcase_6_final.v"
 KIT = (Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
        / "sg13g2_stdcell_typ_1p20V_25C.lib")
 PAIR = re.compile(r"(PASS|FAIL) (\S+) \S+ (\w+/\w+_N): ")
@@ -24,9 +29,10 @@ def progress(message):
     print(f"test_paircheck: {message}", flush=True)
 
 
-def run(capsys, netlist, liberty=PADL):
+def run(capsys, netlist, liberty=(PADL, BUFINV_4), fanout=FANOUT):
     """Exit status, the line of each pair by instance and pair, the summary and the errors."""
-    status = paircheck.main([str(netlist), "--liberty", str(liberty), "--kit-liberty", str(KIT)])
+    status = paircheck.main([str(netlist), *(f"--liberty={path}" for path in liberty), "--kit-liberty", str(KIT),
+                             "--fanout", str(fanout)])
     printed = capsys.readouterr()
     lines = printed.out.splitlines()
     pairs = {(match.group(2), match.group(3)): line for line in lines if (match := PAIR.match(line))}
@@ -34,12 +40,12 @@ def run(capsys, netlist, liberty=PADL):
     return status, pairs, summary, printed.err
 
 
-def assert_verdicts(capsys, case, count, faults):
+def assert_verdicts(capsys, case, count, faults, fanout=FANOUT, failed=None):
     """Every pair of a case passes except the faults, each failing with its reason."""
-    status, pairs, summary, errors = run(capsys, CASES / case)
+    status, pairs, summary, errors = run(capsys, case if isinstance(case, Path) else CASES / case, fanout=fanout)
     assert errors == ""
     assert len(pairs) == count
-    assert summary == [f"pair check: {count} pairs, {len(faults)} failed"]
+    assert summary == [f"pair check: {count} pairs, {len(faults) if failed is None else failed} failed"]
     assert status == (1 if faults else 0)
     for key, line in pairs.items():
         if key in faults:
@@ -85,8 +91,15 @@ def test_padl_pairs_from_liberty():
 def test_correct_netlist_passes(capsys):
     pairs = assert_verdicts(capsys, "good.v", 6, {})
     progress("splitters into a row of XORs and XOR outputs into XOR pairs pass")
-    assert "A from \\split[1].u_a/X, A_N from \\split[1].u_a/X_N" in pairs[("\\row[1].u_xor", "A/A_N")]
-    assert "B from \\row[1].u_xor/X, B_N from \\row[1].u_xor/X_N" in pairs[("\\tree[1].u_xor", "B/B_N")]
+    assert pairs[("\\row[1].u_xor", "A/A_N")].endswith("A from \\split[1].u_a/X, A_N from \\split[1].u_a/X_N")
+    assert pairs[("\\row[1].u_xor", "B/B_N")].endswith(
+        "B_N from \\split[1].u_b/X_N, 1 data pair on \\split[1].u_b (padl_bufinv_4, limit 2)")
+    assert pairs[("\\tree[1].u_xor", "B/B_N")].endswith("B from \\row[1].u_xor/X, B_N from \\row[1].u_xor/X_N")
+
+
+def test_correct_netlist_passes_the_project_table(capsys):
+    progress(f"the correct netlist against {PROJECT_FANOUT}")
+    assert_verdicts(capsys, "good.v", 6, {}, fanout=PROJECT_FANOUT)
 
 
 def test_matched_buffers_pass(capsys):
@@ -149,6 +162,188 @@ def test_loop_of_assigns_fails(capsys):
     assert paircheck.trace(design, "loop")[2] == "loops through loop"
 
 
+# drive rule
+
+def test_unit_splitter_on_a_data_pair_fails(capsys):
+    pairs = assert_verdicts(capsys, "unit_on_data.v", 2, {
+        ("\\row[0].u_xor", "B/B_N"): "1 data pair on \\split[0].u_b (padl_bufinv_1, limit 0): "
+                                      "over the data-pin fan-out limit of \\split[0].u_b"})
+    progress("padl_bufinv_1 fails on one data pair and passes on a select pair")
+    assert "data pair" not in pairs[("\\row[0].u_xor", "A/A_N")]
+
+
+def test_splitter_at_its_limit_passes(capsys):
+    pairs = assert_verdicts(capsys, "at_limit.v", 6, {})
+    progress("padl_bufinv_4 passes at its limit of 2, with a select pair beside them")
+    for instance in ("\\row[0].u_xor", "\\row[1].u_xor"):
+        assert pairs[(instance, "B/B_N")].endswith(", 2 data pairs on \\split[0].u_b (padl_bufinv_4, limit 2)")
+    assert pairs[("\\row[2].u_xor", "A/A_N")].endswith("A_N from \\split[0].u_b/X_N")
+    assert pairs[("\\row[2].u_xor", "B/B_N")].endswith(", 1 data pair on \\split[1].u_b (padl_bufinv_4, limit 2)")
+
+
+def test_splitter_past_its_limit_fails(capsys):
+    fault = ("3 data pairs on \\split[0].u_b (padl_bufinv_4, limit 2): "
+             "over the data-pin fan-out limit of \\split[0].u_b")
+    pairs = assert_verdicts(capsys, "past_limit.v", 6, {(f"\\row[{i}].u_xor", "B/B_N"): fault for i in range(3)})
+    progress("padl_bufinv_4 fails one pair past its limit, counting a pair behind kit buffers")
+    assert "B from \\split[0].u_b/X via sg13g2_buf_1" in pairs[("\\row[2].u_xor", "B/B_N")]
+
+
+def test_pair_on_two_splitters_counts_on_both(capsys):
+    # Each XOR has one rail on each splitter, the padl_bufinv_4 on B of one and on B_N of the other
+    loads = ", 2 data pairs on \\split[0].u_b (padl_bufinv_4, limit 2), 2 data pairs on \\split[1].u_b " \
+            "(padl_bufinv_1, limit 0)"
+    fault = f"{loads}: rails driven by two instances; over the data-pin fan-out limit of \\split[1].u_b"
+    assert_verdicts(capsys, "split_rails.v", 4, {("\\row[0].u_xor", "B/B_N"): fault,
+                                                 ("\\row[1].u_xor", "B/B_N"): fault})
+    progress("a pair split over two splitters counts on both and fails on the one past its limit")
+
+
+@pytest.mark.parametrize("case, cell, splitters, faults", [
+    ("at_limit.v", "padl_bufinv_4", ["\\split[0].u_b", "\\split[1].u_b"],
+     {("\\row[0].u_xor", "B/B_N"), ("\\row[1].u_xor", "B/B_N"), ("\\row[2].u_xor", "B/B_N")}),
+    ("good.v", "padl_bufinv_1", ["\\split[0].u_a", "\\split[1].u_a"], set())])
+def test_splitter_missing_from_the_table_fails(tmp_path, capsys, case, cell, splitters, faults):
+    """Every instance of a splitter without a limit fails, and so does every data pair on it."""
+    table = tmp_path / "fanout.toml"
+    table.write_text(re.sub(rf"\[{cell}\]\n(?:[^\[\n].*\n)*\n?", "", FANOUT.read_text()))
+    assert set(paircheck.read_limits(table)) == {"padl_bufinv_1", "padl_bufinv_4"} - {cell}
+    status = paircheck.main([str(CASES / case), "--liberty", str(PADL), "--liberty", str(BUFINV_4),
+                             "--kit-liberty", str(KIT), "--fanout", str(table)])
+    lines = capsys.readouterr().out.splitlines()
+    progress(f"{case} with {cell} left out of the table: {lines[-1]}")
+    assert status == 1
+    assert lines[-1] == f"pair check: 6 pairs, {len(splitters) + len(faults)} failed"
+    assert [line for line in lines if line.startswith("FAIL ") and not PAIR.match(line)] == [
+        f"FAIL {name} {cell}: splitter has no data-pin fan-out limit" for name in splitters]
+    pairs = {(match.group(2), match.group(3)): line for line in lines if (match := PAIR.match(line))}
+    assert len(pairs) == 6
+    for key, line in pairs.items():
+        if key in faults:
+            assert line.startswith("FAIL ") and line.endswith(
+                f"({cell}, limit none): {cell} has no data-pin fan-out limit"), line
+        else:
+            assert line.startswith("PASS "), line
+
+
+def test_old_showcase_fails_the_drive_rule(capsys):
+    # The routed fixture is the showcase before its B pairs moved onto padl_bufinv_4, so the
+    # pair check now fails its eight row B pairs on the unit splitter and passes every other pair.
+    fault = "(padl_bufinv_1, limit 0): over the data-pin fan-out limit of \\split[{i}].u_b"
+    pairs = assert_verdicts(capsys, ROUTED, 30, {(f"\\row[{i}].u_xor", "B/B_N"): f"1 data pair on \\split[{i}].u_b "
+                                                 + fault.format(i=i) for i in range(8)}, fanout=PROJECT_FANOUT)
+    progress("the routed fixture of the old showcase fails the drive rule on its 8 row B pairs")
+    assert all("data pair" not in line for (instance, _), line in pairs.items() if instance.startswith("\\tree"))
+
+
+# fan-out table and data pins
+
+def test_project_table():
+    limits = paircheck.read_limits(PROJECT_FANOUT)
+    progress(f"project table: {limits}")
+    assert limits["padl_bufinv_1"][0] == 0 and "benches/shared_rail.sp" in limits["padl_bufinv_1"][1]
+    assert "padl_bufinv_4" in limits
+    for liberty in (PADL, BUFINV_4):
+        splitters = [cell for cell, pins in paircheck.read_cells([liberty]).items() if paircheck.is_splitter(pins)]
+        assert splitters and set(splitters) <= set(limits)
+
+
+def test_splitters_from_liberty():
+    cells = paircheck.read_cells([PADL, BUFINV_4])
+    progress("splitters have an output pair and no input pair")
+    assert {cell for cell, pins in cells.items() if paircheck.is_splitter(pins)} == {"padl_bufinv_1", "padl_bufinv_4"}
+    assert not paircheck.is_splitter({"A": ("input", None), "X": ("output", "A")})
+    assert not paircheck.is_splitter({"X": ("output", None), "X_N": ("output", None),
+                                      "S": ("input", None), "S_N": ("input", None)})
+
+
+def test_data_pins_from_cell_files():
+    found = paircheck.read_data_pins(paircheck.read_cells([PADL, BUFINV_4]))
+    progress(f"data pins: {found}")
+    assert found == {"padl_bufinv_1": set(), "padl_bufinv_4": set(), "padl_xor2_1": {"B"}}
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('data_pins = ["B"]', 'data_pins = ["A", "B"]', None),
+    ('data_pins = ["B"]', 'data_pins = ["B", "B"]', "not a list of its input pairs"),
+    ('data_pins = ["B"]', 'data_pins = ["B_N"]', "not a list of its input pairs"),
+    ('data_pins = ["B"]', 'data_pins = ["X"]', "not a list of its input pairs"),
+    ('data_pins = ["B"]', 'data_pins = "B"', "not a list of its input pairs"),
+    ('data_pins = ["B"]', 'data_pins = [2]', "not a list of its input pairs"),
+    ('data_pins = ["B"]', 'data_pin = ["B"]', "no data_pins for padl_xor2_1"),
+    ('data_pins = ["B"]', 'data_pins = ["B"', "cannot read"),
+    ("[padl_xor2_1]\n", "[padl_xor2_2]\n", "no data_pins for padl_xor2_1"),
+    (None, None, "no data_pins for padl_xor2_1")])
+def test_garbled_data_pins_fail(tmp_path, old, new, says):
+    """A cell with an input pair needs data_pins naming only its input pairs, once each."""
+    text = (ROOT / "cells" / "xor2" / "cell.toml").read_text()
+    (tmp_path / "xor2").mkdir()
+    if old is not None:
+        assert text.count(old) == 1
+        (tmp_path / "xor2" / "cell.toml").write_text(text.replace(old, new))
+    cells = paircheck.read_cells([PADL])
+    if says is None:
+        assert paircheck.read_data_pins(cells, tmp_path)["padl_xor2_1"] == {"A", "B"}
+        return
+    with pytest.raises(paircheck.TableError, match=re.escape(says)) as error:
+        paircheck.read_data_pins(cells, tmp_path)
+    progress(f"garbled data pins: {error.value}")
+
+
+@pytest.mark.parametrize("old, new, says", [
+    (None, None, "data_pairs of padl_bufinv_4 is 'two'"),
+    ('"two"', "-1", "data_pairs of padl_bufinv_4 is -1"),
+    ('"two"', "1.5", "data_pairs of padl_bufinv_4 is 1.5"),
+    ('"two"', "true", "data_pairs of padl_bufinv_4 is True"),
+    ('"two"', "2\nmeasured = false", "exactly data_pairs and run"),
+    ('"two"', "2\n[padl_bufinv_4.corner]", "exactly data_pairs and run"),
+    ('data_pairs = "two"', "data_pair = 2", "exactly data_pairs and run"),
+    ('run = "case, not a measurement"\n\n[padl_bufinv_4]', "\n[padl_bufinv_4]", "exactly data_pairs and run"),
+    ('"case, not a measurement"\n\n[padl_bufinv_4]', '" "\n\n[padl_bufinv_4]', "padl_bufinv_1 names no run"),
+    ('"two"', "2\nrun = 3", "cannot read the fan-out table"),
+    ('"two"', "2 2", "cannot read the fan-out table"),
+    ("[padl_bufinv_1]", "padl_bufinv_1 = 0\n[padl_bufinv_0]", "padl_bufinv_1 must be a table"),
+    (None, "", "holds no limit")])
+def test_garbled_table_fails(tmp_path, capsys, old, new, says):
+    """The case's garbled table, and edits of it, fail before the netlist is read."""
+    table = CASES / "fanout_garbled.toml"
+    if new is not None:
+        text = table.read_text()
+        table = tmp_path / "fanout.toml"
+        if old is None:
+            table.write_text(new)
+        else:
+            assert text.count(old) == 1
+            table.write_text(text.replace(old, new))
+    status, pairs, summary, errors = run(capsys, CASES / "good.v", fanout=table)
+    progress(f"garbled table: {errors.strip()}")
+    assert status == 2 and summary == [] and pairs == {}
+    assert says in errors
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    status, _, summary, errors = run(capsys, CASES / "good.v", fanout=tmp_path / "fanout.toml")
+    progress(f"missing table: {errors.strip()}")
+    assert status == 2 and summary == []
+    assert "fan-out table" in errors and "fanout.toml is missing" in errors
+
+
+def test_block_check_passes_the_project_table():
+    done = subprocess.run(["make", "-n", "-W", "flow/fanout.toml", "build/padl_showcase/checked"], cwd=ROOT,
+                          capture_output=True, text=True, check=True)
+    calls = [line for line in done.stdout.replace("\\\n", " ").splitlines() if "flow/paircheck.py" in line]
+    progress(f"make block calls {calls}")
+    assert len(calls) == 1
+    assert re.search(r"--fanout\s+flow/fanout\.toml(\s|$)", calls[0])
+
+
+def test_table_is_required(capsys):
+    with pytest.raises(SystemExit) as stop:
+        paircheck.main([str(CASES / "good.v"), "--liberty", str(PADL), "--kit-liberty", str(KIT)])
+    progress("a call without the table stops")
+    assert stop.value.code == 2 and "--fanout" in capsys.readouterr().err
+
+
 # files that cannot be read
 
 def test_garbled_netlist_fails(capsys):
@@ -166,7 +361,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 
 def test_missing_liberty_fails(tmp_path, capsys):
-    status, _, summary, errors = run(capsys, CASES / "good.v", tmp_path / "padl.lib")
+    status, _, summary, errors = run(capsys, CASES / "good.v", [tmp_path / "padl.lib"])
     progress(f"missing Liberty: {errors.strip()}")
     assert status == 2 and summary == []
     assert "padl.lib is missing" in errors

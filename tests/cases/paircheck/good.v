@@ -71,13 +71,13 @@ module padl_showcase (clk,
  padl_bufinv_1 \split[0].u_a  (.A(\a_q[0] ),
     .X(a_t[0]),
     .X_N(a_c[0]));
- padl_bufinv_1 \split[0].u_b  (.A(\b_q[0] ),
+ padl_bufinv_4 \split[0].u_b  (.A(\b_q[0] ),
     .X(\b_t[0] ),
     .X_N(\b_c[0] ));
  padl_bufinv_1 \split[1].u_a  (.A(\a_q[1] ),
     .X(a_t[1]),
     .X_N(a_c[1]));
- padl_bufinv_1 \split[1].u_b  (.A(\b_q[1] ),
+ padl_bufinv_4 \split[1].u_b  (.A(\b_q[1] ),
     .X(\b_t[1] ),
     .X_N(\b_c[1] ));
  padl_xor2_1 \row[0].u_xor  (.A(a_t[0]),

@@ -17,7 +17,7 @@ module padl_pair (a,
  padl_bufinv_1 \split[0].u_a  (.A(a),
     .X(a_t[0]),
     .X_N(a_c[0]));
- padl_bufinv_1 \split[0].u_b  (.A(b),
+ padl_bufinv_4 \split[0].u_b  (.A(b),
     .X(\b_t[0] ),
     .X_N(\b_c[0] ));
  sg13g2_buf_2 rebuffer1 (.A(a_t[0]),
