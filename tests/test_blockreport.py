@@ -158,7 +158,9 @@ def test_skew_by_hand():
 
 
 def test_area_against_netlist_and_lef():
-    # cell area recomputed from the final netlist of the same run and the LEF sizes
+    # Recompute the cell area from the final netlist of the same run and the LEF sizes. The netlist
+    # is the old showcase, which the pair check now fails on the drive rule, and its area still
+    # must match the reports of its own run.
     sizes = {}
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
     for lef in (kit, ROOT / "lef" / "padl.lef"):

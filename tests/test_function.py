@@ -71,6 +71,8 @@ def test_kit_models_are_present():
 
 # correct designs
 
+# The routed fixture is the old showcase, whose B pairs sit on padl_bufinv_1. The pair check fails
+# it on the drive rule (test_paircheck.py), but its function is correct, so it must pass here.
 @pytest.mark.parametrize("netlist, options", [(ROUTED, ()), (ROUTED, ("--specify",)), (RTL, ())],
                          ids=["routed", "routed with delays", "rtl"])
 def test_correct_design_passes(capsys, tmp_path, netlist, options):
