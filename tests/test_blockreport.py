@@ -43,6 +43,18 @@ def test_routed_corners_pass(tmp_path):
     assert "## Rail arrival difference, typ" not in text
 
 
+@pytest.mark.parametrize("reports", [("no_padl_liberty", "slow"), ("typ", "slew_everywhere")])
+def test_faulty_corner_exits_1(tmp_path, capsys, reports):
+    print(f"blockreport exit status with the fault in {reports}", flush=True)
+    output = tmp_path / "report.md"
+    code = blockreport.main([*(str(CASES / f"{name}.txt") for name in reports), "--skew-corner", "slow",
+                             "--block", "padl_showcase", "-o", str(output)])
+    printed = capsys.readouterr().out
+    assert code == 1
+    assert "blockreport: FAIL " in printed and "- FAIL " in output.read_text()
+    assert "- PASS" not in output.read_text()
+
+
 def test_liberty_left_out_fails():
     faults = blockreport.judge(corner("no_padl_liberty"))
     assert any("no padl_* library cell" in fault for fault in faults)
@@ -146,7 +158,9 @@ def test_skew_by_hand():
 
 
 def test_area_against_netlist_and_lef():
-    # cell area recomputed from the final netlist of the same run and the LEF sizes
+    # Recompute the cell area from the final netlist of the same run and the LEF sizes. The netlist
+    # is the old showcase, which the pair check now fails on the drive rule, and its area still
+    # must match the reports of its own run.
     sizes = {}
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
     for lef in (kit, ROOT / "lef" / "padl.lef"):
