@@ -1,6 +1,7 @@
 """Characterisation of one cell"""
 
 import concurrent.futures
+import itertools
 import json
 import threading
 from pathlib import Path
@@ -29,6 +30,11 @@ MAX_STEP_NS = 0.05
 SETTLED = 0.02
 THRESHOLDS = (0.2, 0.5, 0.8)
 
+# Two side states differ when a delay or transition of one is further from the other's than signoff's arcs
+# tolerance, 5% of the smaller or 2 ps, whichever is larger. States that differ get arcs of their own.
+ARCS_TOLERANCE = {"share": 0.05, "least_ns": 0.002}
+SCREEN_POINTS = ((0, 0), (len(KIT_SLEWS) - 1, len(KIT_LOADS) - 1))
+
 
 def loads(max_capacitance):
     """Seven loads from 0.001 pF to max_capacitance, spaced as the kit spaces 0.001 to 0.3 pF."""
@@ -46,6 +52,14 @@ def slowest(candidates):
     if any(not numpy.isfinite(delay) for delay in delays):
         raise ValueError("a candidate delay is not finite")
     return max(range(len(candidates)), key=lambda index: delays[index])
+
+
+def differ(first, second):
+    """Whether two figures of side states, in ns, are further apart than ARCS_TOLERANCE."""
+    if not (numpy.isfinite(first) and numpy.isfinite(second)):
+        raise ValueError(f"figures {first} and {second} ns cannot be compared")
+    smaller = min(abs(first), abs(second))
+    return abs(first - second) > max(ARCS_TOLERANCE["share"] * smaller, ARCS_TOLERANCE["least_ns"])
 
 
 def limit_crossing(points, limit):
@@ -344,25 +358,29 @@ def characterise(cell, folder, jobs=2, skew_limit_ps=None, runner=None):
                 screening += table_decks(cell, corner, group, side, (KIT_SLEWS[0], KIT_SLEWS[-1]), axes)
     decks = runner.all(screening)
 
-    # simulate the remaining slews of the slowest side states
+    # give side states that differ their own arcs
+    # A state that differs at one corner gets its arcs at both, so that the two Liberty files hold the same arcs.
+    own = {group: {pin: apart(cell, decks, group, states, pin) for pin in cell.outputs}
+           for group, states in sides.items()}
+
+    # simulate the remaining slews of the slowest side states and of those with arcs of their own
     chosen, rest = {}, []
     for corner in CORNERS:
         for group, states in sides.items():
             keep = []
             for pin in cell.outputs:
+                keep += own[group][pin]
                 for out_edge in (1, 0):
                     candidates = [(side, edge) for side in states for edge in (1, 0)
                                   if candidate(cell, group, side, edge, pin, out_edge)]
                     if not candidates:
                         continue
-                    for slew_index, load_index in ((0, 0), (6, 6)):
+                    for slew_index, load_index in SCREEN_POINTS:
                         delays = [(label, point(decks, corner, group, label[0], slew_index)[load_index][label[1]]
                                    ["outputs"][pin]["delay"]) for label in candidates]
-                        winner = candidates[slowest(delays)][0]
-                        if winner not in keep:
-                            keep.append(winner)
-            chosen[corner, group] = keep
-            for side in keep:
+                        keep.append(candidates[slowest(delays)][0])
+            chosen[corner, group] = [side for side in states if side in keep]
+            for side in chosen[corner, group]:
                 rest += table_decks(cell, corner, group, side, KIT_SLEWS[1:-1], axes)
     decks.update(runner.all(rest))
 
@@ -370,7 +388,7 @@ def characterise(cell, folder, jobs=2, skew_limit_ps=None, runner=None):
               "max_capacitance": max_caps, "max_capacitance_reason": reasons, "corners": {}}
     for corner in CORNERS:
         leakage = runner.leakage(cell, corner)
-        result["corners"][corner] = assemble(cell, corner, sides, chosen, decks, leakage)
+        result["corners"][corner] = assemble(cell, corner, sides, chosen, own, decks, leakage)
     if skew_limit_ps is not None:
         result["skew"] = skew(cell, result, runner, axes, skew_limit_ps)
     result["runs"] = {corner: {"count": runner.count.get(corner, 0), "cpu_s": runner.cpu.get(corner, 0.0)}
@@ -385,11 +403,24 @@ def candidate(cell, group, side, edge, pin, out_edge):
     return False
 
 
+def apart(cell, decks, group, states, pin):
+    """Side states of a group whose delay or transition to pin differs from another state's on the same edge
+    of pin, at either grid corner point of either corner."""
+    found = []
+    for corner, out_edge, (slew_index, load_index) in itertools.product(CORNERS, (1, 0), SCREEN_POINTS):
+        figures = [(side, point(decks, corner, group, side, slew_index)[load_index][edge]["outputs"][pin])
+                   for side in states for edge in (1, 0) if candidate(cell, group, side, edge, pin, out_edge)]
+        for (first, one), (second, other) in itertools.combinations(figures, 2):
+            if any(differ(one[kind], other[kind]) for kind in ("delay", "transition")):
+                found += [first, second]
+    return [side for side in states if side in found]
+
+
 def point(decks, corner, group, side, slew_index):
     return decks[f"{corner}/{'_'.join(group)}/{side_key(side)}/slew{slew_index}"]
 
 
-def assemble(cell, corner, sides, chosen, decks, leakage):
+def assemble(cell, corner, sides, chosen, own, decks, leakage):
     """Tables, capacitances, energies and leakage of one corner from the runs."""
     vdd = CORNERS[corner]["vdd"]
     vector_power = {json.dumps(vector, sort_keys=True): power for vector, power in zip(cell.vectors, leakage)}
@@ -404,33 +435,14 @@ def assemble(cell, corner, sides, chosen, decks, leakage):
                     rising = edge if pin == group[0] else 1 - edge
                     capacitance[pin]["rise" if rising else "fall"].append(abs(charge) / vdd * 1e12)
 
-    for group, states in sides.items():
+    # a default arc of every output, and an arc of each side state that differs
+    for group in sides:
         for pin in cell.outputs:
-            tables, energy = {}, {}
-            for out_edge in (1, 0):
-                labels = [(side, edge) for side in chosen[corner, group] for edge in (1, 0)
-                          if candidate(cell, group, side, edge, pin, out_edge)]
-                if not labels:
-                    continue
-                delay = numpy.zeros((7, 7))
-                transition = numpy.zeros((7, 7))
-                power = numpy.zeros((7, 7))
-                for i in range(7):
-                    for j in range(7):
-                        measured = [point(decks, corner, group, side, i)[j][edge] for side, edge in labels]
-                        worst = slowest([(label, found["outputs"][pin]["delay"]) for label, found in zip(labels, measured)])
-                        found, (side, edge) = measured[worst], labels[worst]
-                        delay[i, j] = found["outputs"][pin]["delay"]
-                        transition[i, j] = found["outputs"][pin]["transition"]
-                        power[i, j] = internal_energy(cell, group, side, edge, found, vector_power, vdd)
-                name = "rise" if out_edge else "fall"
-                tables[f"cell_{name}"] = delay.tolist()
-                tables[f"{name}_transition"] = transition.tolist()
-                energy[f"{name}_power"] = power.tolist()
-            if not tables:
-                continue
-            found_sense = {member: logic.sense(member, group, pin, cell.conditions) for member in group}
-            arcs.append({"output": pin, "group": list(group), "senses": found_sense, "tables": tables, "energy": energy})
+            found = timing_arc(cell, corner, group, pin, chosen[corner, group], decks, vector_power, vdd)
+            if found:
+                arcs.append(found)
+            for side in own[group][pin]:
+                arcs.append(timing_arc(cell, corner, group, pin, [side], decks, vector_power, vdd, side))
 
     return {
         "vdd": vdd,
@@ -440,6 +452,39 @@ def assemble(cell, corner, sides, chosen, decks, leakage):
             "least": min(found["rise"] + found["fall"])} for pin, found in capacitance.items()},
         "leakage": [{"vector": vector, "power_pw": power * 1e12} for vector, power in zip(cell.vectors, leakage)],
     }
+
+
+def timing_arc(cell, corner, group, pin, states, decks, vector_power, vdd, side=None):
+    """Tables of the arc from a group to pin over the given side states, or None where none switches pin.
+
+    The default arc (side None) gives the largest delay of the states at each point, which signoff demands,
+    and the longest transition, so that a tool that reads it alone never sees a sharper edge than the cell
+    gives in some state. Beside arcs with a when condition, signoff accepts a default transition anywhere
+    between the states' own. The energy is that of the slowest state, on the default arc only.
+    """
+    tables, energy = {}, {}
+    for out_edge in (1, 0):
+        labels = [(state, edge) for state in states for edge in (1, 0)
+                  if candidate(cell, group, state, edge, pin, out_edge)]
+        if not labels:
+            continue
+        delay, transition, power = (numpy.zeros((len(KIT_SLEWS), len(KIT_LOADS))) for _ in range(3))
+        for i, j in numpy.ndindex(delay.shape):
+            measured = [point(decks, corner, group, state, i)[j][edge] for state, edge in labels]
+            worst = slowest([(label, found["outputs"][pin]["delay"]) for label, found in zip(labels, measured)])
+            delay[i, j] = measured[worst]["outputs"][pin]["delay"]
+            transition[i, j] = max(found["outputs"][pin]["transition"] for found in measured)
+            power[i, j] = internal_energy(cell, group, *labels[worst], measured[worst], vector_power, vdd)
+        name = "rise" if out_edge else "fall"
+        tables[f"cell_{name}"] = delay.tolist()
+        tables[f"{name}_transition"] = transition.tolist()
+        energy[f"{name}_power"] = power.tolist()
+    if not tables:
+        return None
+    conditions = [condition for condition in cell.conditions if side is None or condition["side"] == side]
+    senses = {member: logic.sense(member, group, pin, conditions) for member in group}
+    return {"output": pin, "group": list(group), "side": side, "senses": senses, "tables": tables,
+            "energy": energy if side is None else {}}
 
 
 def internal_energy(cell, group, side, edge, found, vector_power, vdd):
@@ -478,7 +523,7 @@ def skew(cell, result, runner, axes, limit_ps):
         for true_pin, complement in splitter_pairs(cell):
             tables = {}
             for corner, figures in result["corners"].items():
-                arcs = {arc["output"]: arc for arc in figures["arcs"] if arc["group"] == [pin]}
+                arcs = {arc["output"]: arc for arc in figures["arcs"] if arc["group"] == [pin] and arc["side"] is None}
                 if true_pin not in arcs or complement not in arcs:
                     continue
                 tables[corner] = {edge: skew_table(arcs[true_pin], arcs[complement], edge == "rise")

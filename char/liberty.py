@@ -95,8 +95,11 @@ def table_lines(kind, template, slews, loads, values, indent):
 
 
 def when(vector):
-    """A leakage state as a when string of the true pins."""
-    return "&".join(pin if value else "!" + pin for pin, value in vector.items() if not pin.endswith("_N"))
+    """A state as a when string of the true pins; a complement is named only where its true pin is absent."""
+    named = [pin for pin in vector if not (pin.endswith("_N") and pin[:-2] in vector)]
+    if not named:
+        raise ValueError(f"state {vector} names no pin")
+    return "&".join(pin if vector[pin] else "!" + pin for pin in named)
 
 
 def cell_lines(result, corner, functions):
@@ -124,11 +127,13 @@ def cell_lines(result, corner, functions):
                           f"        related_pin : {quoted(related)};",
                           f"        timing_sense : {arc['senses'][related]};",
                           "        timing_type : combinational;"]
+                if arc.get("side"):
+                    lines.append(f"        when : {quoted(when(arc['side']))};")
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     if kind in arc["tables"]:
                         lines += table_lines(kind, DELAY_TEMPLATE, slews, loads[pin], arc["tables"][kind], 8)
                 lines.append("      }")
-        for arc in arcs:
+        for arc in (arc for arc in arcs if not arc.get("side")):
             # Members of a pair switch together, so each carries its share of the energy.
             share = len(arc["group"])
             for related in arc["group"]:

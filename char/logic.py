@@ -135,12 +135,6 @@ def legal_vectors(inputs, legal=None):
     return vectors
 
 
-def state_name(group, vector):
-    """The side state of a switching group, as a Liberty when string of the other true pins."""
-    parts = [pin if vector[pin] else "!" + pin for pin in vector if pin not in group and not pin.endswith("_N")]
-    return "&".join(parts)
-
-
 def conditions(inputs, functions, legal=None):
     """Arc conditions: for each switching group, side state and edge of its true pin, the outputs that change.
 

@@ -14,11 +14,11 @@ END = "  endspecify\n"
 
 
 def delays(library, cell):
-    """(related pin, output, rise ns, fall ns) of every arc at the chosen table entry."""
+    """(related pin, output, rise ns, fall ns) of every arc without a when condition at the chosen table entry."""
     found = []
     group = library.one("cell", cell)
     for pin in group.all("pin"):
-        for timing in pin.all("timing"):
+        for timing in (timing for timing in pin.all("timing") if "when" not in timing.attributes):
             entries = {}
             for kind in ("cell_rise", "cell_fall"):
                 index, values = timing.one(kind).table()

@@ -6,7 +6,7 @@ import pytest
 
 from char import characterise, logic, spice
 from char.characterise import Cell, Deck, KIT_LOADS, SEARCH_LOADS, limit_crossing, loads, slowest
-from char.spice import SimulationError
+from char.spice import CORNERS, SimulationError
 from tests.conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "char"
@@ -292,10 +292,14 @@ def test_cell_name_without_a_function_fails():
 # side states, with a stand-in for ngspice
 
 class Standin:
-    """Answers every deck from a delay model of side state, slew index and load index."""
+    """Answers every deck from models of delay and transition over side state, slew index, load index and corner.
 
-    def __init__(self, delay):
+    The transition is twice the delay unless a model of its own is given.
+    """
+
+    def __init__(self, delay, transition=None):
         self.delay, self.count, self.cpu, self.decks = delay, {}, {}, []
+        self.transition = transition or (lambda side, slew, load, corner: 2 * delay(side, slew, load, corner))
 
     def all(self, named):
         found = {}
@@ -306,8 +310,9 @@ class Standin:
             for load in range(len(deck.copies)):
                 copy = {}
                 for edge in (1, 0):
-                    delay = self.delay(deck.side, slew, load)
-                    outputs = {pin: {"delay": delay, "transition": 2 * delay} for pin in deck.condition(edge)["changes"]}
+                    figures = {"delay": self.delay(deck.side, slew, load, deck.corner),
+                               "transition": self.transition(deck.side, slew, load, deck.corner)}
+                    outputs = {pin: dict(figures) for pin in deck.condition(edge)["changes"]}
                     copy[edge] = {"outputs": outputs, "supply_j": 1e-15, "charges_c": {pin: 1e-15 for pin in deck.group},
                                   "window_ns": 1.0, "load_pf": deck.copies[load]}
                 copies.append(copy)
@@ -325,31 +330,122 @@ def xor(tmp_path):
                 max_capacitance={"X": 0.3, "X_N": 0.3})
 
 
+def arcs_of(result, corner="typ_1p20V_25C", output="X", group=("A", "A_N")):
+    return [arc for arc in result["corners"][corner]["arcs"] if arc["output"] == output and arc["group"] == list(group)]
+
+
 @pytest.mark.parametrize("slow_first", [True, False])
 def test_slowest_side_state_at_each_grid_corner(tmp_path, slow_first):
     first, second = ({"B": 1, "B_N": 0}, {"B": 0, "B_N": 1})[:: 1 if slow_first else -1]
 
-    def delay(side, slew, load):
-        # one side state is slower at the shortest slew and lightest load, the other at the far corner
-        return 0.11 + 0.01 * slew if side == first else 0.10 + 0.01 * (slew + load)
+    def delay(side, slew, load, corner):
+        # one side state is slower at the shortest slew and lightest load, the other at the far corner,
+        # each by less than the arcs tolerance
+        return 0.101 + 0.01 * slew if side == first else 0.100 + 0.01 * slew + 0.0003 * load
 
     runner = Standin(delay)
     result = characterise.characterise(xor(tmp_path), tmp_path, runner=runner)
-    table = next(arc for arc in result["corners"]["typ_1p20V_25C"]["arcs"]
-                 if arc["output"] == "X" and arc["group"] == ["A", "A_N"])["tables"]["cell_rise"]
-    assert table[0][0] == pytest.approx(0.11)
-    assert table[6][6] == pytest.approx(0.22)
-    assert table[1][0] == pytest.approx(0.12)
+    (arc,) = arcs_of(result)
+    assert arc["side"] is None
+    assert arc["tables"]["cell_rise"][0][0] == pytest.approx(0.101)
+    assert arc["tables"]["cell_rise"][6][6] == pytest.approx(0.1618)
+    assert arc["tables"]["cell_rise"][1][0] == pytest.approx(0.111)
     assert len([name for name in runner.decks if name.startswith("typ_1p20V_25C/A_A_N/")]) == 2 * 7
 
 
-def test_one_slower_side_state_gets_the_only_full_table(tmp_path):
-    runner = Standin(lambda side, slew, load: 0.1 + 0.01 * (slew + load) + 0.05 * side.get("B", 0))
+@pytest.mark.parametrize("slower", [{"B": 1, "B_N": 0}, {"B": 0, "B_N": 1}])
+def test_one_slower_side_state_gets_the_only_full_table(tmp_path, slower):
+    runner = Standin(lambda side, slew, load, corner: 0.1 + 0.01 * (slew + load) + 0.004 * (side == slower))
     result = characterise.characterise(xor(tmp_path), tmp_path, runner=runner)
-    table = next(arc for arc in result["corners"]["slow_1p08V_125C"]["arcs"]
-                 if arc["output"] == "X" and arc["group"] == ["A", "A_N"])["tables"]["cell_fall"]
-    assert table[2][3] == pytest.approx(0.15 + 0.05)
+    (arc,) = arcs_of(result, "slow_1p08V_125C")
+    assert arc["tables"]["cell_fall"][2][3] == pytest.approx(0.15 + 0.004)
     assert len([name for name in runner.decks if name.startswith("slow_1p08V_125C/A_A_N/")]) == 2 * 2 + 5
+
+
+# side states with arcs of their own
+
+@pytest.mark.parametrize("first, second, apart", [
+    (0.100, 0.10499, False), (0.10499, 0.100, False),
+    (0.100, 0.10501, True), (0.10501, 0.100, True),
+    (0.0300, 0.03199, False), (0.03199, 0.0300, False),
+    (0.0300, 0.03201, True), (0.03201, 0.0300, True),
+])
+def test_side_states_differ_past_the_arcs_tolerance(first, second, apart):
+    assert characterise.differ(first, second) is apart
+
+
+@pytest.mark.parametrize("figures", [(float("nan"), 0.1), (0.1, float("inf"))])
+def test_side_state_figure_that_is_no_number_fails(figures):
+    with pytest.raises(ValueError):
+        characterise.differ(*figures)
+
+
+HIGH, LOW = {"B": 1, "B_N": 0}, {"B": 0, "B_N": 1}
+
+
+def split(tmp_path, extra_delay, extra_transition=0.0, state=HIGH, corner="typ_1p20V_25C"):
+    """A characterisation in which one side state is slower by the given amounts at one corner, everywhere."""
+    def delay(side, slew, load, at):
+        return 0.1 + 0.01 * (slew + load) + extra_delay * (side == state and at == corner)
+
+    def transition(side, slew, load, at):
+        return 0.2 + 0.02 * (slew + load) + extra_transition * (side == state and at == corner)
+
+    runner = Standin(delay, transition)
+    return characterise.characterise(xor(tmp_path), tmp_path, runner=runner), runner
+
+
+@pytest.mark.parametrize("state", [HIGH, LOW])
+def test_side_states_just_within_the_tolerance_share_one_arc(tmp_path, state):
+    # 5% of the faster state's delay and transition at the shortest slew and lightest load
+    result, runner = split(tmp_path, 0.00499, 0.00999, state)
+    assert [arc["side"] for arc in arcs_of(result)] == [None]
+    assert len([name for name in runner.decks if name.startswith("typ_1p20V_25C/A_A_N/")]) == 2 * 2 + 5
+
+
+@pytest.mark.parametrize("state", [HIGH, LOW])
+def test_side_states_just_past_the_tolerance_get_arcs_of_their_own(tmp_path, state):
+    result, runner = split(tmp_path, 0.00501, 0.0, state)
+    other = LOW if state == HIGH else HIGH
+    default, *own = arcs_of(result)
+    assert default["side"] is None and [arc["side"] for arc in own] == [LOW, HIGH]
+    assert default["senses"] == {"A": "non_unate", "A_N": "non_unate"}
+    assert own[0]["senses"] == {"A": "positive_unate", "A_N": "negative_unate"}
+    assert own[1]["senses"] == {"A": "negative_unate", "A_N": "positive_unate"}
+    tables = {arc["side"] and arc["side"]["B"]: arc["tables"] for arc in arcs_of(result)}
+    assert tables[state["B"]]["cell_rise"][3][4] == pytest.approx(0.17 + 0.00501)
+    assert tables[other["B"]]["cell_rise"][3][4] == pytest.approx(0.17)
+    assert tables[None]["cell_rise"][3][4] == pytest.approx(0.17 + 0.00501)
+    assert all(arc["energy"] == {} for arc in own) and "rise_power" in default["energy"]
+    assert len([name for name in runner.decks if name.startswith("typ_1p20V_25C/A_A_N/")]) == 2 * 7
+
+
+@pytest.mark.parametrize("state", [HIGH, LOW])
+def test_side_state_with_a_longer_transition_only_gets_its_own_arc(tmp_path, state):
+    # equal delays, as on sg13g2_xor2_1, where one state's transition is 43% longer
+    result, _ = split(tmp_path, 0.0, 0.01001, state)
+    default, *own = arcs_of(result)
+    assert [arc["side"] for arc in own] == [LOW, HIGH]
+    assert default["tables"]["fall_transition"][2][5] == pytest.approx(0.34 + 0.01001)
+
+
+@pytest.mark.parametrize("state", [HIGH, LOW])
+def test_default_arc_takes_the_slowest_delay_and_the_longest_transition(tmp_path, state):
+    # the state with the larger delay has the shorter transition
+    result, _ = split(tmp_path, 0.02, -0.03, state)
+    default, *own = arcs_of(result)
+    assert len(own) == 2
+    assert default["tables"]["cell_fall"][1][1] == pytest.approx(0.12 + 0.02)
+    assert default["tables"]["fall_transition"][1][1] == pytest.approx(0.24)
+
+
+def test_side_states_that_differ_at_one_corner_get_their_arcs_at_both(tmp_path):
+    result, runner = split(tmp_path, 0.01, corner="slow_1p08V_125C")
+    for corner in CORNERS:
+        assert [arc["side"] for arc in arcs_of(result, corner)] == [None, LOW, HIGH], corner
+        assert [arc["side"] for arc in arcs_of(result, corner, "X_N", ("B", "B_N"))] == [None], corner
+        assert len([name for name in runner.decks if name.startswith(f"{corner}/A_A_N/")]) == 2 * 7
+        assert len([name for name in runner.decks if name.startswith(f"{corner}/B_B_N/")]) == 2 * 2 + 5
 
 
 @pytest.mark.parametrize("values, expected", [

@@ -6,6 +6,7 @@ import shutil
 import pytest
 
 from char import libread, liberty, specify
+from char.characterise import KIT_LOADS, KIT_SLEWS
 from char.spice import SimulationError, read_printed, run
 from tests.conftest import ROOT
 
@@ -112,3 +113,59 @@ def test_skew_report_against_a_second_deck(tmp_path):
     print(f"skew at 0.3294 ns, {load} pF, slow corner: report {reported} ps, second deck {simulated:.1f} ps")
     assert abs(reported) > 10, "pick an entry large enough to show a factor of 2 or a swapped sign"
     assert simulated == pytest.approx(reported, abs=2 + 0.05 * abs(reported))
+
+
+# arcs of side states
+
+@pytest.mark.parametrize("vector, expected", [
+    ({"A": 1, "A_N": 0, "B": 0, "B_N": 1}, "A&!B"),
+    ({"B": 0, "B_N": 1}, "!B"),
+    ({"A_N": 1, "B": 0}, "A_N&!B"),
+])
+def test_when_names_a_pair_by_its_true_pin(vector, expected):
+    assert liberty.when(vector) == expected
+
+
+def test_when_of_no_pin_fails():
+    with pytest.raises(ValueError):
+        liberty.when({})
+
+
+def full(value):
+    return [[value] * len(KIT_LOADS) for _ in KIT_SLEWS]
+
+
+def xor_result():
+    """A characterised XOR whose A pair has a default arc and one arc for each state of B."""
+    tables = {kind: full(0.1) for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    energy = {kind: full(0.002) for kind in ("rise_power", "fall_power")}
+    arcs = [{"output": "X", "group": ["A", "A_N"], "side": None, "senses": {"A": "non_unate", "A_N": "non_unate"},
+             "tables": tables, "energy": energy}]
+    for state, senses in (({"B": 0, "B_N": 1}, ("positive_unate", "negative_unate")),
+                          ({"B": 1, "B_N": 0}, ("negative_unate", "positive_unate"))):
+        arcs.append({"output": "X", "group": ["A", "A_N"], "side": state, "senses": dict(zip(("A", "A_N"), senses)),
+                     "tables": tables, "energy": {}})
+    capacitance = {pin: {"rise": 0.002, "fall": 0.002, "least": 0.002} for pin in ("A", "A_N", "B", "B_N")}
+    leakage = [{"vector": {"A": 0, "A_N": 1, "B": 0, "B_N": 1}, "power_pw": 10.0}]
+    return {"cell": "padl_test_1", "area": 1.0, "slews": list(KIT_SLEWS), "loads": {"X": list(KIT_LOADS)},
+            "max_capacitance": {"X": 0.3},
+            "corners": {"typ_1p20V_25C": {"arcs": arcs, "capacitance": capacitance, "leakage": leakage}}}
+
+
+def test_arcs_of_side_states_are_written_with_when_and_their_own_sense():
+    text = "\n".join(["library (test) {"] + liberty.cell_lines(xor_result(), "typ_1p20V_25C", {"X": "A^B"}) + ["}"])
+    pin = libread.parse(text).one("cell", "padl_test_1").one("pin", "X")
+    written = sorted((t.attributes["related_pin"], t.attributes.get("when", ""), t.attributes["timing_sense"])
+                     for t in pin.all("timing"))
+    print(f"timing groups: {written}")
+    assert written == [("A", "", "non_unate"), ("A", "!B", "positive_unate"), ("A", "B", "negative_unate"),
+                       ("A_N", "", "non_unate"), ("A_N", "!B", "negative_unate"), ("A_N", "B", "positive_unate")]
+    assert sorted(group.attributes["related_pin"] for group in pin.all("internal_power")) == ["A", "A_N"]
+    assert all("when" not in group.attributes for group in pin.all("internal_power"))
+
+
+def test_specify_takes_the_arc_without_when():
+    text = "\n".join(["library (test) {"] + liberty.cell_lines(xor_result(), "typ_1p20V_25C", {"X": "A^B"}) + ["}"])
+    library = libread.parse(text)
+    assert sorted((related, output) for related, output, _, _ in specify.delays(library, "padl_test_1")) == \
+        [("A", "X"), ("A_N", "X")]
