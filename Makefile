@@ -3,7 +3,7 @@
 CELLS := padl_bufinv_1 padl_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SPLITTERS := padl_bufinv_1
-KIT_CHECK := sg13g2_inv_1
+KIT_CHECK := sg13g2_inv_1 sg13g2_xor2_1
 BLOCKS := padl_showcase
 JOBS ?= 2
 NUM_CORES ?= 2

@@ -10,6 +10,7 @@ import numpy
 from char import libread
 from char.cells import describe
 from char.characterise import characterise
+from char.liberty import when
 from char.spice import CORNERS, SimulationError, kit_liberty
 
 MEDIAN_PCT = 10.0
@@ -60,23 +61,54 @@ def judge(tables, typical):
     return median, failures
 
 
+def check_index(index, slews, loads, name):
+    """Fails a kit table whose slew or load index is not ours."""
+    for axis, (label, ours) in enumerate((("slews", slews), ("loads", loads))):
+        if len(index[axis]) != len(ours) or not numpy.allclose(index[axis], ours, rtol=1e-4):
+            raise ValueError(f"{name}: our {label} differ from the kit's index")
+
+
 def kit_tables(liberty, cell, result, corner):
-    """Our tables and the kit's of every arc of a cell at one corner."""
+    """Our tables and the kit's of every arc of a cell at one corner, matched by related pin and when condition.
+
+    Returns the tables, keyed by (arc, kind), and the failures: an arc that only one side has, or a timing
+    sense that differs from the kit's.
+    """
     group = liberty.one("cell", cell)
-    found = {}
+    found, failures, written = {}, [], set()
     for arc in result["corners"][corner]["arcs"]:
         pin = group.one("pin", arc["output"])
+        condition = when(arc["side"]) if arc.get("side") else None
         for related in arc["group"]:
-            timing = [t for t in pin.all("timing") if t.attributes.get("related_pin") == related]
+            name = f"{related}->{arc['output']}" + (f" when {condition}" if condition else "")
+            written.add((arc["output"], related, condition))
+            timing = [t for t in pin.all("timing")
+                      if t.attributes.get("related_pin") == related and t.attributes.get("when") == condition]
             if len(timing) != 1:
-                raise ValueError(f"kit Liberty has {len(timing)} arcs {related} to {arc['output']} of {cell}")
+                failures.append(f"{name}: the kit's Liberty has {len(timing)} such arcs")
+                continue
+            if timing[0].attributes.get("timing_sense") != arc["senses"][related]:
+                failures.append(f"{name}: our sense {arc['senses'][related]} is the kit's "
+                                f"{timing[0].attributes.get('timing_sense')}")
+
+            # Compare a default arc beside when arcs with the largest value of the kit's when arcs at each point,
+            # because the kit's default arc is a copy of one of them, while ours is the slowest state.
+            states = [t for t in pin.all("timing")
+                      if t.attributes.get("related_pin") == related and "when" in t.attributes]
+            sources = states if not condition and states else timing
             for kind in KINDS:
                 if kind in arc["tables"]:
-                    index, values = timing[0].one(kind).table()
-                    if not numpy.allclose(index[1], result["loads"][arc["output"]], rtol=1e-4):
-                        raise ValueError(f"{cell} {kind}: our loads differ from the kit's index")
-                    found[f"{related}->{arc['output']}", kind] = (arc["tables"][kind], values)
-    return found
+                    tables = [source.one(kind).table() for source in sources]
+                    for index, _ in tables:
+                        check_index(index, result["slews"], result["loads"][arc["output"]], f"{cell} {name} {kind}")
+                    found[name, kind] = (arc["tables"][kind], numpy.max([values for _, values in tables], axis=0))
+    for pin in group.all("pin"):
+        for timing in pin.all("timing"):
+            key = (pin.name, timing.attributes.get("related_pin"), timing.attributes.get("when"))
+            if key not in written:
+                failures.append(f"{key[1]}->{key[0]}" + (f" when {key[2]}" if key[2] else "")
+                                + ": the kit's arc has none of ours")
+    return found, failures
 
 
 def print_tables(corner, tables):
@@ -106,9 +138,10 @@ def main(argv=None):
               f"({own:.1f} s in Python) at both corners")
         for corner in CORNERS:
             liberty = libread.read(kit_liberty(corner))
-            tables = kit_tables(liberty, cell.name, result, corner)
+            tables, unmatched = kit_tables(liberty, cell.name, result, corner)
             print_tables(corner, tables)
             median, failures = judge(tables, corner == "typ_1p20V_25C")
+            failures = unmatched + failures
             print(f"kitcompare: {corner}: median error {median:.1f}%, {len(failures)} failures")
             for failure in failures:
                 print(f"kitcompare: FAIL {corner} {failure}")

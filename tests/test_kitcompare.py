@@ -1,9 +1,13 @@
 """Kit comparison tests"""
 
+from types import SimpleNamespace
+
 import numpy
 import pytest
 
-from char import kitcompare
+from char import kitcompare, libread
+from char.spice import CORNERS
+from tests.conftest import ROOT
 
 
 def flat(value, shape=(2, 2)):
@@ -62,3 +66,77 @@ def test_garbled_tables_fail(ours, kit):
 def test_nothing_to_compare_fails():
     with pytest.raises(ValueError):
         kitcompare.judge({}, typical=True)
+
+
+# arcs matched with the kit's Liberty, and the command, with characterise stubbed
+
+CASES = ROOT / "tests" / "cases" / "kitcompare"
+SLEWS = [0.01, 0.1]
+LOADS = [0.001, 0.01]
+INV = {"cell_rise": [[0.10, 0.20], [0.30, 0.40]], "rise_transition": [[0.05, 0.10], [0.15, 0.20]],
+       "cell_fall": [[0.10, 0.20], [0.30, 0.40]], "fall_transition": [[0.05, 0.10], [0.15, 0.20]]}
+
+
+def scaled(tables, factor):
+    return {kind: [[value * factor for value in row] for row in values] for kind, values in tables.items()}
+
+
+def inverter(tables=INV, loads=LOADS, slews=SLEWS):
+    arcs = [{"output": "Y", "group": ["A"], "side": None, "senses": {"A": "negative_unate"}, "tables": tables}]
+    return {"cell": "case_inv_1", "slews": slews, "loads": {"Y": loads},
+            "corners": {corner: {"arcs": arcs} for corner in CORNERS}}
+
+
+def xor(states=True, sense="positive_unate"):
+    """An XOR2 of the kit's figures: the default arc has the largest delay of the two when arcs at each point."""
+    low = {"cell_rise": [[0.25, 0.20], [0.30, 0.40]], "cell_fall": [[0.10, 0.20], [0.30, 0.40]]}
+    high = {"cell_rise": [[0.20, 0.30], [0.40, 0.50]], "cell_fall": [[0.20, 0.30], [0.40, 0.50]]}
+    slowest = {"cell_rise": [[0.25, 0.30], [0.40, 0.50]], "cell_fall": [[0.20, 0.30], [0.40, 0.50]]}
+    arcs = [{"output": "X", "group": ["A"], "side": None, "senses": {"A": "non_unate"}, "tables": slowest}]
+    if states:
+        arcs += [{"output": "X", "group": ["A"], "side": {"B": 0}, "senses": {"A": sense}, "tables": low},
+                 {"output": "X", "group": ["A"], "side": {"B": 1}, "senses": {"A": "negative_unate"}, "tables": high}]
+    return {"cell": "case_xor2_1", "slews": SLEWS, "loads": {"X": LOADS},
+            "corners": {corner: {"arcs": arcs} for corner in CORNERS}}
+
+
+def test_arcs_matched_by_when_condition():
+    tables, failures = kitcompare.kit_tables(libread.read(CASES / "kit.lib"), "case_xor2_1", xor(), "typ_1p20V_25C")
+    print(f"kitcompare case: {sorted(tables)}")
+    assert failures == []
+    assert sorted({arc for arc, _ in tables}) == ["A->X", "A->X when !B", "A->X when B"]
+    for (arc, kind), (ours, kit) in tables.items():
+        assert numpy.allclose(ours, kit), (arc, kind)
+
+
+def test_default_arc_against_the_slowest_of_the_kits_when_arcs():
+    # the kit's default arc is a copy of its when "B" arc, which is the faster at the first point
+    tables, _ = kitcompare.kit_tables(libread.read(CASES / "kit.lib"), "case_xor2_1", xor(), "typ_1p20V_25C")
+    assert tables["A->X", "cell_rise"][1].tolist() == [[0.25, 0.30], [0.40, 0.50]]
+
+
+def test_kit_arc_that_we_lack_fails():
+    _, failures = kitcompare.kit_tables(libread.read(CASES / "kit.lib"), "case_xor2_1", xor(states=False),
+                                        "typ_1p20V_25C")
+    assert sorted(failures) == ["A->X when !B: the kit's arc has none of ours",
+                                "A->X when B: the kit's arc has none of ours"]
+
+
+def test_our_arc_that_the_kit_lacks_fails():
+    result = inverter()
+    result["corners"]["typ_1p20V_25C"]["arcs"].append(
+        {"output": "Y", "group": ["A"], "side": {"B": 1}, "senses": {"A": "negative_unate"}, "tables": INV})
+    _, failures = kitcompare.kit_tables(libread.read(CASES / "kit.lib"), "case_inv_1", result, "typ_1p20V_25C")
+    assert failures == ["A->Y when B: the kit's Liberty has 0 such arcs"]
+
+
+def test_sense_other_than_the_kits_fails():
+    _, failures = kitcompare.kit_tables(libread.read(CASES / "kit.lib"), "case_xor2_1", xor(sense="negative_unate"),
+                                        "typ_1p20V_25C")
+    assert len(failures) == 1 and "sense" in failures[0]
+
+
+def test_slew_index_other_than_the_kits_fails():
+    with pytest.raises(ValueError, match="slews"):
+        kitcompare.kit_tables(libread.read(CASES / "kit.lib"), "case_inv_1", inverter(slews=[0.01, 0.2]),
+                              "typ_1p20V_25C")
