@@ -136,7 +136,55 @@ def test_sense_other_than_the_kits_fails():
     assert len(failures) == 1 and "sense" in failures[0]
 
 
+@pytest.mark.parametrize("loads", [[0.001, 0.011], [0.001, 0.009], [0.001]])
+def test_load_index_other_than_the_kits_fails(loads):
+    with pytest.raises(ValueError, match="loads"):
+        kitcompare.kit_tables(libread.read(CASES / "kit.lib"), "case_inv_1", inverter(loads=loads), "typ_1p20V_25C")
+
+
 def test_slew_index_other_than_the_kits_fails():
     with pytest.raises(ValueError, match="slews"):
         kitcompare.kit_tables(libread.read(CASES / "kit.lib"), "case_inv_1", inverter(slews=[0.01, 0.2]),
                               "typ_1p20V_25C")
+
+
+def command(monkeypatch, result, liberty="kit.lib"):
+    """Runs main() on a stubbed characterisation against a Liberty case."""
+    monkeypatch.setattr(kitcompare, "describe", lambda name, *_: (SimpleNamespace(name=name), None))
+    monkeypatch.setattr(kitcompare, "characterise", lambda cell, folder, jobs: result | {
+        "runs": {corner: {"count": 1, "cpu_s": 0.0} for corner in CORNERS}})
+    monkeypatch.setattr(kitcompare, "kit_liberty", lambda corner: CASES / liberty)
+    return kitcompare.main([result["cell"]])
+
+
+def test_command_passes_a_cell_within_its_bounds(monkeypatch):
+    assert command(monkeypatch, inverter(scaled(INV, 1.05))) == 0
+
+
+@pytest.mark.parametrize("factor", [1.3, 0.7])
+def test_command_exits_nonzero_on_a_broken_bound(monkeypatch, capsys, factor):
+    assert command(monkeypatch, inverter(scaled(INV, factor))) == 1
+    assert "FAIL case_inv_1" in capsys.readouterr().out
+
+
+def test_command_exits_nonzero_on_an_unmatched_arc(monkeypatch):
+    assert command(monkeypatch, xor(states=False)) == 1
+
+
+def test_command_exits_nonzero_on_another_load_index(monkeypatch):
+    assert command(monkeypatch, inverter(loads=[0.001, 0.02])) == 1
+
+
+@pytest.mark.parametrize("liberty", ["garbled.lib", "missing.lib"])
+def test_command_exits_nonzero_on_a_bad_kit_liberty(monkeypatch, liberty):
+    assert command(monkeypatch, inverter(), liberty) == 1
+
+
+def test_printed_error_is_in_percent_of_the_kits_figure(capsys):
+    kit = flat(100.0)
+    ours = flat(100.0)
+    ours[0, 0] = 150.0
+    ours[1, 1] = 50.0
+    kitcompare.print_tables("typ_1p20V_25C", {("A->Y", "cell_rise"): (ours, kit)})
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()[2:]]
+    assert rows == [["+50.0", "+0.0"], ["+0.0", "-50.0"]]
