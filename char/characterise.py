@@ -359,7 +359,8 @@ def characterise(cell, folder, jobs=2, skew_limit_ps=None, runner=None):
     decks = runner.all(screening)
 
     # give side states that differ their own arcs
-    # A state that differs at one corner gets its arcs at both, so that the two Liberty files hold the same arcs.
+    # A state that differs at one corner gets its arcs at both, because OpenSTA links the corners' cells timing
+    # group by timing group and warns of every group that one corner lacks.
     own = {group: {pin: apart(cell, decks, group, states, pin) for pin in cell.outputs}
            for group, states in sides.items()}
 
