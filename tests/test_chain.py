@@ -1,0 +1,411 @@
+"""Chain bench tests"""
+
+import importlib.util
+import math
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from tests.conftest import ROOT
+
+CASES = ROOT / "tests" / "cases" / "chain"
+DECK = ROOT / "benches" / "chain.sp"
+LIMITS = ROOT / "benches" / "limits.sp"
+CELLS = CASES / "cells.spice"
+RUN_LOG = CASES / "run_output.txt"
+STA_OUTPUT = CASES / "sta_output.txt"
+CASE_LIBERTY = CASES / "xor2_typ.lib"
+LIBERTY = ROOT / "lib" / "padl_typ_1p20V_25C.lib"
+
+SPEC = importlib.util.spec_from_file_location("chain", ROOT / "benches" / "chain.py")
+chain = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(chain)
+
+PADL = [one for one in chain.CHAINS if not one.kit and not one.needs]
+KIT = next(one for one in chain.CHAINS if one.kit)
+
+
+def spans_log(path, stages, chains=chain.CHAINS):
+    """A run log whose spans are four stages of the given delay in ps, each inside its window of the deck."""
+    starts = {(0, "rise"): 0.1e-9, (0, "fall"): 1.3e-9, (1, "rise"): 3.6e-9, (1, "fall"): 4.8e-9,
+              (None, "rise"): 0.1e-9, (None, "fall"): 1.9e-9}
+    lines = ["", "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", ""]
+    for one in chains:
+        for side in one.sides:
+            for edge in chain.EDGES:
+                stage = stages.get((one, side, edge), stages.get(one, 70.0)) * 1e-12
+                trig = starts[side, edge] + 0.3e-9
+                lines.append(f"{one.measure(side, edge):<20}=  {4 * stage:.6e} targ=  {trig + 4 * stage:.6e} trig=  {trig:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def session(chains=PADL, liberty=LIBERTY, top="chain_padl"):
+    """An OpenSTA session of the deck over some chains, its script written but not run."""
+    deck = chain.read_deck(DECK)
+    scope = deck.scope()
+    sources = {nodes[0]: chain.source_points(value, scope) for kind, _, nodes, value in deck.elements if kind == "v"}
+    one = chain.Timing(deck, chain.subcircuit_ports(CELLS), sources, chains, liberty, top)
+    one.text = one.script(f"{top}.v")
+    return one
+
+
+def run(capsys, *extra, run_log=RUN_LOG, cells=CELLS, liberty=LIBERTY, kit_liberty=None, work=None, limits=LIMITS):
+    """Exit status, printed figures and progress of the post script."""
+    kit_liberty = kit_liberty or kit_liberty_path()
+    arguments = ["--run-log", str(run_log), "--cells", str(cells), "--corner", "typ_1p20V_25C", "--liberty", str(liberty),
+                 "--kit-liberty", str(kit_liberty), "--limits", str(limits), *extra]
+    if work:
+        arguments += ["--work", str(work)]
+    status = chain.main(arguments)
+    printed = capsys.readouterr()
+    figures = {}
+    for line in printed.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures, printed.err
+
+
+def kit_liberty_path():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT must name the kit, whose Liberty the kit chain is timed with"
+    return chain.Path(root) / chain.KIT_LIBERTY.format(corner="typ_1p20V_25C")
+
+
+def assert_fails(capsys, says, **arguments):
+    status, figures, errors = run(capsys, **arguments)
+    assert status != 0
+    assert figures == {}
+    reason = errors.strip().splitlines()[-1]
+    assert reason.startswith("chain: ") and says in reason, reason
+
+
+# the deck
+
+def test_deck_spans_the_middle_stages():
+    deck = chain.read_deck(DECK)
+    chain.check_measures(deck)
+    assert len(deck.measures) == 4 + 2
+
+
+def test_deck_with_another_span_fails():
+    deck = chain.read_deck(DECK)
+    deck.measures[0] = deck.measures[0].replace("v({$chain}6)", "v({$chain}7)")
+    with pytest.raises(chain.BenchError, match="does not span stages 3 to 6"):
+        chain.check_measures(deck)
+
+
+def test_windows_follow_the_sources():
+    padl = [(round(window.start * 1e12), window.edge, dict(window.levels)["side"]) for window in session().windows]
+    assert padl == [(100, "rise", 0), (1300, "fall", 0), (2500, None, 1), (3600, "rise", 1), (4800, "fall", 1)]
+    kit = session([KIT], kit_liberty_path(), "chain_kit").windows
+    assert [(round(window.start * 1e12), window.edge, window.levels) for window in kit] == \
+        [(100, "rise", (("high", 1),)), (1900, "fall", (("high", 1),))]
+    assert chain.case_window(kit, None, "fall").start == pytest.approx(1.9e-9)
+    with pytest.raises(chain.BenchError, match="0 input edges"):
+        chain.case_window(kit, 1, "rise")
+
+
+def test_expressions():
+    scope = {"vdd": 1.0, "ramp": 161e-12}
+    assert chain.evaluate("{100p+ramp}", scope) == pytest.approx(261e-12)
+    assert chain.evaluate("96.6p", scope) == pytest.approx(96.6e-12)
+    assert chain.evaluate("{-2*vdd/4}", scope) == pytest.approx(-0.5)
+    assert chain.evaluate("1meg", scope) == pytest.approx(1e6)
+    for text, says in (("{slew/0.6}", "does not set"), ("{vdd/0}", "divides by zero"), ("{vdd**2}", "cannot evaluate")):
+        with pytest.raises(chain.BenchError, match=says):
+            chain.evaluate(text, scope)
+
+
+def test_netlist_is_the_decks():
+    deck = chain.read_deck(DECK)
+    scope = deck.scope()
+    sources = {nodes[0]: chain.source_points(value, scope) for kind, _, nodes, value in deck.elements if kind == "v"}
+    built = chain.design(deck, chain.subcircuit_ports(CELLS), sources, PADL, "chain_padl")
+    assert "padl_xor2_1 xsu3 (.A(su2), .A_N(su2n), .B(su3b), .B_N(su3bn), .X(su3), .X_N(su3n));" in built.verilog
+    assert "padl_xor2_1 xda3 (.A(das), .A_N(dasn), .B(da2), .B_N(da2n), .X(da3), .X_N(da3n));" in built.verilog
+    assert built.inputs == ["chain_in", "side"]
+    assert built.loads == {node: pytest.approx(10e-15) for node in ("da8", "da8n", "pa8", "pa8n", "su8", "su8n")}
+    assert "vdd" not in built.verilog.replace("VDD", "")
+
+    # The stand-in for padl_bufinv_4 is opened into the cell that it holds.
+    built = chain.design(deck, chain.subcircuit_ports(CELLS), sources, [chain.CHAINS[1]], "chain_padl")
+    assert "padl_bufinv_1 xsb3b_xunit (.A(side), .X(sb3b), .X_N(sb3bn));" in built.verilog
+
+
+# ngspice spans
+
+def test_ngspice_output_reads():
+    spans = chain.read_spans(RUN_LOG, PADL + [KIT])
+    assert len(spans) == 3 * 4 + 2
+    delays = chain.stage_delays({key: value for key, value in spans.items() if not key[0].kit}, session().windows)
+    assert all(50e-12 < value < 100e-12 for value in delays.values())
+
+
+def test_span_outside_its_window_fails(tmp_path):
+    log = spans_log(tmp_path / "run.log", {(PADL[0], 0, "rise"): 500.0})
+    spans = chain.read_spans(log, PADL)
+    with pytest.raises(chain.BenchError, match="outside the window"):
+        chain.stage_delays(spans, session().windows)
+
+
+@pytest.mark.parametrize("name, value, says", [("su_s0_fall", "0", "not a delay"), ("su_s0_fall", "-1e-10", "not a delay"),
+                                               ("su_s0_fall", "nan", "not a delay"), ("kt_rise", "x", "cannot read")])
+def test_span_that_is_no_delay_fails(tmp_path, capsys, name, value, says):
+    log = spans_log(tmp_path / "run.log", {})
+    lines = [line if not line.startswith(name) else f"{name} = {value} targ= 1e-9 trig= 2e-10"
+             for line in log.read_text().splitlines()]
+    log.write_text("\n".join(lines) + "\n")
+    assert_fails(capsys, says, run_log=log)
+
+
+def test_missing_run_log_fails(tmp_path, capsys):
+    assert_fails(capsys, "is missing", run_log=tmp_path / "run.log")
+
+
+def test_garbled_run_log_fails(capsys):
+    assert_fails(capsys, "da_s1_rise", run_log=CASES / "garbled_output.txt")
+
+
+def test_missing_span_fails(tmp_path, capsys):
+    log = spans_log(tmp_path / "run.log", {})
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("pa_s1_fall")))
+    assert_fails(capsys, "no value printed for pa_s1_fall", run_log=log)
+
+
+def test_span_printed_twice_fails(tmp_path, capsys):
+    log = spans_log(tmp_path / "run.log", {})
+    log.write_text(log.read_text() + "kt_fall = 2e-10 targ= 2.4e-09 trig= 2.2e-09\n")
+    assert_fails(capsys, "twice", run_log=log)
+
+
+# OpenSTA
+
+def test_sta_output_reads():
+    paths = chain.read_paths(STA_OUTPUT.read_text())
+    assert set(paths) == {one.measure(side, edge) for one in PADL for side in (0, 1) for edge in chain.EDGES}
+    point = paths["su_s0_rise"]["xsu4/X"]
+    assert point.edge == "rise" and point.cap > 0 and point.slew > 0 and point.delay > 0
+
+
+@pytest.mark.parametrize("old, new, says", [("Path Type: max", "Warning: unknown cell", "cannot read OpenSTA's line"),
+                                            ("0.0", "O.0", "cannot read OpenSTA's line"),
+                                            ("chain case da_s0_fall", "chain case su_s0_rise", "twice")])
+def test_garbled_sta_output_fails(old, new, says):
+    with pytest.raises(chain.BenchError, match=says):
+        chain.read_paths(STA_OUTPUT.read_text().replace(old, new, 1))
+
+
+def test_sta_without_a_path_fails():
+    text = STA_OUTPUT.read_text()
+    cut = text.index("chain case su_s1_fall")
+    with pytest.raises(chain.BenchError, match="no path"):
+        chain.read_paths(text[:cut] + "chain case su_s1_fall\nNo paths found.\n")
+
+
+def test_sta_path_off_the_chain_fails():
+    one = session()
+    one.paths = chain.read_paths(STA_OUTPUT.read_text())
+    del one.paths["da_s1_rise"]["xda6/X"]
+    with pytest.raises(chain.BenchError, match="does not pass xda6/X"):
+        one.delays()
+    one.paths = chain.read_paths(STA_OUTPUT.read_text())
+    one.paths["pa_s0_fall"]["xpa2/X"] = chain.Point("rise", 0.004, 0.03, 0.07, 0.5)
+    with pytest.raises(chain.BenchError, match="has a rise at xpa2/X"):
+        one.delays()
+
+
+def test_sta_script_matches_the_deck():
+    lines = session().text.splitlines()
+    assert "set_input_transition 0.0966 [get_ports chain_in]" in lines
+    assert "set_load 0.01 [get_ports su8n]" in lines
+    assert lines.count("set_case_analysis 0 [get_ports side]") == 2
+    assert lines.count("set_case_analysis 1 [get_ports side]") == 2
+
+    # At side level 1 every stage inverts, so a rising input gives a falling X at the odd stages.
+    report = lines[lines.index('puts "chain case da_s1_rise"') + 1]
+    assert report.startswith("report_checks -unconstrained -rise_from [get_ports chain_in] -fall_through [get_pins xda1/X]")
+    assert "-rise_through [get_pins xda6/X] -fall_through [get_pins xda7/X] -rise_to [get_ports da8]" in report
+
+
+def test_missing_sta_fails(tmp_path, capsys):
+    status, figures, errors = run(capsys, "--sta", "no_such_sta", work=tmp_path)
+    assert status != 0 and figures == {}
+    assert errors.strip().splitlines()[-1] == "chain: OpenSTA (no_such_sta) is not on the PATH"
+
+
+def test_sta_that_stops_fails(tmp_path, capsys):
+    liberty = tmp_path / "padl_typ_1p20V_25C.lib"
+    liberty.write_text(LIBERTY.read_text().replace("cell (padl_xor2_1)", "cell (padl_xor3_1)"))
+    assert_fails(capsys, "OpenSTA", liberty=liberty, work=tmp_path)
+
+
+def test_missing_liberty_fails(tmp_path, capsys):
+    assert_fails(capsys, "is missing", liberty=tmp_path / "padl_typ_1p20V_25C.lib", work=tmp_path)
+
+
+def test_garbled_liberty_fails(tmp_path, capsys):
+    liberty = tmp_path / "padl_typ_1p20V_25C.lib"
+    liberty.write_text(LIBERTY.read_text().replace('time_unit : "1ns";', 'time_unit : "1 furlong";'))
+    assert_fails(capsys, "time_unit", liberty=liberty, work=tmp_path)
+
+
+def test_missing_cell_netlist_fails(tmp_path, capsys):
+    assert_fails(capsys, "is missing", cells=tmp_path / "cells.spice", work=tmp_path)
+
+
+# Liberty table, checked by hand at one stage
+
+def test_hand_check_of_one_stage():
+    # Stage 4 of chain 1, side level 0, rising input: OpenSTA times xsu4 A to X rising with the slew
+    # at xsu4/A and the load at xsu4/X that its path reports.
+    point = chain.read_paths(STA_OUTPUT.read_text())["su_s0_rise"]
+    slew, load, delay = point["xsu4/A"].slew, point["xsu4/X"].cap, point["xsu4/X"].delay
+    assert (slew, load, delay) == (0.029503, 0.003720, 0.055618)
+
+    # Bilinear between slews 0.0186 and 0.0966 ns and loads 0.001 and 0.0232502 pF of cell_rise:
+    # 0.0429339 0.10718 / 0.0774759 0.14179.
+    # tx = 0.010903 / 0.078 = 0.13978, ty = 0.00272 / 0.0222502 = 0.12225, and the weights 0.75506, 0.10516,
+    # 0.12269 and 0.01709 give 0.032418 + 0.011271 + 0.009506 + 0.002423 = 0.055618 ns.
+    tx = (0.029503 - 0.0186) / (0.0966 - 0.0186)
+    ty = (0.003720 - 0.001) / (0.0232502 - 0.001)
+    by_hand = (1 - tx) * (1 - ty) * 0.0429339 + (1 - tx) * ty * 0.10718 + tx * (1 - ty) * 0.0774759 + tx * ty * 0.14179
+    assert by_hand == pytest.approx(0.055618, abs=1e-6)
+
+    looked_up = chain.table_delay(CASE_LIBERTY, "padl_xor2_1", "X", "A", "rise", slew * 1e-9, load * 1e-12)
+    assert looked_up * 1e9 == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_hand_check_live(tmp_path):
+    # The same comparison on a fresh OpenSTA run of the deck with the committed typical Liberty.
+    timing = session()
+    timing.run("sta", tmp_path)
+    for name in ("su_s0_rise", "da_s1_fall", "pa_s0_fall"):
+        one = next(one for one in PADL if name.startswith(one.prefix))
+        path = timing.paths[name]
+        for stage in range(chain.FIRST, chain.LAST + 1):
+            pin = "B" if one.prefix == "da" or one.prefix == "pa" and stage % 2 == 0 else "A"
+            inputs = f"x{one.prefix}{stage}/{pin}"
+            output = path[f"x{one.prefix}{stage}/X"]
+            table = chain.table_delay(LIBERTY, "padl_xor2_1", "X", pin, output.edge, path[inputs].slew * 1e-9,
+                                      output.cap * 1e-12)
+            assert table * 1e9 == pytest.approx(output.delay, abs=2e-6), (name, stage)
+
+
+def test_table_without_the_arc_fails():
+    with pytest.raises(chain.BenchError, match="0 timing arcs from C"):
+        chain.table_delay(CASE_LIBERTY, "padl_xor2_1", "X", "C", "rise", 30e-12, 4e-15)
+
+
+# figures
+
+def test_limits_are_the_spec_rows():
+    low, high = chain.ratio_limits(LIMITS)
+    assert (low, high) == (0.90, 1.10)
+    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "padl.toml").read_text())["spec"]}
+    for one in [one for one in chain.CHAINS if not one.kit]:
+        ratio = rows[f"chain_{one.name}_ratio"]
+        assert ratio["figure"] == f"chain.{one.name}_ratio"
+        assert (ratio["min"], ratio["max"]) == (low, high)
+        assert rows[f"chain_{one.name}_over_kit"]["figure"] == f"chain.{one.name}_over_kit"
+    assert not any(row["figure"].startswith("chain.kit_") for row in rows.values())
+
+
+def test_missing_limit_fails(tmp_path, capsys):
+    limits = tmp_path / "limits.sp"
+    limits.write_text(".param data_ratio_max=1.10\n.param sta_ratio_max=1.10\n")
+    assert_fails(capsys, "sta_ratio_min", limits=limits)
+
+
+def delays(values):
+    """Delays in seconds for one PADL chain and the kit from ps values in the order s0 rise, s0 fall, s1 rise, s1 fall."""
+    keys = [(PADL[0], side, edge) for side in (0, 1) for edge in chain.EDGES]
+    found = {key: value * 1e-12 for key, value in zip(keys, values)}
+    found[KIT, None, "rise"] = 100e-12
+    found[KIT, None, "fall"] = 100e-12
+    return found
+
+
+@pytest.mark.parametrize("ratio", [1.101, 0.899])
+def test_just_past_a_limit(ratio):
+    simulated = delays([70.0 * ratio, 70.0, 70.0, 70.0])
+    timed = delays([70.0] * 4)
+    printed = chain.figures(simulated, timed, [PADL[0], KIT], (0.90, 1.10))
+    assert printed["select_bufinv1_ratio"] == pytest.approx(ratio)
+    assert not 0.90 <= printed["select_bufinv1_ratio"] <= 1.10
+
+
+def test_over_kit_just_past():
+    simulated = delays([70.1, 65.0, 66.0, 67.0])
+    printed = chain.figures(simulated, simulated, [PADL[0], KIT], (0.90, 1.10))
+    assert printed["select_bufinv1_over_kit"] == pytest.approx(0.701)
+    assert printed["select_bufinv1_ratio"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("first, second", [(0, 3), (3, 0), (1, 2), (2, 1), (0, 1), (1, 0)])
+def test_worst_case_is_picked_either_way(first, second):
+    values = [70.0] * 4
+    values[first], values[second] = 75.0, 80.0
+    simulated, timed = delays(values), delays([70.0] * 4)
+    printed = chain.figures(simulated, timed, [PADL[0], KIT], (0.90, 1.10))
+    assert printed["select_bufinv1_ngspice_ps"] == pytest.approx(80.0)
+    assert printed["select_bufinv1_ratio"] == pytest.approx(80.0 / 70.0)
+    assert printed["select_bufinv1_over_kit"] == pytest.approx(0.80)
+
+    # the same in OpenSTA
+    printed = chain.figures(delays([70.0] * 4), simulated, [PADL[0], KIT], (0.90, 1.10))
+    assert printed["select_bufinv1_sta_ps"] == pytest.approx(80.0)
+    assert printed["select_bufinv1_ratio"] == pytest.approx(70.0 / 80.0)
+
+
+@pytest.mark.parametrize("ratios, worst", [((1.08, 0.91), 0.91), ((0.91, 1.08), 0.91), ((1.09, 0.92), 1.09),
+                                           ((0.92, 1.09), 1.09), ((1.3, 0.8), 1.3), ((0.8, 1.3), 1.3)])
+def test_worst_ratio_either_side(ratios, worst):
+    assert chain.worst_ratio(list(ratios), (0.90, 1.10)) == pytest.approx(worst)
+
+
+def test_kit_slower_than_padl_in_either_case():
+    for kit in ("rise", "fall"):
+        simulated = delays([60.0, 60.0, 60.0, 60.0])
+        simulated[KIT, None, kit] = 120e-12
+        printed = chain.figures(simulated, simulated, [PADL[0], KIT], (0.90, 1.10))
+        assert printed["select_bufinv1_over_kit"] == pytest.approx(0.5)
+        assert printed["kit_ngspice_ps"] == pytest.approx(120.0)
+
+
+# as signoff runs it
+
+def test_case_run(tmp_path, capsys):
+    status, figures, errors = run(capsys, work=tmp_path)
+    assert status == 0, errors
+    assert "select_bufinv4: padl_bufinv_4 is not among the bench's cells" in errors
+    names = {f"{one.name}_{figure}" for one in PADL for figure in ("ngspice_ps", "sta_ps", "ratio", "over_kit")}
+    assert set(figures) == names | {"kit_ngspice_ps", "kit_sta_ps", "kit_ratio"}
+    assert all(math.isfinite(value) and value > 0 for value in figures.values())
+    assert (tmp_path / "chain_padl.v").is_file() and (tmp_path / "chain_kit.log").is_file()
+
+
+def test_stand_in_is_reported_when_asked(tmp_path, capsys):
+    status, figures, errors = run(capsys, "--stand-in", run_log=spans_log(tmp_path / "run.log", {}), work=tmp_path)
+    assert status == 0, errors
+    assert figures["select_bufinv4_ngspice_ps"] == pytest.approx(70.0)
+
+
+def test_signoff_environment(tmp_path):
+    shutil.copy(RUN_LOG, tmp_path / "run.log")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="typ_1p20V_25C", SIGNOFF_NETLIST=str(CELLS))
+    script = ROOT / "benches" / "chain.py"
+    done = subprocess.run([sys.executable, str(script), "--liberty", str(LIBERTY)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert any(line.startswith("select_bufinv1_ratio = ") for line in done.stdout.splitlines())
+    assert (tmp_path / "chain_padl.tcl").is_file()
+    (tmp_path / "run.log").unlink()
+    done = subprocess.run([sys.executable, str(script), "--liberty", str(LIBERTY)], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
