@@ -21,7 +21,7 @@ from char import libread  # noqa: E402
 FIRST, LAST = 3, 6
 EDGES = ("rise", "fall")
 SIDE_NODE = "side"
-OUTPUT = "X"
+OUTPUTS = ("X", "X_N")
 INPUT = "A"
 POWER_PINS = ("vdd", "vss")
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
@@ -47,11 +47,6 @@ class Chain:
 
     def measure(self, side, edge):
         return f"{self.prefix}_{edge}" if side is None else f"{self.prefix}_s{side}_{edge}"
-
-    def direction(self, stage, side, edge):
-        """Edge at a stage's X for an edge at the chain's input: a PADL stage inverts while its static pair is high."""
-        flips = stage if side == 1 else 0
-        return edge if flips % 2 == 0 else ("fall" if edge == "rise" else "rise")
 
 
 CHAINS = (
@@ -203,6 +198,12 @@ def source_points(text, scope):
     if any(level not in (0.0, 1.0) for _, level in points):
         raise BenchError(f"the source {text!r} holds a level other than 0 and vdd")
     return points
+
+
+def deck_sources(deck):
+    """Points of every source from a node to ground."""
+    scope = deck.scope()
+    return {nodes[0]: source_points(value, scope) for kind, _, nodes, value in deck.elements if kind == "v" and nodes[1] == "0"}
 
 
 def level_at(points, time):
@@ -418,15 +419,16 @@ class Timing:
             raise BenchError(f"x{chain.prefix}0 has its {INPUT} on {node}, which no source drives")
         return node
 
-    def end(self, chain):
+    def ends(self, chain):
+        """The loaded nodes on the outputs of the chain's last stage."""
         name = f"x{chain.prefix}{self.stages(chain)}"
-        node = self.design.pins(name).get(OUTPUT)
-        if node not in self.design.loads:
-            raise BenchError(f"{name} has its {OUTPUT} on {node}, which carries no load")
-        return node
+        nodes = [self.design.pins(name).get(pin) for pin in OUTPUTS if pin in self.design.pins(name)]
+        if not nodes or any(node not in self.design.loads for node in nodes):
+            raise BenchError(f"the outputs of {name} are on {', '.join(map(str, nodes))}, not all of which carry a load")
+        return nodes
 
     def script(self, verilog):
-        """Commands that report, for every window of the deck, each chain's path through the X pins of its stages."""
+        """Commands that report OpenSTA's worst path through each chain, for every window of the deck."""
         lines = [f"read_liberty {self.liberty}", f"read_verilog {verilog}", f"link_design {self.design.top}"]
         for node, farad in self.design.loads.items():
             lines.append(f"set_load {farad / self.farads:.6g} [get_ports {node}]")
@@ -439,23 +441,23 @@ class Timing:
             raise BenchError(f"the edges of {start} do not all take one time")
         lines.append(f"set_input_transition {durations.pop() * self.share / self.seconds:.6g} [get_ports {start}]")
 
+        # group the cases by the window of the deck that they were simulated in
         self.windows = windows({node: self.sources[node] for node in self.design.inputs}, start)
         cases = {}
         for chain in self.chains:
             for side in chain.sides:
                 for edge in EDGES:
                     cases.setdefault(case_window(self.windows, side, edge), []).append((chain, side, edge))
+
+        # hold the static inputs at the window's levels, then report from the input's edge
         for window, members in cases.items():
             levels = dict(window.levels)
             for node in self.design.inputs:
                 if node != start:
                     lines.append(f"set_case_analysis {levels[node]} [get_ports {node}]")
             for chain, side, edge in members:
-                last = self.stages(chain)
-                through = " ".join(f"-{chain.direction(k, side, edge)}_through [get_pins x{chain.prefix}{k}/{OUTPUT}]" for k in range(1, last))
                 lines.append(f'puts "chain case {chain.measure(side, edge)}"')
-                lines.append(f"report_checks -unconstrained -{edge}_from [get_ports {start}] {through} "
-                             f"-{chain.direction(last, side, edge)}_to [get_ports {self.end(chain)}] "
+                lines.append(f"report_checks -unconstrained -{edge}_from [get_ports {start}] -to [get_ports {{{' '.join(self.ends(chain))}}}] "
                              "-format full -fields {slew cap input_pins} -digits 6")
         return "\n".join(lines) + "\n"
 
@@ -481,8 +483,15 @@ class Timing:
         self.paths = read_paths(done.stdout)
         return self.paths
 
+    def stage_pin(self, chain, path, stage):
+        """The output pin of a stage that the path passes; it must pass exactly one."""
+        pins = [f"x{chain.prefix}{stage}/{pin}" for pin in OUTPUTS if f"x{chain.prefix}{stage}/{pin}" in path]
+        if len(pins) != 1:
+            raise BenchError(f"OpenSTA's path through chain {chain.name} passes {len(pins)} outputs of x{chain.prefix}{stage}")
+        return pins[0]
+
     def delays(self):
-        """Delay of one stage for each chain, side level and edge, in seconds, over the deck's span."""
+        """Delay of one stage along OpenSTA's worst path for each chain, side level and edge, in seconds, over the deck's span."""
         delays = {}
         for chain in self.chains:
             for side in chain.sides:
@@ -491,16 +500,10 @@ class Timing:
                     path = self.paths.get(name)
                     if not path:
                         raise BenchError(f"OpenSTA reported no path for {name}")
-                    times = []
-                    for stage in (FIRST - 1, LAST):
-                        pin = f"x{chain.prefix}{stage}/{OUTPUT}"
-                        if pin not in path:
-                            raise BenchError(f"OpenSTA's path for {name} does not pass {pin}")
-                        if path[pin].edge != chain.direction(stage, side, edge):
-                            raise BenchError(f"OpenSTA's path for {name} has a {path[pin].edge} at {pin}")
-                        times.append(path[pin].time)
-                    delays[chain, side, edge] = (times[1] - times[0]) * self.seconds / (LAST - FIRST + 1)
-                    if delays[chain, side, edge] <= 0:
+                    pins = [self.stage_pin(chain, path, stage) for stage in range(1, self.stages(chain) + 1)]
+                    span = path[pins[LAST - 1]].time - path[pins[FIRST - 2]].time
+                    delays[chain, side, edge] = span * self.seconds / (LAST - FIRST + 1)
+                    if span <= 0:
                         raise BenchError(f"OpenSTA's path for {name} gives a stage {delays[chain, side, edge]:g} s long")
         return delays
 
@@ -581,22 +584,16 @@ def ratio_limits(limits):
     return tuple(bounds)
 
 
-def worst_ratio(ratios, limits):
-    """The ratio that takes the largest share of its side of the window between the limits."""
-    low, high = limits
-    return max(ratios, key=lambda ratio: (ratio - 1) / (high - 1) if ratio >= 1 else (1 - ratio) / (1 - low))
-
-
-def figures(simulated, timed, chains, limits):
-    """Worst stage of each chain in ngspice and in OpenSTA, the worst ratio of the two, and each PADL chain over the kit's."""
+def figures(simulated, timed, chains):
+    """Slowest stage of each chain in ngspice and in OpenSTA, their ratio, and each PADL chain over the kit's."""
     printed = {}
     kit = next(chain for chain in chains if chain.kit)
     slowest = {chain: max(value for key, value in simulated.items() if key[0] == chain) for chain in chains}
     for chain in chains:
-        keys = [key for key in simulated if key[0] == chain]
+        table = max(value for key, value in timed.items() if key[0] == chain)
         printed[f"{chain.name}_ngspice_ps"] = slowest[chain] * 1e12
-        printed[f"{chain.name}_sta_ps"] = max(timed[key] for key in keys) * 1e12
-        printed[f"{chain.name}_ratio"] = worst_ratio([simulated[key] / timed[key] for key in keys], limits)
+        printed[f"{chain.name}_sta_ps"] = table * 1e12
+        printed[f"{chain.name}_ratio"] = slowest[chain] / table
         if not chain.kit:
             printed[f"{chain.name}_over_kit"] = slowest[chain] / slowest[kit]
     return printed
@@ -638,8 +635,7 @@ def main(argv=None):
         # read the deck, its sources and the cells that ran
         deck = read_deck(arguments.deck)
         check_measures(deck)
-        scope = deck.scope()
-        sources = {nodes[0]: source_points(value, scope) for kind, _, nodes, value in deck.elements if kind == "v" and nodes[1] == "0"}
+        sources = deck_sources(deck)
         cells = subcircuit_ports(cell_netlist)
         chains = []
         for chain in CHAINS:
@@ -668,9 +664,12 @@ def main(argv=None):
 
     for (chain, side, edge), value in simulated.items():
         state = "" if side is None else f" side {side}"
-        progress(f"{chain.name}{state} {edge}: ngspice {value * 1e12:.1f} ps, OpenSTA {timed[chain, side, edge] * 1e12:.1f} ps, "
-                 f"ratio {value / timed[chain, side, edge]:.3f}")
-    printed = figures(simulated, timed, chains, limits)
+        progress(f"{chain.name}{state} {edge}: ngspice {value * 1e12:.1f} ps, OpenSTA {timed[chain, side, edge] * 1e12:.1f} ps")
+    printed = figures(simulated, timed, chains)
+    low, high = limits
+    for chain in chains:
+        if not chain.kit and not low <= printed[f"{chain.name}_ratio"] <= high:
+            progress(f"{chain.name}: ratio {printed[f'{chain.name}_ratio']:.3f} lies outside {low:g} to {high:g}")
     for name, value in printed.items():
         print(f"{name} = {value:.4f}")
     return 0

@@ -47,8 +47,7 @@ def spans_log(path, stages, chains=chain.CHAINS):
 def session(chains=PADL, liberty=LIBERTY, top="chain_padl"):
     """An OpenSTA session of the deck over some chains, its script written but not run."""
     deck = chain.read_deck(DECK)
-    scope = deck.scope()
-    sources = {nodes[0]: chain.source_points(value, scope) for kind, _, nodes, value in deck.elements if kind == "v"}
+    sources = chain.deck_sources(deck)
     one = chain.Timing(deck, chain.subcircuit_ports(CELLS), sources, chains, liberty, top)
     one.text = one.script(f"{top}.v")
     return one
@@ -123,8 +122,7 @@ def test_expressions():
 
 def test_netlist_is_the_decks():
     deck = chain.read_deck(DECK)
-    scope = deck.scope()
-    sources = {nodes[0]: chain.source_points(value, scope) for kind, _, nodes, value in deck.elements if kind == "v"}
+    sources = chain.deck_sources(deck)
     built = chain.design(deck, chain.subcircuit_ports(CELLS), sources, PADL, "chain_padl")
     assert "padl_xor2_1 xsu3 (.A(su2), .A_N(su2n), .B(su3b), .B_N(su3bn), .X(su3), .X_N(su3n));" in built.verilog
     assert "padl_xor2_1 xda3 (.A(das), .A_N(dasn), .B(da2), .B_N(da2n), .X(da3), .X_N(da3n));" in built.verilog
@@ -188,8 +186,9 @@ def test_span_printed_twice_fails(tmp_path, capsys):
 def test_sta_output_reads():
     paths = chain.read_paths(STA_OUTPUT.read_text())
     assert set(paths) == {one.measure(side, edge) for one in PADL for side in (0, 1) for edge in chain.EDGES}
-    point = paths["su_s0_rise"]["xsu4/X"]
+    point = paths["su_s0_rise"]["xsu4/X_N"]
     assert point.edge == "rise" and point.cap > 0 and point.slew > 0 and point.delay > 0
+    assert list(paths["da_s1_fall"])[:3] == ["chain_in", "xda0/A", "xda0/X_N"]
 
 
 @pytest.mark.parametrize("old, new, says", [("Path Type: max", "Warning: unknown cell", "cannot read OpenSTA's line"),
@@ -210,12 +209,13 @@ def test_sta_without_a_path_fails():
 def test_sta_path_off_the_chain_fails():
     one = session()
     one.paths = chain.read_paths(STA_OUTPUT.read_text())
-    del one.paths["da_s1_rise"]["xda6/X"]
-    with pytest.raises(chain.BenchError, match="does not pass xda6/X"):
+    for pin in ("xda6/X", "xda6/X_N"):
+        one.paths["da_s1_rise"].pop(pin, None)
+    with pytest.raises(chain.BenchError, match="passes 0 outputs of xda6"):
         one.delays()
     one.paths = chain.read_paths(STA_OUTPUT.read_text())
-    one.paths["pa_s0_fall"]["xpa2/X"] = chain.Point("rise", 0.004, 0.03, 0.07, 0.5)
-    with pytest.raises(chain.BenchError, match="has a rise at xpa2/X"):
+    one.paths["pa_s0_fall"]["xpa2/X"] = one.paths["pa_s0_fall"]["xpa2/X_N"] = chain.Point("rise", 0.004, 0.03, 0.07, 0.5)
+    with pytest.raises(chain.BenchError, match="passes 2 outputs of xpa2"):
         one.delays()
 
 
@@ -225,11 +225,12 @@ def test_sta_script_matches_the_deck():
     assert "set_load 0.01 [get_ports su8n]" in lines
     assert lines.count("set_case_analysis 0 [get_ports side]") == 2
     assert lines.count("set_case_analysis 1 [get_ports side]") == 2
-
-    # At side level 1 every stage inverts, so a rising input gives a falling X at the odd stages.
     report = lines[lines.index('puts "chain case da_s1_rise"') + 1]
-    assert report.startswith("report_checks -unconstrained -rise_from [get_ports chain_in] -fall_through [get_pins xda1/X]")
-    assert "-rise_through [get_pins xda6/X] -fall_through [get_pins xda7/X] -rise_to [get_ports da8]" in report
+    assert report.startswith("report_checks -unconstrained -rise_from [get_ports chain_in] -to [get_ports {da8 da8n}]")
+    kit = session([KIT], kit_liberty_path(), "chain_kit").text.splitlines()
+    assert "set_case_analysis 1 [get_ports high]" in kit
+    assert "report_checks -unconstrained -fall_from [get_ports kit_in] -to [get_ports {kt8}] " \
+        "-format full -fields {slew cap input_pins} -digits 6" in kit
 
 
 def test_missing_sta_fails(tmp_path, capsys):
@@ -261,52 +262,57 @@ def test_missing_cell_netlist_fails(tmp_path, capsys):
 # Liberty table, checked by hand at one stage
 
 def test_hand_check_of_one_stage():
-    # Stage 4 of chain 1, side level 0, rising input: OpenSTA times xsu4 A to X rising with the slew
-    # at xsu4/A and the load at xsu4/X that its path reports.
-    point = chain.read_paths(STA_OUTPUT.read_text())["su_s0_rise"]
-    slew, load, delay = point["xsu4/A"].slew, point["xsu4/X"].cap, point["xsu4/X"].delay
-    assert (slew, load, delay) == (0.029503, 0.003720, 0.055618)
+    # Stage 4 of chain 1, side level 0, rising input: OpenSTA's worst path runs through xsu4 from A_N to
+    # X_N rising, at the slew at xsu4/A_N and the load at xsu4/X_N that the path reports.
+    path = chain.read_paths(STA_OUTPUT.read_text())["su_s0_rise"]
+    slew, load, delay = path["xsu4/A_N"].slew, path["xsu4/X_N"].cap, path["xsu4/X_N"].delay
+    assert (slew, load, delay) == (0.029640, 0.003779, 0.055851)
 
-    # Bilinear between slews 0.0186 and 0.0966 ns and loads 0.001 and 0.0232502 pF of cell_rise:
-    # 0.0429339 0.10718 / 0.0774759 0.14179.
-    # tx = 0.010903 / 0.078 = 0.13978, ty = 0.00272 / 0.0222502 = 0.12225, and the weights 0.75506, 0.10516,
-    # 0.12269 and 0.01709 give 0.032418 + 0.011271 + 0.009506 + 0.002423 = 0.055618 ns.
-    tx = (0.029503 - 0.0186) / (0.0966 - 0.0186)
-    ty = (0.003720 - 0.001) / (0.0232502 - 0.001)
-    by_hand = (1 - tx) * (1 - ty) * 0.0429339 + (1 - tx) * ty * 0.10718 + tx * (1 - ty) * 0.0774759 + tx * ty * 0.14179
-    assert by_hand == pytest.approx(0.055618, abs=1e-6)
+    # Bilinear between the slews 0.0186 and 0.0966 ns and the loads 0.001 and 0.0232502 pF of cell_rise,
+    # whose corners are 0.042967 0.107131 / 0.0773645 0.141646: tx = 0.01104 / 0.078 = 0.14154 and
+    # ty = 0.002779 / 0.0222502 = 0.12490, so the weights 0.75124, 0.10722, 0.12386 and 0.01768 give
+    # 0.032279 + 0.011487 + 0.009582 + 0.002504 = 0.055852 ns.
+    tx = (0.029640 - 0.0186) / (0.0966 - 0.0186)
+    ty = (0.003779 - 0.001) / (0.0232502 - 0.001)
+    by_hand = (1 - tx) * (1 - ty) * 0.042967 + (1 - tx) * ty * 0.107131 + tx * (1 - ty) * 0.0773645 + tx * ty * 0.141646
+    assert by_hand == pytest.approx(delay, abs=1e-6)
 
-    looked_up = chain.table_delay(CASE_LIBERTY, "padl_xor2_1", "X", "A", "rise", slew * 1e-9, load * 1e-12)
+    looked_up = chain.table_delay(CASE_LIBERTY, "padl_xor2_1", "X_N", "A_N", "rise", slew * 1e-9, load * 1e-12)
     assert looked_up * 1e9 == pytest.approx(by_hand, rel=1e-9)
 
 
 def test_hand_check_live(tmp_path):
-    # The same comparison on a fresh OpenSTA run of the deck with the committed typical Liberty.
+    # The same comparison at every middle stage of a fresh OpenSTA run of the deck with the committed Liberty.
     timing = session()
     timing.run("sta", tmp_path)
-    for name in ("su_s0_rise", "da_s1_fall", "pa_s0_fall"):
-        one = next(one for one in PADL if name.startswith(one.prefix))
-        path = timing.paths[name]
+    for name, path in timing.paths.items():
         for stage in range(chain.FIRST, chain.LAST + 1):
-            pin = "B" if one.prefix == "da" or one.prefix == "pa" and stage % 2 == 0 else "A"
-            inputs = f"x{one.prefix}{stage}/{pin}"
-            output = path[f"x{one.prefix}{stage}/X"]
-            table = chain.table_delay(LIBERTY, "padl_xor2_1", "X", pin, output.edge, path[inputs].slew * 1e-9,
-                                      output.cap * 1e-12)
-            assert table * 1e9 == pytest.approx(output.delay, abs=2e-6), (name, stage)
+            pins = [pin for pin in path if pin.startswith(f"x{name[:2]}{stage}/")]
+            assert len(pins) == 2, (name, pins)
+            related, output = (pin.split("/")[1] for pin in pins)
+            point = path[pins[1]]
+            table = chain.table_delay(LIBERTY, "padl_xor2_1", output, related, point.edge, path[pins[0]].slew * 1e-9,
+                                      point.cap * 1e-12)
+            assert table * 1e9 == pytest.approx(point.delay, abs=2e-6), (name, stage)
 
 
 def test_table_without_the_arc_fails():
-    with pytest.raises(chain.BenchError, match="0 timing arcs from C"):
-        chain.table_delay(CASE_LIBERTY, "padl_xor2_1", "X", "C", "rise", 30e-12, 4e-15)
+    with pytest.raises(chain.BenchError, match="0 timing arcs from A "):
+        chain.table_delay(CASE_LIBERTY, "padl_xor2_1", "X_N", "A", "rise", 30e-12, 4e-15)
+    with pytest.raises(chain.BenchError, match="groups pin X"):
+        chain.table_delay(CASE_LIBERTY, "padl_xor2_1", "X", "A_N", "rise", 30e-12, 4e-15)
 
 
 # figures
 
+def spec_rows():
+    return {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "padl.toml").read_text())["spec"]}
+
+
 def test_limits_are_the_spec_rows():
     low, high = chain.ratio_limits(LIMITS)
     assert (low, high) == (0.90, 1.10)
-    rows = {row["name"]: row for row in tomllib.loads((ROOT / "signoff" / "padl.toml").read_text())["spec"]}
+    rows = spec_rows()
     for one in [one for one in chain.CHAINS if not one.kit]:
         ratio = rows[f"chain_{one.name}_ratio"]
         assert ratio["figure"] == f"chain.{one.name}_ratio"
@@ -332,17 +338,21 @@ def delays(values):
 
 @pytest.mark.parametrize("ratio", [1.101, 0.899])
 def test_just_past_a_limit(ratio):
-    simulated = delays([70.0 * ratio, 70.0, 70.0, 70.0])
-    timed = delays([70.0] * 4)
-    printed = chain.figures(simulated, timed, [PADL[0], KIT], (0.90, 1.10))
+    simulated = delays([70.0 * ratio, 60.0, 60.0, 60.0])
+    timed = delays([70.0, 65.0, 65.0, 65.0])
+    printed = chain.figures(simulated, timed, [PADL[0], KIT])
     assert printed["select_bufinv1_ratio"] == pytest.approx(ratio)
     assert not 0.90 <= printed["select_bufinv1_ratio"] <= 1.10
 
 
-def test_over_kit_just_past():
-    simulated = delays([70.1, 65.0, 66.0, 67.0])
-    printed = chain.figures(simulated, simulated, [PADL[0], KIT], (0.90, 1.10))
-    assert printed["select_bufinv1_over_kit"] == pytest.approx(0.701)
+@pytest.mark.parametrize("stage, passes", [(70.1, False), (69.9, True)])
+def test_over_kit_either_side_of_the_limit(stage, passes):
+    limit = spec_rows()["chain_select_bufinv1_over_kit"]["max"]
+    assert limit == 0.70
+    simulated = delays([stage, 65.0, 66.0, 67.0])
+    printed = chain.figures(simulated, simulated, [PADL[0], KIT])
+    assert printed["select_bufinv1_over_kit"] == pytest.approx(stage / 100)
+    assert (printed["select_bufinv1_over_kit"] <= limit) == passes
     assert printed["select_bufinv1_ratio"] == pytest.approx(1.0)
 
 
@@ -350,31 +360,28 @@ def test_over_kit_just_past():
 def test_worst_case_is_picked_either_way(first, second):
     values = [70.0] * 4
     values[first], values[second] = 75.0, 80.0
-    simulated, timed = delays(values), delays([70.0] * 4)
-    printed = chain.figures(simulated, timed, [PADL[0], KIT], (0.90, 1.10))
+    simulated, timed = delays(values), delays([60.0] * 4)
+    printed = chain.figures(simulated, timed, [PADL[0], KIT])
     assert printed["select_bufinv1_ngspice_ps"] == pytest.approx(80.0)
-    assert printed["select_bufinv1_ratio"] == pytest.approx(80.0 / 70.0)
+    assert printed["select_bufinv1_ratio"] == pytest.approx(80.0 / 60.0)
     assert printed["select_bufinv1_over_kit"] == pytest.approx(0.80)
 
     # the same in OpenSTA
-    printed = chain.figures(delays([70.0] * 4), simulated, [PADL[0], KIT], (0.90, 1.10))
+    printed = chain.figures(delays([60.0] * 4), simulated, [PADL[0], KIT])
     assert printed["select_bufinv1_sta_ps"] == pytest.approx(80.0)
-    assert printed["select_bufinv1_ratio"] == pytest.approx(70.0 / 80.0)
+    assert printed["select_bufinv1_ratio"] == pytest.approx(60.0 / 80.0)
 
 
-@pytest.mark.parametrize("ratios, worst", [((1.08, 0.91), 0.91), ((0.91, 1.08), 0.91), ((1.09, 0.92), 1.09),
-                                           ((0.92, 1.09), 1.09), ((1.3, 0.8), 1.3), ((0.8, 1.3), 1.3)])
-def test_worst_ratio_either_side(ratios, worst):
-    assert chain.worst_ratio(list(ratios), (0.90, 1.10)) == pytest.approx(worst)
-
-
-def test_kit_slower_than_padl_in_either_case():
-    for kit in ("rise", "fall"):
-        simulated = delays([60.0, 60.0, 60.0, 60.0])
-        simulated[KIT, None, kit] = 120e-12
-        printed = chain.figures(simulated, simulated, [PADL[0], KIT], (0.90, 1.10))
-        assert printed["select_bufinv1_over_kit"] == pytest.approx(0.5)
-        assert printed["kit_ngspice_ps"] == pytest.approx(120.0)
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_slower_kit_edge_is_picked(slower):
+    simulated = delays([60.0] * 4)
+    simulated[KIT, None, slower] = 120e-12
+    timed = delays([60.0] * 4)
+    timed[KIT, None, slower] = 150e-12
+    printed = chain.figures(simulated, timed, [PADL[0], KIT])
+    assert printed["select_bufinv1_over_kit"] == pytest.approx(0.5)
+    assert printed["kit_ngspice_ps"] == pytest.approx(120.0)
+    assert printed["kit_ratio"] == pytest.approx(0.8)
 
 
 # as signoff runs it
