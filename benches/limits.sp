@@ -9,6 +9,6 @@
 * Data ratio. A DPL cell's Liberty holds no droop of a shared data rail, so a pair drives only as many data pins as stay within 10% of the table.
 .param data_ratio_max=1.10
 
-* STA ratio. A PADL stage's delay in ngspice, on real drivers, over its OpenSTA table delay on the same netlist.
+* STA ratio. The slowest stage of a PADL chain in ngspice, on real drivers, over the stage of OpenSTA's worst path on the same netlist.
 .param sta_ratio_min=0.90
 .param sta_ratio_max=1.10
