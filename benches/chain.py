@@ -647,6 +647,7 @@ def main(argv=None):
 
         # stage delays in OpenSTA, one session for each Liberty of the corner
         work = Path(arguments.work or folder or tempfile.mkdtemp(prefix="chain_"))
+        work.mkdir(parents=True, exist_ok=True)
         spans = read_spans(run_log, chains)
         simulated, timed = {}, {}
         for kit, path, top in ((False, liberty, "chain_padl"), (True, kit_liberty, "chain_kit")):
