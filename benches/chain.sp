@@ -112,7 +112,7 @@ CKT kt8 0 {load}
 set num_threads=1
 
 * Bound the step at 10 ps: against a 1 ps step this moved the spans by at most 0.6% (typical)
-* and 0.2% (slow), at a fraction of the CPU time.
+* and 0.2% (slow), at a fifth of the CPU time.
 tran 1p 6n 0 10p
 let half = v(vdd)[0]/2
 
