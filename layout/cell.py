@@ -81,6 +81,25 @@ class CellDrawing:
             self.wire(*shape)
         return n.x
 
+    def drains(self, island, indices, net, y):
+        """Join drain columns of one net by a Metal1 bar on the track y.
+
+        The first column is the pin, labelled on the track.
+        """
+        self.vertical(island, indices[0], PIN, net, label=(island.column(indices[0]), y))
+        for index in indices[1:]:
+            self.vertical(island, index)
+        if len(indices) > 1:
+            columns = [island.column(index) for index in indices]
+            self.wire(min(columns) - STRAP, y - STRAP, max(columns) + STRAP, y + STRAP)
+
+    def gate_bar(self, island, indices, y):
+        """Join gates of an island by a poly bar on the track y, across the middle band."""
+        gates = [island.gate(index) for index in indices]
+        if len(gates) > 1:
+            self.wire(min(gates) - GATE_LENGTH / 2, y - GATE_LENGTH / 2, max(gates) + GATE_LENGTH / 2,
+                      y + GATE_LENGTH / 2, "GatPoly")
+
     def gate_contact(self, x, y, offset):
         """Contact a gate at x on the track y, with the contact offset along the track.
 

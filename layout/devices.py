@@ -152,10 +152,23 @@ def draw_strip(draw, strip):
 
     # Activ, one rectangle per item so that fingers may differ in width
     for index, (item, (x0, x1)) in enumerate(zip(strip.items, extents)):
+        if isinstance(item, Gate):
+            y0, y1 = strip.span(item.width)
+            draw.rect("Activ", x0, y0, x1, y1)
+            continue
         neighbours = [strip.items[i] for i in (index - 1, index + 1) if 0 <= i <= last]
-        width = item.width if isinstance(item, Gate) else max(n.width for n in neighbours)
-        y0, y1 = strip.span(width)
+        narrow, wide = min(n.width for n in neighbours), max(n.width for n in neighbours)
+        y0, y1 = strip.span(narrow)
         draw.rect("Activ", x0, y0, x1, y1)
+
+        # Step up to the wider finger Gat.d clear of the narrower gate, whose poly runs on past its Activ
+        if wide > narrow:
+            if neighbours[0].width == narrow:
+                x0 += um("Gat.d")
+            else:
+                x1 -= um("Gat.d")
+            y0, y1 = strip.span(wide)
+            draw.rect("Activ", x0, y0, x1, y1)
 
     # gates with end caps
     cap = um("Gat.c")

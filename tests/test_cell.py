@@ -76,3 +76,32 @@ def test_vertical_pin_and_strap():
     low, high = piece(island.n.diffusions[1]), piece(island.p.diffusions[1])
     assert low.bbox().bottom <= nm(-0.22) and low.bbox().top < nm(3.56)
     assert high.bbox().top >= nm(4.0) and high.bbox().bottom > nm(0.22)
+
+
+@pytest.mark.parametrize("order", [[1, 3], [3, 1]])
+def test_drains_join_columns(order):
+    print(f"cell: drain columns {order} joined on the track, the pin on column {order[0]}")
+    cell = CellDrawing("test_drains", 6)
+    island = cell.island(0.2, [(0.74, 1.12)] * 4, 0.6, 3.185)
+    cell.drains(island, order, "X", 1.68)
+    pieces = list(region(cell, "Metal1").each())
+    joined = [piece for piece in pieces if piece.inside(db.Point(nm(island.column(1)), nm(1.68)))]
+    assert len(joined) == 1 and joined[0].inside(db.Point(nm(island.column(3)), nm(1.68)))
+    middle = island.n.diffusions[2]
+    assert not joined[0].inside(db.Point(nm(middle.x), nm(sum(middle.metal) / 2)))
+    pin = region(cell, "Metal1.pin").bbox()
+    assert pin.center().x == nm(island.column(order[0])) and pin.width() == nm(0.22)
+    labels = [shape.text for shape in cell.draw.cell.shapes(cell.draw.layer("Metal1.text")).each()]
+    assert [(label.string, label.x, label.y) for label in labels] == [("X", nm(island.column(order[0])), nm(1.68))]
+
+
+def test_gate_bar_joins_gates():
+    print("cell: a poly bar joins four gates, and a bar over one gate draws nothing")
+    cell = CellDrawing("test_bar", 6)
+    island = cell.island(0.2, [(0.74, 1.12)] * 4, 0.6, 3.185)
+    assert region(cell, "GatPoly").count() == 4
+    cell.gate_bar(island, [0], 1.68)
+    assert region(cell, "GatPoly").count() == 4
+    cell.gate_bar(island, [0, 1, 2, 3], 1.68)
+    assert region(cell, "GatPoly").count() == 1
+    assert region(cell, "GatPoly").bbox().width() == nm(island.gate(3) - island.gate(0) + GATE_LENGTH)

@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from layout.devices import (Diffusion, Drawing, Gate, Strip, contact_count, draw_strip,
+from layout.devices import (GATE_LENGTH, Diffusion, Drawing, Gate, Strip, contact_count, draw_strip,
                             join_gates, nm, poly_contact)
 from tech.rules import LAYERS, um
 
@@ -67,15 +67,31 @@ def test_uncontacted_end_extension():
     assert activ.right == nm(gate.x + 0.065 + um("Act.c"))
 
 
-def test_strip_unequal_fingers_both_orders():
-    print("devices: diffusion between unequal fingers takes the wider, in both orders")
-    for widths in ((0.74, 0.30), (0.30, 0.74)):
-        draw = drawing()
-        draw_strip(draw, Strip("p", 0.0, 3.185, [Diffusion(), Gate(widths[0]), Diffusion(),
-                                                  Gate(widths[1]), Diffusion()]))
-        activ = region(draw, "Activ")
-        assert activ.bbox().height() == nm(0.74)
-        assert activ.bbox().top == nm(3.185)
+@pytest.mark.parametrize("kind, edge", [("n", 0.6), ("p", 3.185)])
+@pytest.mark.parametrize("widths", [(0.74, 0.30), (0.30, 0.74)])
+def test_strip_unequal_fingers_both_orders(kind, edge, widths):
+    print(f"devices: {kind} diffusion between fingers of {widths[0]} and {widths[1]} um steps to the wider "
+          "Gat.d clear of the narrower gate")
+    draw = drawing()
+    strip = draw_strip(draw, Strip(kind, 0.0, edge, [Diffusion(), Gate(widths[0]), Diffusion(),
+                                                      Gate(widths[1]), Diffusion()]))
+    activ, poly = region(draw, "Activ"), region(draw, "GatPoly")
+    assert activ.bbox().height() == nm(0.74)
+    assert (activ.bbox().bottom if kind == "n" else activ.bbox().top) == nm(edge)
+    assert poly.separation_check(activ, nm(um("Gat.d"))).is_empty()
+    assert activ.count() == 1
+
+    # the wider Activ starts exactly Gat.d past the poly of the narrower gate
+    narrow = min(strip.gates, key=lambda gate: gate.width)
+    side = 1 if narrow is strip.gates[0] else -1
+    step = narrow.x + side * (GATE_LENGTH / 2 + um("Gat.d"))
+    wide, thin = strip.span(0.74), strip.span(0.30)
+    y = (thin[1] + wide[1]) / 2 if kind == "n" else (wide[0] + thin[0]) / 2
+
+    def covered(x):
+        return not (db.Region(db.Box(nm(x) - 1, nm(y) - 1, nm(x) + 1, nm(y) + 1)) & activ).is_empty()
+
+    assert covered(step + side * 0.005) and not covered(step - side * 0.005)
 
 
 def test_strip_garbled():
