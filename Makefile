@@ -1,8 +1,8 @@
 # PADL cell library
 
-CELLS := padl_bufinv_1 padl_xor2_1
+CELLS := padl_bufinv_1 padl_bufinv_4 padl_xor2_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-SPLITTERS := padl_bufinv_1
+SPLITTERS := padl_bufinv_1 padl_bufinv_4
 KIT_CHECK := sg13g2_inv_1
 BLOCKS := padl_showcase
 JOBS ?= 2
@@ -15,10 +15,12 @@ export PYTHONPATH := $(CURDIR)
 
 function = $(word 2,$(subst _, ,$(1)))
 drive = $(lastword $(subst _, ,$(1)))
+skew_results = $(patsubst %,build/char/%.json,$(filter padl_$(1)_%,$(SPLITTERS)))
 SOURCES := $(wildcard tech/*.py layout/*.py)
 CHAR := $(wildcard char/*.py)
 LIBS := $(CORNERS:%=build/lib/padl_%.lib)
-SKEW := $(foreach c,$(SPLITTERS),build/cells/$(call function,$(c))/skew.md)
+SPLIT_FUNCTIONS := $(sort $(foreach c,$(SPLITTERS),$(call function,$(c))))
+SKEW := $(SPLIT_FUNCTIONS:%=build/cells/%/skew.md)
 PLATFORM_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib
 LIBS_typ := $(PLATFORM_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib build/lib/padl_typ_1p20V_25C.lib
 LIBS_slow := $(PLATFORM_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib build/lib/padl_slow_1p08V_125C.lib
@@ -63,8 +65,9 @@ build/char/%.json: build/extracted/%.spice cells/$$(call function,$$*)/cell.toml
 build/lib/padl_%.lib: $(CELLS:%=build/char/%.json) char/liberty.py
 	$(PYTHON) -m char.liberty --corner $* -o $@ $(CELLS:%=build/char/%.json)
 
-build/cells/%/skew.md: build/char/padl_%_1.json char/report.py
-	$(PYTHON) -m char.report skew $< -o $@
+# one skew report for every drive of a splitter function
+build/cells/%/skew.md: $$(call skew_results,$$*) char/report.py
+	$(PYTHON) -m char.report skew $(filter %.json,$^) -o $@
 
 # blocks through ORFS, each in its own folder; the flow's own make must not
 # inherit this one's flags and variables
@@ -105,7 +108,7 @@ cell: build/venv/.installed
 views: all
 	cp build/lef/padl.lef lef/padl.lef
 	cp $(LIBS) lib/
-	$(foreach c,$(SPLITTERS),cp build/cells/$(call function,$(c))/skew.md cells/$(call function,$(c))/skew.md;)
+	$(foreach f,$(SPLIT_FUNCTIONS),cp build/cells/$(f)/skew.md cells/$(f)/skew.md;)
 	$(PYTHON) -m char.specify --liberty lib/padl_typ_1p20V_25C.lib $(foreach c,$(CELLS),cells/$(call function,$(c))/$(c).v)
 
 kitcheck: build/venv/.installed $(KIT_CHECK:%=build/extracted/%.spice)

@@ -86,10 +86,10 @@ def test_max_capacitance_against_a_hand_calculation():
         assert fall == pytest.approx(0.0058 + 2.990 * load, rel=0.10)
 
 
-def skew_entry(report, corner, slew, index):
+def skew_entry(report, cell, corner, slew, index):
     """Load and skew of one entry of the skew report."""
     text = report.read_text()
-    section = text.split(f"## {corner}, A rising")[1].split("##")[0]
+    section = text.split(f"## {cell}, {corner}, A rising")[1].split("##")[0]
     rows = [line for line in section.splitlines() if line.startswith("|")]
     loads = [float(cell.split()[0]) for cell in rows[0].strip("|").split("|")[1:]]
     for line in rows[2:]:
@@ -99,16 +99,17 @@ def skew_entry(report, corner, slew, index):
     raise ValueError(f"no slew {slew} in the report")
 
 
-def test_skew_report_against_a_second_deck(tmp_path):
-    netlist = ROOT / "build" / "extracted" / "padl_bufinv_1.spice"
+@pytest.mark.parametrize("cell", ["padl_bufinv_1", "padl_bufinv_4"])
+def test_skew_report_against_a_second_deck(tmp_path, cell):
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise SimulationError(f"{netlist} is missing: run make first")
-    load, reported = skew_entry(ROOT / "cells" / "bufinv" / "skew.md", "slow_1p08V_125C", 0.3294, 3)
+    load, reported = skew_entry(ROOT / "cells" / "bufinv" / "skew.md", cell, "slow_1p08V_125C", 0.3294, 3)
     deck = (ROOT / "tests" / "cases" / "char" / "bufinv_skew_check.sp").read_text()
-    deck = deck.replace("{netlist}", str(netlist)).replace(".param supply=1.08",
-                                                          f".param slew_ns=0.3294 load_pf={load} supply=1.08")
+    deck = deck.replace("{netlist}", str(netlist)).replace("padl_bufinv_1", cell).replace(
+        ".param supply=1.08", f".param slew_ns=0.3294 load_pf={load} supply=1.08")
     run(tmp_path / "run", deck.splitlines(), outputs=())
     simulated = read_printed(tmp_path / "run" / "ngspice.out", ["skew_ps"])["skew_ps"]
-    print(f"skew at 0.3294 ns, {load} pF, slow corner: report {reported} ps, second deck {simulated:.1f} ps")
+    print(f"{cell} skew at 0.3294 ns, {load} pF, slow corner: report {reported} ps, second deck {simulated:.1f} ps")
     assert abs(reported) > 10, "pick an entry large enough to show a factor of 2 or a swapped sign"
     assert simulated == pytest.approx(reported, abs=2 + 0.05 * abs(reported))
