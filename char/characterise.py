@@ -16,8 +16,9 @@ LIGHTEST = KIT_LOADS[0]
 
 # Outputs are limited to the transition that sg13g2_inv_1 gives at its max_capacitance of 0.3 pF
 # (rise, 1.21 ns, in the kit's typical Liberty), so a PADL output of unit drive gets the kit's 0.3 pF.
+# The search runs to 1.5 pF, because an output of four sg13g2_inv_1 reaches the limit past 1.17 pF.
 MAX_TRANSITION_OUT = 1.2
-SEARCH_LOADS = tuple(float(f"{0.004 * 1.28 ** step:.3g}") for step in range(24))
+SEARCH_LOADS = tuple(float(f"{0.004 * 1.28 ** step:.3g}") for step in range(25))
 
 START = 0.02
 SETTLE_NS = 0.5
