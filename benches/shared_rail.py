@@ -15,6 +15,7 @@ from char import libread  # noqa: E402
 CELL = "padl_xor2_1"
 OUTPUT = "X"
 RELATED = "A"
+DRIVES = (1, 4)
 COUNTS = (1, 2, 3, 4, 8)
 STATES = (0, 1)
 EDGES = ("rise", "fall")
@@ -69,7 +70,7 @@ def ratio_limit(limits):
 
 
 def read_delays(run_log):
-    """Delay of every count, state and edge, in seconds, from the deck's output."""
+    """Delay of every splitter drive, count, state and edge, in seconds, from the deck's output."""
     path = Path(run_log)
     if not path.is_file():
         raise BenchError(f"run log {path} is missing")
@@ -89,13 +90,14 @@ def read_delays(run_log):
             raise BenchError(f"{path}: {name} is printed twice")
         found[name] = value
     delays = {}
-    for count in COUNTS:
-        for state in STATES:
-            for edge in EDGES:
-                name = f"delay_n{count}_b{state}_{edge}"
-                if name not in found:
-                    raise BenchError(f"{path}: no value printed for {name}")
-                delays[count, state, edge] = found[name]
+    for drive in DRIVES:
+        for count in COUNTS:
+            for state in STATES:
+                for edge in EDGES:
+                    name = f"delay_bufinv_{drive}_n{count}_b{state}_{edge}"
+                    if name not in found:
+                        raise BenchError(f"{path}: no value printed for {name}")
+                    delays[drive, count, state, edge] = found[name]
     return delays
 
 
@@ -167,9 +169,9 @@ def liberty_delays(path, slew, load):
     return delays
 
 
-def ratios(delays, table):
-    """Worst delay over the table's, over both states and both edges, for every count."""
-    return {count: max(delays[count, state, edge] / table[edge] for state in STATES for edge in EDGES)
+def ratios(delays, table, drive):
+    """Worst delay over the table's, over both states and both edges, for every count on one splitter drive."""
+    return {count: max(delays[drive, count, state, edge] / table[edge] for state in STATES for edge in EDGES)
             for count in COUNTS}
 
 
@@ -216,11 +218,12 @@ def main(argv=None):
         print(f"shared_rail: {error}", file=sys.stderr)
         return 1
 
-    worst = ratios(delays, table)
     progress(f"worst ratio of each count against the limit of {limit:g}")
-    for count in COUNTS:
-        print(f"ratio_n{count} = {worst[count]:.4f}")
-    print(f"fanout = {fanout(worst, limit)}")
+    for drive in DRIVES:
+        worst = ratios(delays, table, drive)
+        for count in COUNTS:
+            print(f"ratio_bufinv_{drive}_n{count} = {worst[count]:.4f}")
+        print(f"fanout_bufinv_{drive} = {fanout(worst, limit)}")
     return 0
 
 

@@ -16,23 +16,35 @@ LIBERTY = CASES / "xor2.lib"
 # case Liberty at 0.0966 ns and 0.01 pF, by hand between its loads of 0.005 and 0.015 pF
 TABLE = {"rise": 0.110e-9, "fall": 0.100e-9}
 
+# figures of run_output.txt over the case Liberty, by hand: every worst is a falling edge, and on
+# padl_bufinv_4 two copies stay within 1.10 (0.1097 ns) and three do not (0.1145 ns)
+RUN_OUTPUT = {"ratio_bufinv_1_n1": 1.189888e-10 / TABLE["fall"], "ratio_bufinv_1_n8": 2.152704e-10 / TABLE["fall"],
+              "ratio_bufinv_4_n1": 1.047907e-10 / TABLE["fall"], "ratio_bufinv_4_n8": 1.360667e-10 / TABLE["fall"],
+              "fanout_bufinv_1": 0, "fanout_bufinv_4": 2}
+
 SPEC = importlib.util.spec_from_file_location("shared_rail", ROOT / "benches" / "shared_rail.py")
 shared_rail = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(shared_rail)
 
 
-def write_log(path, ratios, overrides=None):
-    """A run log whose delays are the table's times a ratio for each count, or for one count, state and edge."""
-    overrides = overrides or {}
+def write_log(path, ratios=None, overrides=None):
+    """A run log whose delays are the table's times a ratio for each splitter drive and count, or for one
+    drive, count, state and edge; every other delay is the table's own."""
+    ratios, overrides = ratios or {}, overrides or {}
     lines = ["", "No. of Data Rows : 2220"]
     for state in shared_rail.STATES:
-        for count in shared_rail.COUNTS:
-            for edge in shared_rail.EDGES:
-                ratio = overrides.get((count, state, edge), ratios.get(count, 1.0))
-                lines.append(f"delay_n{count}_b{state}_{edge}    =  {ratio * TABLE[edge]:.6e} "
-                             f"targ=  4.000000e-10 trig=  2.805000e-10")
+        for drive in shared_rail.DRIVES:
+            for count in shared_rail.COUNTS:
+                for edge in shared_rail.EDGES:
+                    ratio = overrides.get((drive, count, state, edge), ratios.get(drive, {}).get(count, 1.0))
+                    lines.append(f"delay_bufinv_{drive}_n{count}_b{state}_{edge}    =  {ratio * TABLE[edge]:.6e} "
+                                 f"targ=  4.000000e-10 trig=  2.805000e-10")
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def other(drive):
+    return next(each for each in shared_rail.DRIVES if each != drive)
 
 
 def run(capsys, run_log, liberty=LIBERTY):
@@ -95,52 +107,70 @@ def test_limit_is_the_benches():
 def test_ngspice_output_reads(capsys):
     status, figures, _ = run(capsys, CASES / "run_output.txt")
     assert status == 0
-    assert figures["ratio_n1"] == pytest.approx(1.274851e-10 / TABLE["fall"], abs=1e-4)
-    assert figures["ratio_n8"] == pytest.approx(2.525098e-10 / TABLE["fall"], abs=1e-4)
-    assert figures["fanout"] == 0
+    assert figures["ratio_bufinv_1_n1"] == pytest.approx(RUN_OUTPUT["ratio_bufinv_1_n1"], abs=1e-4)
+    assert figures["ratio_bufinv_1_n8"] == pytest.approx(RUN_OUTPUT["ratio_bufinv_1_n8"], abs=1e-4)
+    assert figures["ratio_bufinv_4_n1"] == pytest.approx(RUN_OUTPUT["ratio_bufinv_4_n1"], abs=1e-4)
+    assert figures["ratio_bufinv_4_n8"] == pytest.approx(RUN_OUTPUT["ratio_bufinv_4_n8"], abs=1e-4)
+    assert figures["fanout_bufinv_1"] == RUN_OUTPUT["fanout_bufinv_1"]
+    assert figures["fanout_bufinv_4"] == RUN_OUTPUT["fanout_bufinv_4"]
 
 
-def test_just_past_at_two_gives_one(tmp_path, capsys):
-    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {1: 1.05, 2: 1.101, 3: 1.05, 4: 1.05, 8: 1.05}))
+@pytest.mark.parametrize("drive", shared_rail.DRIVES)
+def test_just_past_at_two_gives_one(tmp_path, capsys, drive):
+    ratios = {drive: {1: 1.05, 2: 1.101, 3: 1.05, 4: 1.05, 8: 1.05}, other(drive): {8: 1.099}}
+    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", ratios))
     assert status == 0
-    assert figures["ratio_n2"] == pytest.approx(1.101, abs=1e-4)
-    assert figures["fanout"] == 1
+    assert figures[f"ratio_bufinv_{drive}_n2"] == pytest.approx(1.101, abs=1e-4)
+    assert figures[f"fanout_bufinv_{drive}"] == 1
+    assert figures[f"fanout_bufinv_{other(drive)}"] == 8
 
 
-def test_just_within_gives_more(tmp_path, capsys):
-    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {1: 1.05, 2: 1.099, 3: 1.099, 4: 1.12, 8: 1.3}))
+@pytest.mark.parametrize("drive", shared_rail.DRIVES)
+def test_just_within_gives_more(tmp_path, capsys, drive):
+    ratios = {drive: {1: 1.05, 2: 1.099, 3: 1.099, 4: 1.12, 8: 1.3}, other(drive): {1: 1.101}}
+    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", ratios))
     assert status == 0
-    assert figures["fanout"] == 3
-    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {1: 1.01, 2: 1.02, 3: 1.03, 4: 1.04, 8: 1.099}))
-    assert figures["fanout"] == 8
+    assert figures[f"fanout_bufinv_{drive}"] == 3
+    assert figures[f"fanout_bufinv_{other(drive)}"] == 0
+    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {drive: {1: 1.01, 2: 1.02, 3: 1.03, 4: 1.04,
+                                                                                 8: 1.099}}))
+    assert figures[f"fanout_bufinv_{drive}"] == 8
 
 
-def test_fanout_zero_when_one_is_past(tmp_path, capsys):
-    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {1: 1.11, 2: 1.05, 3: 1.05, 4: 1.05, 8: 1.05}))
+@pytest.mark.parametrize("drive", shared_rail.DRIVES)
+def test_fanout_zero_when_one_is_past(tmp_path, capsys, drive):
+    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {drive: {1: 1.101, 2: 1.05, 3: 1.05, 4: 1.05,
+                                                                             8: 1.05}}))
     assert status == 0
-    assert figures["fanout"] == 0
+    assert figures[f"fanout_bufinv_{drive}"] == 0
+    assert figures[f"fanout_bufinv_{other(drive)}"] == 8
 
 
+@pytest.mark.parametrize("drive", shared_rail.DRIVES)
 @pytest.mark.parametrize("first, second", [((0, "rise"), (1, "fall")), ((1, "fall"), (0, "rise")),
                                            ((0, "fall"), (1, "rise")), ((1, "rise"), (0, "fall")),
                                            ((0, "rise"), (0, "fall")), ((1, "fall"), (1, "rise"))])
-def test_worst_state_and_edge_is_picked(tmp_path, capsys, first, second):
-    overrides = {(2, *first): 1.15, (2, *second): 1.25}
-    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", {}, overrides))
+def test_worst_state_and_edge_is_picked(tmp_path, capsys, drive, first, second):
+    overrides = {(drive, 2, *first): 1.15, (drive, 2, *second): 1.25}
+    status, figures, _ = run(capsys, write_log(tmp_path / "run.log", overrides=overrides))
     assert status == 0
-    assert figures["ratio_n2"] == pytest.approx(1.25, abs=1e-4)
-    assert figures["ratio_n1"] == pytest.approx(1.0, abs=1e-4)
-    assert figures["fanout"] == 1
+    assert figures[f"ratio_bufinv_{drive}_n2"] == pytest.approx(1.25, abs=1e-4)
+    assert figures[f"ratio_bufinv_{drive}_n1"] == pytest.approx(1.0, abs=1e-4)
+    assert figures[f"ratio_bufinv_{other(drive)}_n2"] == pytest.approx(1.0, abs=1e-4)
+    assert figures[f"fanout_bufinv_{drive}"] == 1
+    assert figures[f"fanout_bufinv_{other(drive)}"] == 8
 
 
 def test_each_edge_is_divided_by_its_own_table(tmp_path, capsys):
     # Equal delays of 0.105 ns are within the rise table and past the fall table.
     log = tmp_path / "run.log"
-    log.write_text("".join(f"delay_n{count}_b{state}_{edge} = 1.05e-10\n" for count in shared_rail.COUNTS
+    log.write_text("".join(f"delay_bufinv_{drive}_n{count}_b{state}_{edge} = 1.05e-10\n"
+                           for drive in shared_rail.DRIVES for count in shared_rail.COUNTS
                            for state in shared_rail.STATES for edge in shared_rail.EDGES))
     status, figures, _ = run(capsys, log)
     assert status == 0
-    assert figures["ratio_n1"] == pytest.approx(1.05, abs=1e-4)
+    assert figures["ratio_bufinv_1_n1"] == pytest.approx(1.05, abs=1e-4)
+    assert figures["ratio_bufinv_4_n1"] == pytest.approx(1.05, abs=1e-4)
 
 
 # checks that cannot run
@@ -150,23 +180,41 @@ def test_missing_run_log_fails(tmp_path, capsys):
 
 
 def test_garbled_line_fails(capsys):
-    assert_fails(capsys, CASES / "garbled_output.txt", says="delay_n2_b1_rise")
+    assert_fails(capsys, CASES / "garbled_output.txt", says="delay_bufinv_4_n2_b1_rise")
 
 
 def test_missing_count_fails(capsys):
-    assert_fails(capsys, CASES / "missing_count_output.txt", says="delay_n4_b0_rise")
+    assert_fails(capsys, CASES / "missing_count_output.txt", says="delay_bufinv_4_n4_b0_rise")
 
 
+@pytest.mark.parametrize("drive", shared_rail.DRIVES)
+def test_missing_drive_fails(tmp_path, capsys, drive):
+    log = write_log(tmp_path / "run.log")
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
+                           if not line.startswith(f"delay_bufinv_{drive}_")))
+    assert_fails(capsys, log, says=f"delay_bufinv_{drive}_n1_b0_rise")
+
+
+def test_log_of_the_one_splitter_deck_fails(tmp_path, capsys):
+    log = tmp_path / "run.log"
+    log.write_text("".join(f"delay_n{count}_b{state}_{edge} = 1.05e-10\n" for count in shared_rail.COUNTS
+                           for state in shared_rail.STATES for edge in shared_rail.EDGES))
+    assert_fails(capsys, log, says="delay_bufinv_1_n1_b0_rise")
+
+
+@pytest.mark.parametrize("drive", shared_rail.DRIVES)
 @pytest.mark.parametrize("value", ["0", "-1.2e-10", "nan", ""])
-def test_delay_that_is_no_delay_fails(tmp_path, capsys, value):
-    log = write_log(tmp_path / "run.log", {})
-    log.write_text(log.read_text().replace("delay_n3_b0_fall    =  1.000000e-10", f"delay_n3_b0_fall    =  {value}"))
-    assert_fails(capsys, log, says="delay_n3_b0_fall")
+def test_delay_that_is_no_delay_fails(tmp_path, capsys, drive, value):
+    log = write_log(tmp_path / "run.log")
+    name = f"delay_bufinv_{drive}_n3_b0_fall"
+    assert f"{name}    =  1.000000e-10" in log.read_text()
+    log.write_text(log.read_text().replace(f"{name}    =  1.000000e-10", f"{name}    =  {value}"))
+    assert_fails(capsys, log, says=name)
 
 
 def test_delay_printed_twice_fails(tmp_path, capsys):
-    log = write_log(tmp_path / "run.log", {})
-    log.write_text(log.read_text() + "delay_n1_b0_rise = 1.2e-10\n")
+    log = write_log(tmp_path / "run.log")
+    log.write_text(log.read_text() + "delay_bufinv_4_n1_b0_rise = 1.2e-10\n")
     assert_fails(capsys, log, says="twice")
 
 
@@ -207,7 +255,7 @@ def test_signoff_environment(tmp_path):
     done = subprocess.run([sys.executable, str(script), "--liberty", str(LIBERTY)], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert "fanout = 0" in done.stdout.splitlines()
+    assert f"fanout_bufinv_4 = {RUN_OUTPUT['fanout_bufinv_4']}" in done.stdout.splitlines()
     (tmp_path / "run.log").unlink()
     done = subprocess.run([sys.executable, str(script), "--liberty", str(LIBERTY)], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
