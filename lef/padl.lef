@@ -75,6 +75,93 @@ MACRO padl_bufinv_1
   END
 END padl_bufinv_1
 
+MACRO padl_bufinv_4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN padl_bufinv_4 0 0 ;
+  SIZE 7.68 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.32 0.72 3.54 1.57 ;
+        RECT 4.15 1.55 4.31 1.81 ;
+        RECT 3.32 1.57 4.15 1.79 ;
+        RECT 3.32 1.79 3.54 3.155 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.58 0.67 5.74 1.6 ;
+        RECT 6.57 0.67 6.79 3.095 ;
+        RECT 5.58 1.6 6.57 1.76 ;
+        RECT 5.58 1.76 5.74 3.095 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.68 0.67 0.9 1.6 ;
+        RECT 1.73 0.67 1.89 3.095 ;
+        RECT 0.68 1.6 1.73 1.76 ;
+        RECT 0.68 1.76 0.9 3.095 ;
+    END
+  END X_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.2 2.155 0.36 3.56 ;
+        RECT 1.22 2.155 1.38 3.56 ;
+        RECT 2.24 2.155 2.4 3.28 ;
+        RECT 6.09 2.155 6.25 3.56 ;
+        RECT 7.11 2.155 7.27 3.56 ;
+        RECT 4.05 2.465 4.21 3.56 ;
+        RECT 5.07 2.465 5.23 3.56 ;
+        RECT 2.24 3.28 2.59 3.56 ;
+        RECT 0 3.56 7.68 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 7.68 0.22 ;
+        RECT 0.2 0.22 0.36 1.27 ;
+        RECT 1.22 0.22 1.38 1.27 ;
+        RECT 2.24 0.22 2.4 1.27 ;
+        RECT 3.73 0.22 4.05 0.5 ;
+        RECT 4.05 0.22 4.21 1.005 ;
+        RECT 5.07 0.22 5.23 1.005 ;
+        RECT 6.09 0.22 6.25 1.27 ;
+        RECT 7.11 0.22 7.27 1.27 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.84 0.72 3 3.155 ;
+      RECT 4.56 0.745 4.72 1.6 ;
+      RECT 2.11 1.55 2.27 1.6 ;
+      RECT 5.225 1.55 5.385 1.81 ;
+      RECT 2.11 1.6 2.84 1.76 ;
+      RECT 4.56 1.6 5.225 1.76 ;
+      RECT 2.11 1.76 2.27 1.81 ;
+      RECT 4.56 1.76 4.72 3.065 ;
+  END
+END padl_bufinv_4
+
 MACRO padl_xor2_1
   CLASS CORE ;
   ORIGIN 0 0 ;

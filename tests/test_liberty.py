@@ -71,19 +71,20 @@ def test_specify_rewrite_replaces_one_block():
         specify.rewrite("module m;\n", block)
 
 
-def test_max_capacitance_against_a_hand_calculation():
+@pytest.mark.parametrize("name, fingers", [("padl_bufinv_1", 1), ("padl_bufinv_4", 4)])
+def test_max_capacitance_against_a_hand_calculation(name, fingers):
     # Output transition at the shortest slew grows by 4.016 ns/pF (rise) and 2.990 ns/pF (fall) for
     # sg13g2_inv_1 between 0.18 and 0.3 pF in the kit's typical Liberty, and the splitter's output
-    # inverters have its size (0.74/1.12 um).
-    cell = libread.read(TYPICAL).one("cell", "padl_bufinv_1")
+    # inverters have its size (0.74/1.12 um) in each finger.
+    cell = libread.read(TYPICAL).one("cell", name)
     for output in ("X", "X_N"):
         pin = cell.one("pin", output)
         load = pin.number("max_capacitance")
         timing = pin.one("timing")
         rise = timing.one("rise_transition").table()[1][0, -1]
         fall = timing.one("fall_transition").table()[1][0, -1]
-        assert rise == pytest.approx(0.0068 + 4.016 * load, rel=0.10)
-        assert fall == pytest.approx(0.0058 + 2.990 * load, rel=0.10)
+        assert rise == pytest.approx(0.0068 + 4.016 / fingers * load, rel=0.10)
+        assert fall == pytest.approx(0.0058 + 2.990 / fingers * load, rel=0.10)
 
 
 def skew_entry(report, cell, corner, slew, index):
