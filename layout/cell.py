@@ -82,16 +82,17 @@ class CellDrawing:
         return n.x
 
     def drains(self, island, indices, net, y):
-        """Join drain columns of one net by a Metal1 bar on the track y.
+        """Join drain columns of one net by a pin bar on the track y, which a Via1 can land on anywhere.
 
-        The first column is the pin, labelled on the track.
+        The first column is a pin too, labelled on the track.
         """
         self.vertical(island, indices[0], PIN, net, label=(island.column(indices[0]), y))
         for index in indices[1:]:
             self.vertical(island, index)
         if len(indices) > 1:
             columns = [island.column(index) for index in indices]
-            self.wire(min(columns) - STRAP, y - STRAP, max(columns) + STRAP, y + STRAP)
+            for layer in ("Metal1", "Metal1.pin"):
+                self.wire(min(columns) - STRAP, y - PIN, max(columns) + STRAP, y + PIN, layer)
 
     def gate_bar(self, island, indices, y):
         """Join gates of an island by a poly bar on the track y, across the middle band."""

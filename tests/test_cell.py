@@ -80,7 +80,7 @@ def test_vertical_pin_and_strap():
 
 @pytest.mark.parametrize("order", [[1, 3], [3, 1]])
 def test_drains_join_columns(order):
-    print(f"cell: drain columns {order} joined on the track, the pin on column {order[0]}")
+    print(f"cell: drain columns {order} joined by a pin bar on the track, the column pin on {order[0]}")
     cell = CellDrawing("test_drains", 6)
     island = cell.island(0.2, [(0.74, 1.12)] * 4, 0.6, 3.185)
     cell.drains(island, order, "X", 1.68)
@@ -89,8 +89,15 @@ def test_drains_join_columns(order):
     assert len(joined) == 1 and joined[0].inside(db.Point(nm(island.column(3)), nm(1.68)))
     middle = island.n.diffusions[2]
     assert not joined[0].inside(db.Point(nm(middle.x), nm(sum(middle.metal) / 2)))
-    pin = region(cell, "Metal1.pin").bbox()
-    assert pin.center().x == nm(island.column(order[0])) and pin.width() == nm(0.22)
+    pins = list(region(cell, "Metal1.pin").each())
+    assert len(pins) == 1 and pins[0].inside(db.Point(nm(island.column(order[0])), nm(2.5)))
+    assert not pins[0].inside(db.Point(nm(island.column(order[1])), nm(2.5)))
+
+    # a Via1 with its Metal1 enclosure fits the pin bar anywhere between the columns
+    for x in (island.column(1) + 0.2, (island.column(1) + island.column(3)) / 2, island.column(3) - 0.2):
+        along, across = um("V1.a") / 2 + um("V1.c1"), um("V1.a") / 2 + um("V1.c")
+        landing = db.Region(db.Box(nm(x - along), nm(1.68 - across), nm(x + along), nm(1.68 + across)))
+        assert (landing - region(cell, "Metal1.pin")).is_empty()
     labels = [shape.text for shape in cell.draw.cell.shapes(cell.draw.layer("Metal1.text")).each()]
     assert [(label.string, label.x, label.y) for label in labels] == [("X", nm(island.column(order[0])), nm(1.68))]
 
