@@ -98,10 +98,10 @@ MACRO padl_bufinv_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.58 0.67 5.74 1.6 ;
+        RECT 5.58 0.67 5.74 1.57 ;
         RECT 6.57 0.67 6.79 3.095 ;
-        RECT 5.58 1.6 6.57 1.76 ;
-        RECT 5.58 1.76 5.74 3.095 ;
+        RECT 5.58 1.57 6.57 1.79 ;
+        RECT 5.58 1.79 5.74 3.095 ;
     END
   END X
   PIN X_N
@@ -109,10 +109,10 @@ MACRO padl_bufinv_4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.68 0.67 0.9 1.6 ;
+        RECT 0.68 0.67 0.9 1.57 ;
         RECT 1.73 0.67 1.89 3.095 ;
-        RECT 0.68 1.6 1.73 1.76 ;
-        RECT 0.68 1.76 0.9 3.095 ;
+        RECT 0.68 1.57 1.73 1.79 ;
+        RECT 0.68 1.79 0.9 3.095 ;
     END
   END X_N
   PIN VDD
