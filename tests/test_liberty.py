@@ -1,11 +1,12 @@
 """Liberty, specify and skew report tests"""
 
+import json
 import os
 import shutil
 
 import pytest
 
-from char import libread, liberty, specify
+from char import libread, liberty, report, specify
 from char.spice import SimulationError, read_printed, run
 from tests.conftest import ROOT
 
@@ -85,6 +86,44 @@ def test_max_capacitance_against_a_hand_calculation(name, fingers):
         fall = timing.one("fall_transition").table()[1][0, -1]
         assert rise == pytest.approx(0.0068 + 4.016 / fingers * load, rel=0.10)
         assert fall == pytest.approx(0.0058 + 2.990 / fingers * load, rel=0.10)
+
+
+def skew_result(cell, max_transition):
+    """A characterisation result that holds only what the skew report reads."""
+    tables = {corner: {"rise": [[1.0, -2.0], [3.0, -4.0]], "fall": [[-5.0, 6.0], [-7.0, 8.0]]}
+              for corner in report.CORNER_ORDER}
+    return {"cell": cell, "slews": [0.0186, 0.0966], "loads": {"X": [0.001, 0.02], "X_N": [0.001, 0.02]},
+            "max_capacitance": {"X": 0.02, "X_N": 0.02},
+            "max_capacitance_reason": {"X": "rail skew 30 ps (typ_1p20V_25C)", "X_N": "rail skew 30 ps (typ_1p20V_25C)"},
+            "skew": {"A": {"pair": ["X", "X_N"], "limit_ps": 30.0, "tables_ps": tables,
+                           "max_transition": max_transition, "worst_at_max_transition_ps": 29.5}}}
+
+
+@pytest.mark.parametrize("order", [("padl_bufinv_1", "padl_bufinv_4"), ("padl_bufinv_4", "padl_bufinv_1")])
+def test_skew_report_lists_every_drive(order):
+    results = [skew_result(cell, 0.15 if cell.endswith("_1") else 0.2) for cell in order]
+    text = report.skew_report(results, [f"{cell}.json" for cell in order])
+    assert text.startswith(f"# {order[0]} and {order[1]} rail skew")
+    assert text.count("The skew is the 50% crossing of X less that of X_N") == 1
+    assert "| padl_bufinv_1 | max_transition of A | 0.15 ns |" in text
+    assert "| padl_bufinv_4 | max_transition of A | 0.2 ns |" in text
+    headings = [line for line in text.splitlines() if line.startswith("## ")]
+    assert len(headings) == 8 and headings[0] == f"## {order[0]}, typ_1p20V_25C, A rising"
+    assert headings[4] == f"## {order[1]}, typ_1p20V_25C, A rising"
+
+
+def test_skew_report_of_a_cell_without_skew_or_given_twice_fails(tmp_path, capsys):
+    plain = skew_result("padl_xor2_1", 0.15)
+    del plain["skew"]
+    with pytest.raises(ValueError, match="no rail skew"):
+        report.skew_report([skew_result("padl_bufinv_1", 0.15), plain], ["one.json", "two.json"])
+    with pytest.raises(ValueError, match="twice"):
+        report.skew_report([skew_result("padl_bufinv_1", 0.15)] * 2, ["one.json", "two.json"])
+    source = tmp_path / "plain.json"
+    source.write_text(json.dumps(plain))
+    assert report.main(["skew", str(source), "-o", str(tmp_path / "skew.md")]) == 1
+    assert "no rail skew" in capsys.readouterr().err
+    assert not (tmp_path / "skew.md").exists()
 
 
 def skew_entry(report, cell, corner, slew, index):
