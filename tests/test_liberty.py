@@ -1,11 +1,12 @@
 """Liberty, specify and skew report tests"""
 
+import json
 import os
 import shutil
 
 import pytest
 
-from char import libread, liberty, specify
+from char import libread, liberty, report, specify
 from char.characterise import KIT_LOADS, KIT_SLEWS
 from char.spice import SimulationError, read_printed, run
 from tests.conftest import ROOT
@@ -72,25 +73,64 @@ def test_specify_rewrite_replaces_one_block():
         specify.rewrite("module m;\n", block)
 
 
-def test_max_capacitance_against_a_hand_calculation():
+@pytest.mark.parametrize("name, fingers", [("padl_bufinv_1", 1), ("padl_bufinv_4", 4)])
+def test_max_capacitance_against_a_hand_calculation(name, fingers):
     # Output transition at the shortest slew grows by 4.016 ns/pF (rise) and 2.990 ns/pF (fall) for
     # sg13g2_inv_1 between 0.18 and 0.3 pF in the kit's typical Liberty, and the splitter's output
-    # inverters have its size (0.74/1.12 um).
-    cell = libread.read(TYPICAL).one("cell", "padl_bufinv_1")
+    # inverters have its size (0.74/1.12 um) in each finger.
+    cell = libread.read(TYPICAL).one("cell", name)
     for output in ("X", "X_N"):
         pin = cell.one("pin", output)
         load = pin.number("max_capacitance")
         timing = pin.one("timing")
         rise = timing.one("rise_transition").table()[1][0, -1]
         fall = timing.one("fall_transition").table()[1][0, -1]
-        assert rise == pytest.approx(0.0068 + 4.016 * load, rel=0.10)
-        assert fall == pytest.approx(0.0058 + 2.990 * load, rel=0.10)
+        assert rise == pytest.approx(0.0068 + 4.016 / fingers * load, rel=0.10)
+        assert fall == pytest.approx(0.0058 + 2.990 / fingers * load, rel=0.10)
 
 
-def skew_entry(report, corner, slew, index):
+def skew_result(cell, max_transition):
+    """A characterisation result that holds only what the skew report reads."""
+    tables = {corner: {"rise": [[1.0, -2.0], [3.0, -4.0]], "fall": [[-5.0, 6.0], [-7.0, 8.0]]}
+              for corner in report.CORNER_ORDER}
+    return {"cell": cell, "slews": [0.0186, 0.0966], "loads": {"X": [0.001, 0.02], "X_N": [0.001, 0.02]},
+            "max_capacitance": {"X": 0.02, "X_N": 0.02},
+            "max_capacitance_reason": {"X": "rail skew 30 ps (typ_1p20V_25C)", "X_N": "rail skew 30 ps (typ_1p20V_25C)"},
+            "skew": {"A": {"pair": ["X", "X_N"], "limit_ps": 30.0, "tables_ps": tables,
+                           "max_transition": max_transition, "worst_at_max_transition_ps": 29.5}}}
+
+
+@pytest.mark.parametrize("order", [("padl_bufinv_1", "padl_bufinv_4"), ("padl_bufinv_4", "padl_bufinv_1")])
+def test_skew_report_lists_every_drive(order):
+    results = [skew_result(cell, 0.15 if cell.endswith("_1") else 0.2) for cell in order]
+    text = report.skew_report(results, [f"{cell}.json" for cell in order])
+    assert text.startswith(f"# {order[0]} and {order[1]} rail skew")
+    assert text.count("The skew is the 50% crossing of X less that of X_N") == 1
+    assert "| padl_bufinv_1 | max_transition of A | 0.15 ns |" in text
+    assert "| padl_bufinv_4 | max_transition of A | 0.2 ns |" in text
+    headings = [line for line in text.splitlines() if line.startswith("## ")]
+    assert len(headings) == 8 and headings[0] == f"## {order[0]}, typ_1p20V_25C, A rising"
+    assert headings[4] == f"## {order[1]}, typ_1p20V_25C, A rising"
+
+
+def test_skew_report_of_a_cell_without_skew_or_given_twice_fails(tmp_path, capsys):
+    plain = skew_result("padl_xor2_1", 0.15)
+    del plain["skew"]
+    with pytest.raises(ValueError, match="no rail skew"):
+        report.skew_report([skew_result("padl_bufinv_1", 0.15), plain], ["one.json", "two.json"])
+    with pytest.raises(ValueError, match="twice"):
+        report.skew_report([skew_result("padl_bufinv_1", 0.15)] * 2, ["one.json", "two.json"])
+    source = tmp_path / "plain.json"
+    source.write_text(json.dumps(plain))
+    assert report.main(["skew", str(source), "-o", str(tmp_path / "skew.md")]) == 1
+    assert "no rail skew" in capsys.readouterr().err
+    assert not (tmp_path / "skew.md").exists()
+
+
+def skew_entry(report, cell, corner, slew, index):
     """Load and skew of one entry of the skew report."""
     text = report.read_text()
-    section = text.split(f"## {corner}, A rising")[1].split("##")[0]
+    section = text.split(f"## {cell}, {corner}, A rising")[1].split("##")[0]
     rows = [line for line in section.splitlines() if line.startswith("|")]
     loads = [float(cell.split()[0]) for cell in rows[0].strip("|").split("|")[1:]]
     for line in rows[2:]:
@@ -100,17 +140,18 @@ def skew_entry(report, corner, slew, index):
     raise ValueError(f"no slew {slew} in the report")
 
 
-def test_skew_report_against_a_second_deck(tmp_path):
-    netlist = ROOT / "build" / "extracted" / "padl_bufinv_1.spice"
+@pytest.mark.parametrize("cell", ["padl_bufinv_1", "padl_bufinv_4"])
+def test_skew_report_against_a_second_deck(tmp_path, cell):
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
     if not netlist.is_file():
         raise SimulationError(f"{netlist} is missing: run make first")
-    load, reported = skew_entry(ROOT / "cells" / "bufinv" / "skew.md", "slow_1p08V_125C", 0.3294, 3)
+    load, reported = skew_entry(ROOT / "cells" / "bufinv" / "skew.md", cell, "slow_1p08V_125C", 0.3294, 3)
     deck = (ROOT / "tests" / "cases" / "char" / "bufinv_skew_check.sp").read_text()
-    deck = deck.replace("{netlist}", str(netlist)).replace(".param supply=1.08",
-                                                          f".param slew_ns=0.3294 load_pf={load} supply=1.08")
+    deck = deck.replace("{netlist}", str(netlist)).replace("padl_bufinv_1", cell).replace(
+        ".param supply=1.08", f".param slew_ns=0.3294 load_pf={load} supply=1.08")
     run(tmp_path / "run", deck.splitlines(), outputs=())
     simulated = read_printed(tmp_path / "run" / "ngspice.out", ["skew_ps"])["skew_ps"]
-    print(f"skew at 0.3294 ns, {load} pF, slow corner: report {reported} ps, second deck {simulated:.1f} ps")
+    print(f"{cell} skew at 0.3294 ns, {load} pF, slow corner: report {reported} ps, second deck {simulated:.1f} ps")
     assert abs(reported) > 10, "pick an entry large enough to show a factor of 2 or a swapped sign"
     assert simulated == pytest.approx(reported, abs=2 + 0.05 * abs(reported))
 
