@@ -18,14 +18,15 @@ module padl_showcase (clk, a, b, x, parity);
     b_q <= b;
   end
 
-  // rail splitters
+  // Rail splitters. The A pairs of the row select and the B pairs are passed,
+  // so each B pair has a splitter of the drive that a data pair needs.
   wire [WIDTH-1:0] a_t, a_c, b_t, b_c;
 
   genvar i;
   generate
     for (i = 0; i < WIDTH; i = i + 1) begin : split
       padl_bufinv_1 u_a (.A(a_q[i]), .X(a_t[i]), .X_N(a_c[i]));
-      padl_bufinv_1 u_b (.A(b_q[i]), .X(b_t[i]), .X_N(b_c[i]));
+      padl_bufinv_4 u_b (.A(b_q[i]), .X(b_t[i]), .X_N(b_c[i]));
     end
   endgenerate
 
