@@ -151,9 +151,11 @@ def liberty_delays(path, slew, load):
         library = libread.read(path)
         seconds, farads = library_units(library)
         pin = library.one("cell", CELL).one("pin", OUTPUT)
-        arcs = [arc for arc in pin.all("timing") if arc.attributes.get("related_pin") == RELATED]
+        # Take the default arc, which holds the slowest side state; an arc of one side state has a when.
+        arcs = [arc for arc in pin.all("timing")
+                if arc.attributes.get("related_pin") == RELATED and "when" not in arc.attributes]
         if len(arcs) != 1:
-            raise BenchError(f"{path}: {CELL} pin {OUTPUT} has {len(arcs)} timing arcs from {RELATED}")
+            raise BenchError(f"{path}: {CELL} pin {OUTPUT} has {len(arcs)} timing arcs from {RELATED} without when")
         delays = {}
         for edge in EDGES:
             index, values = table_axes(library, arcs[0].one(f"cell_{edge}"))

@@ -2,6 +2,7 @@
 
 import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -219,7 +220,38 @@ def test_delay_printed_twice_fails(tmp_path, capsys):
 
 
 def test_missing_liberty_arc_fails(capsys):
-    assert_fails(capsys, CASES / "run_output.txt", CASES / "no_arc.lib", says="0 timing arcs from A")
+    assert_fails(capsys, CASES / "run_output.txt", CASES / "no_arc.lib", says="0 timing arcs from A without when")
+
+
+def with_side_state_arc(when):
+    """The case Liberty with an arc from A under a when ahead of the default arc, its delays doubled."""
+    text = LIBERTY.read_text()
+    related = text.index('related_pin : "A";')
+    start = text.rindex("      timing ()", 0, related)
+    end = text.index("\n      }\n", related) + len("\n      }\n")
+    arc = text[start:end].replace('related_pin : "A";', f'related_pin : "A";\n        when : "{when}";')
+    arc = re.sub(r'values \((.*?)\);', lambda found: re.sub(r"\d+\.\d+", lambda number: f"{2 * float(number.group()):g}",
+                                                           found.group()), arc, flags=re.S)
+    return text[:start] + arc + text[start:]
+
+
+@pytest.mark.parametrize("when", ["B", "!B"])
+def test_arc_of_a_side_state_is_passed_over(tmp_path, when):
+    liberty = tmp_path / "case.lib"
+    liberty.write_text(with_side_state_arc(when))
+    assert liberty.read_text().count('related_pin : "A";') == 2
+    assert '"0.12, 0.14, 0.18"' in liberty.read_text(), "the arc under when must differ from the default"
+    point = shared_rail.deck_parameters(ROOT / "benches" / "shared_rail.sp", ("slew", "load"))
+    delays = shared_rail.liberty_delays(liberty, point["slew"], point["load"])
+    assert delays["rise"] == pytest.approx(TABLE["rise"])
+    assert delays["fall"] == pytest.approx(TABLE["fall"])
+
+
+def test_only_arcs_of_side_states_fail(tmp_path, capsys):
+    text = LIBERTY.read_text().replace('related_pin : "A";', 'related_pin : "A";\n        when : "B";')
+    liberty = tmp_path / "case.lib"
+    liberty.write_text(text)
+    assert_fails(capsys, CASES / "run_output.txt", liberty, says="0 timing arcs from A without when")
 
 
 def test_missing_liberty_fails(tmp_path, capsys):
