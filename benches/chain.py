@@ -38,7 +38,6 @@ class Chain:
     name: str
     prefix: str
     kit: bool = False
-    needs: str = ""
 
     @property
     def sides(self):
@@ -51,7 +50,7 @@ class Chain:
 
 CHAINS = (
     Chain("select_bufinv1", "su"),
-    Chain("select_bufinv4", "sb", needs="padl_bufinv_4"),
+    Chain("select_bufinv4", "sb"),
     Chain("data", "da"),
     Chain("parity", "pa"),
     Chain("kit", "kt", kit=True),
@@ -108,7 +107,6 @@ def evaluate(text, scope):
 class Deck:
     parameters: dict
     elements: list
-    subcircuits: dict
     measures: list
 
     def scope(self):
@@ -120,7 +118,7 @@ class Deck:
 
 
 def read_deck(path):
-    """Parameters, top-level elements and own subcircuits of a deck, and the measure lines of its control block."""
+    """Parameters and elements of a deck, and the measure lines of its control block."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"deck {path} is missing")
@@ -132,7 +130,7 @@ def read_deck(path):
         elif line and not line.startswith("*"):
             lines.append(line)
 
-    deck, inside, control = Deck({}, [], {}, []), None, False
+    deck, control = Deck({}, [], []), False
     for line in lines:
         words = line.split()
         first = words[0].lower()
@@ -145,14 +143,14 @@ def read_deck(path):
             for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", line[len(".param"):]):
                 deck.parameters[name.lower()] = value
         elif first == ".subckt":
-            inside = words[1].lower()
-            deck.subcircuits[inside] = ([port.lower() for port in words[2:]], [])
-        elif first == ".ends":
-            inside = None
+            # Signoff drops a deck's own copy of a library cell and simulates the extracted one, so
+            # a copy here would be timed on other transistors than those that ran.
+            raise BenchError(f"{path}: the deck defines its own subcircuit {words[1] if len(words) > 1 else ''}, "
+                             "but the bench times only the cells that signoff supplies")
         elif first == ".end":
             break
         elif not first.startswith("."):
-            (deck.subcircuits[inside][1] if inside else deck.elements).append(element(line, path))
+            deck.elements.append(element(line, path))
     return deck
 
 
@@ -310,24 +308,15 @@ def subcircuit_ports(netlist):
     return cells
 
 
-def flatten(deck, cells, instances, prefix=""):
-    """Instances of library cells as (name, cell, {pin: node}), with the deck's own subcircuits opened."""
+def connect(cells, instances):
+    """Instances as (name, cell, {pin: node}); every cell must be in the netlist that signoff supplied."""
     leaves = []
     for _, name, nodes, cell in instances:
-        if cell in cells:
-            if len(cells[cell]) != len(nodes):
-                raise BenchError(f"{name} has {len(nodes)} nodes, but {cell} has the ports {' '.join(cells[cell])}")
-            leaves.append((prefix + name, cell, dict(zip(cells[cell], nodes))))
-        elif cell in deck.subcircuits:
-            ports, body = deck.subcircuits[cell]
-            if len(ports) != len(nodes):
-                raise BenchError(f"{name} has {len(nodes)} nodes, but the deck's {cell} has {len(ports)} ports")
-            outer = dict(zip(ports, nodes))
-            inner = [(kind, sub, [outer.get(node, node if node == "0" else f"{prefix}{name}_{node}") for node in sub_nodes],
-                      sub_cell) for kind, sub, sub_nodes, sub_cell in body]
-            leaves += flatten(deck, cells, inner, f"{prefix}{name}_")
-        else:
-            raise BenchError(f"{name} is an instance of {cell}, which neither the deck nor the cell netlist defines")
+        if cell not in cells:
+            raise BenchError(f"{name} is an instance of {cell}, which the cell netlist does not define")
+        if len(cells[cell]) != len(nodes):
+            raise BenchError(f"{name} has {len(nodes)} nodes, but {cell} has the ports {' '.join(cells[cell])}")
+        leaves.append((name, cell, dict(zip(cells[cell], nodes))))
     return leaves
 
 
@@ -349,7 +338,7 @@ class Design:
 def design(deck, cells, sources, chains, top):
     """Verilog module of the chains' instances, with the sourced nodes as inputs and the loaded nodes as outputs."""
     prefixes = tuple(f"x{chain.prefix}" for chain in chains)
-    leaves = flatten(deck, cells, [item for item in deck.elements if item[0] == "x" and item[1].startswith(prefixes)])
+    leaves = connect(cells, [item for item in deck.elements if item[0] == "x" and item[1].startswith(prefixes)])
     scope = deck.scope()
     loads = {}
     for kind, name, nodes, value in deck.elements:
@@ -388,14 +377,14 @@ def design(deck, cells, sources, chains, top):
 # OpenSTA
 
 def library_facts(path):
-    """Seconds per time unit, farads per capacitance unit, and the share of a ramp between the slew thresholds."""
+    """Seconds per time unit, farads per capacitance unit, the share of a ramp between the slew thresholds, and the cells."""
     try:
         library = libread.read(path)
         seconds, farads = shared_rail.library_units(library)
         share = (library.number("slew_upper_threshold_pct_rise") - library.number("slew_lower_threshold_pct_rise")) / 100
     except (libread.LibertyError, shared_rail.BenchError) as error:
         raise BenchError(f"{path}: {error}") from None
-    return seconds, farads, share
+    return seconds, farads, share, {cell.name for cell in library.all("cell")}
 
 
 class Timing:
@@ -405,7 +394,12 @@ class Timing:
         self.chains, self.liberty = chains, liberty
         self.design = design(deck, cells, sources, chains, top)
         self.sources = sources
-        self.seconds, self.farads, self.share = library_facts(liberty)
+        self.seconds, self.farads, self.share, known = library_facts(liberty)
+
+        # fail on a cell that the Liberty lacks, before OpenSTA would leave it a black box
+        for name, cell, _ in self.design.instances:
+            if cell not in known:
+                raise BenchError(f"{liberty} has no cell {cell}, which {name} is an instance of")
 
     def stages(self, chain):
         found = sorted(int(match[1]) for name, _, _ in self.design.instances if (match := re.fullmatch(rf"x{chain.prefix}(\d+)", name)))
@@ -610,7 +604,6 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(ROOT / "benches" / "limits.sp"))
     parser.add_argument("--sta", default="sta", help="OpenSTA command")
     parser.add_argument("--work", help="folder for OpenSTA's netlists, scripts and logs, default: $SIGNOFF_DIR")
-    parser.add_argument("--stand-in", action="store_true", help="report a chain whose cell the deck stands in for")
     arguments = parser.parse_args(argv)
     try:
         corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
@@ -637,21 +630,14 @@ def main(argv=None):
         check_measures(deck)
         sources = deck_sources(deck)
         cells = subcircuit_ports(cell_netlist)
-        chains = []
-        for chain in CHAINS:
-            if chain.needs and chain.needs not in cells and not arguments.stand_in:
-                progress(f"{chain.name}: {chain.needs} is not among the bench's cells, so the chain ran on the deck's "
-                         "stand-in and gives no figure")
-            else:
-                chains.append(chain)
 
         # stage delays in OpenSTA, one session for each Liberty of the corner
         work = Path(arguments.work or folder or tempfile.mkdtemp(prefix="chain_"))
         work.mkdir(parents=True, exist_ok=True)
-        spans = read_spans(run_log, chains)
+        spans = read_spans(run_log, CHAINS)
         simulated, timed = {}, {}
         for kit, path, top in ((False, liberty, "chain_padl"), (True, kit_liberty, "chain_kit")):
-            session = Timing(deck, cells, sources, [chain for chain in chains if chain.kit == kit], path, top)
+            session = Timing(deck, cells, sources, [chain for chain in CHAINS if chain.kit == kit], path, top)
             session.run(arguments.sta, work)
             timed |= session.delays()
             progress(f"{Path(path).name}: timed {', '.join(chain.name for chain in session.chains)}")
@@ -666,9 +652,9 @@ def main(argv=None):
     for (chain, side, edge), value in simulated.items():
         state = "" if side is None else f" side {side}"
         progress(f"{chain.name}{state} {edge}: ngspice {value * 1e12:.1f} ps, OpenSTA {timed[chain, side, edge] * 1e12:.1f} ps")
-    printed = figures(simulated, timed, chains)
+    printed = figures(simulated, timed, CHAINS)
     low, high = limits
-    for chain in chains:
+    for chain in CHAINS:
         if not chain.kit and not low <= printed[f"{chain.name}_ratio"] <= high:
             progress(f"{chain.name}: ratio {printed[f'{chain.name}_ratio']:.3f} lies outside {low:g} to {high:g}")
     for name, value in printed.items():

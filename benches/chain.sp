@@ -15,12 +15,6 @@ VKIT kit_in 0 PWL(0 0 {kit_rise} 0 {kit_rise+ramp} {vdd} {kit_fall} {vdd} {kit_f
 VSIDE side 0 PWL(0 0 {flip} 0 {flip+ramp} {vdd})
 VHIGH high 0 {vdd}
 
-* Stand-in for padl_bufinv_4 while it is not in signoff/padl.toml. Once the cell is listed,
-* signoff drops this copy and supplies the extracted cell, and chain.py reports chain 2.
-.subckt padl_bufinv_4 A X X_N VDD VSS
-Xunit A X X_N VDD VSS padl_bufinv_1
-.ends
-
 * chain 1: padl_xor2_1 through A, each B pair on its own padl_bufinv_1
 XSU0 chain_in su0 su0n vdd 0 padl_bufinv_1
 XSU1 su0 su0n su1b su1bn su1 su1n vdd 0 padl_xor2_1

@@ -25,7 +25,7 @@ SPEC = importlib.util.spec_from_file_location("chain", ROOT / "benches" / "chain
 chain = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(chain)
 
-PADL = [one for one in chain.CHAINS if not one.kit and not one.needs]
+PADL = [one for one in chain.CHAINS if not one.kit]
 KIT = next(one for one in chain.CHAINS if one.kit)
 
 
@@ -53,11 +53,11 @@ def session(chains=PADL, liberty=LIBERTY, top="chain_padl"):
     return one
 
 
-def run(capsys, *extra, run_log=RUN_LOG, cells=CELLS, liberty=LIBERTY, kit_liberty=None, work=None, limits=LIMITS):
+def run(capsys, *extra, run_log=RUN_LOG, cells=CELLS, liberty=LIBERTY, kit_liberty=None, work=None, limits=LIMITS, deck=DECK):
     """Exit status, printed figures and progress of the post script."""
     kit_liberty = kit_liberty or kit_liberty_path()
     arguments = ["--run-log", str(run_log), "--cells", str(cells), "--corner", "typ_1p20V_25C", "--liberty", str(liberty),
-                 "--kit-liberty", str(kit_liberty), "--limits", str(limits), *extra]
+                 "--kit-liberty", str(kit_liberty), "--limits", str(limits), "--deck", str(deck), *extra]
     if work:
         arguments += ["--work", str(work)]
     status = chain.main(arguments)
@@ -126,20 +126,26 @@ def test_netlist_is_the_decks():
     built = chain.design(deck, chain.subcircuit_ports(CELLS), sources, PADL, "chain_padl")
     assert "padl_xor2_1 xsu3 (.A(su2), .A_N(su2n), .B(su3b), .B_N(su3bn), .X(su3), .X_N(su3n));" in built.verilog
     assert "padl_xor2_1 xda3 (.A(das), .A_N(dasn), .B(da2), .B_N(da2n), .X(da3), .X_N(da3n));" in built.verilog
+    assert "padl_bufinv_4 xsb3b (.A(side), .X(sb3b), .X_N(sb3bn));" in built.verilog
     assert built.inputs == ["chain_in", "side"]
-    assert built.loads == {node: pytest.approx(10e-15) for node in ("da8", "da8n", "pa8", "pa8n", "su8", "su8n")}
+    assert built.loads == {node: pytest.approx(10e-15) for node in ("da8", "da8n", "pa8", "pa8n", "sb8", "sb8n", "su8", "su8n")}
     assert "vdd" not in built.verilog.replace("VDD", "")
 
-    # The stand-in for padl_bufinv_4 is opened into the cell that it holds.
-    built = chain.design(deck, chain.subcircuit_ports(CELLS), sources, [chain.CHAINS[1]], "chain_padl")
-    assert "padl_bufinv_1 xsb3b_xunit (.A(side), .X(sb3b), .X_N(sb3bn));" in built.verilog
+
+def test_deck_with_its_own_cell_fails(tmp_path, capsys):
+    deck = tmp_path / "chain.sp"
+    text = DECK.read_text()
+    deck.write_text(text.replace("* chain 1:", ".subckt padl_bufinv_4 A X X_N VDD VSS\nXunit A X X_N VDD VSS padl_bufinv_1\n"
+                                 ".ends\n\n* chain 1:", 1))
+    assert deck.read_text() != text
+    assert_fails(capsys, "defines its own subcircuit padl_bufinv_4", deck=deck, work=tmp_path)
 
 
 # ngspice spans
 
 def test_ngspice_output_reads():
     spans = chain.read_spans(RUN_LOG, PADL + [KIT])
-    assert len(spans) == 3 * 4 + 2
+    assert len(spans) == 4 * 4 + 2
     delays = chain.stage_delays({key: value for key, value in spans.items() if not key[0].kit}, session().windows)
     assert all(50e-12 < value < 100e-12 for value in delays.values())
 
@@ -239,10 +245,38 @@ def test_missing_sta_fails(tmp_path, capsys):
     assert errors.strip().splitlines()[-1] == "chain: OpenSTA (no_such_sta) is not on the PATH"
 
 
+def fake_sta(folder, body):
+    program = folder / "fake_sta"
+    program.write_text(f"#!/bin/sh\n{body}\n")
+    program.chmod(0o755)
+    return str(program)
+
+
 def test_sta_that_stops_fails(tmp_path, capsys):
+    program = fake_sta(tmp_path, "echo 'Error: link failed' >&2; exit 3")
+    status, figures, errors = run(capsys, "--sta", program, work=tmp_path)
+    assert status != 0 and figures == {}
+    assert "OpenSTA ended with status 3" in errors and "link failed" in errors
+
+
+def test_sta_that_warns_fails(tmp_path, capsys):
+    program = fake_sta(tmp_path, "echo 'Warning: padl_xor2_1 not found' >&2")
+    status, figures, errors = run(capsys, "--sta", program, work=tmp_path)
+    assert status != 0 and figures == {}
+    assert "OpenSTA printed on stderr" in errors
+
+
+def without_cell(text, cell, follower):
+    """Liberty text with one cell group cut out, up to the cell that follows it."""
+    start, end = text.index(f"  cell ({cell}) {{"), text.index(f"  cell ({follower}) {{")
+    return text[:start] + text[end:]
+
+
+@pytest.mark.parametrize("cell, follower, instance", [("padl_bufinv_4", "padl_xor2_1", "xsb1b"), ("padl_bufinv_1", "padl_bufinv_4", "xsu0")])
+def test_liberty_without_a_cell_fails(tmp_path, capsys, cell, follower, instance):
     liberty = tmp_path / "padl_typ_1p20V_25C.lib"
-    liberty.write_text(LIBERTY.read_text().replace("cell (padl_xor2_1)", "cell (padl_xor3_1)"))
-    assert_fails(capsys, "OpenSTA", liberty=liberty, work=tmp_path)
+    liberty.write_text(without_cell(LIBERTY.read_text(), cell, follower))
+    assert_fails(capsys, f"has no cell {cell}, which {instance} is an instance of", liberty=liberty, work=tmp_path)
 
 
 def test_missing_liberty_fails(tmp_path, capsys):
@@ -257,6 +291,20 @@ def test_garbled_liberty_fails(tmp_path, capsys):
 
 def test_missing_cell_netlist_fails(tmp_path, capsys):
     assert_fails(capsys, "is missing", cells=tmp_path / "cells.spice", work=tmp_path)
+
+
+def test_cell_netlist_without_bufinv4_fails(tmp_path, capsys):
+    text = CELLS.read_text()
+    start, end = text.index(".subckt padl_bufinv_4 "), text.index(".ends padl_bufinv_4")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(text[:start] + text[end + len(".ends padl_bufinv_4"):])
+    assert_fails(capsys, "xsb1b is an instance of padl_bufinv_4, which the cell netlist does not define", cells=cells, work=tmp_path)
+
+
+def test_cell_netlist_with_other_ports_fails(tmp_path, capsys):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS.read_text().replace(".subckt padl_bufinv_4 A X X_N VDD VSS", ".subckt padl_bufinv_4 A X VDD VSS"))
+    assert_fails(capsys, "xsb1b has 5 nodes, but padl_bufinv_4 has the ports A X VDD VSS", cells=cells, work=tmp_path)
 
 
 # Liberty table, checked by hand at one stage
@@ -389,17 +437,11 @@ def test_slower_kit_edge_is_picked(slower):
 def test_case_run(tmp_path, capsys):
     status, figures, errors = run(capsys, work=tmp_path)
     assert status == 0, errors
-    assert "select_bufinv4: padl_bufinv_4 is not among the bench's cells" in errors
+    assert "timed select_bufinv1, select_bufinv4, data, parity" in errors
     names = {f"{one.name}_{figure}" for one in PADL for figure in ("ngspice_ps", "sta_ps", "ratio", "over_kit")}
     assert set(figures) == names | {"kit_ngspice_ps", "kit_sta_ps", "kit_ratio"}
     assert all(math.isfinite(value) and value > 0 for value in figures.values())
     assert (tmp_path / "chain_padl.v").is_file() and (tmp_path / "chain_kit.log").is_file()
-
-
-def test_stand_in_is_reported_when_asked(tmp_path, capsys):
-    status, figures, errors = run(capsys, "--stand-in", run_log=spans_log(tmp_path / "run.log", {}), work=tmp_path)
-    assert status == 0, errors
-    assert figures["select_bufinv4_ngspice_ps"] == pytest.approx(70.0)
 
 
 def test_signoff_environment(tmp_path):
