@@ -224,10 +224,14 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        fan-out limit.
      - ``benches/shared_rail.sp`` with its script ``benches/shared_rail.py``
        runs as a ``[[bench]]`` with the ``data_fanout`` spec row at both
-       corners. One cell already gives 1.224 (typical) and 1.245 (slow) times
-       the Liberty delay, so the row is pending as ``padl:spec:data_fanout``
-       with these values. The fan-out check on every block is not built yet
-       (step 7), and its pending row is ``plan:review2:2``.
+       corners, for ``padl_bufinv_1`` and ``padl_bufinv_4``. One cell on
+       ``padl_bufinv_1`` gives 1.224 (typical) and 1.245 (slow) times the
+       Liberty delay, so that splitter has a limit of zero and drives select
+       pairs only. One cell on ``padl_bufinv_4`` gives 1.078 and 1.080, two
+       cells 1.129 and 1.136, so its limit is one pair and the row is met.
+       ``tests/test_paircheck.py`` holds the drive rule at and one pair past
+       the limit. The fold step is not built yet (step 8), and its pending row
+       is ``plan:review2:2``.
    * - S4
      - Unless ``CORNERS`` is set, ORFS on ihp-sg13g2 reads only the typical
        Liberty, so ``repair_design`` holds pin A of the splitter to its limit
@@ -336,11 +340,18 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        stage. Found while characterising the kit cells for the comparison
        with ``padl_xor2_1``.
      - medium
-     - None yet. ``padl_xor2_1`` is not affected, because its two side states
-       agreed within 1 ps at the shortest and longest slew, and
-       ``padl_bufinv_1`` has no side state. The fix must come before the kit
-       Liberty of the study is written (step 7).
-     - Pending row ``char:transition_side_state``.
+     - Where two side states of an arc differ in delay or transition by more
+       than the ``arcs`` tolerance (5% or 2 ps) at a grid corner point of
+       either corner, each state gets full tables and an arc of its own with a
+       ``when`` condition, beside the default arc, which takes the slowest
+       delay and the longest transition. ``padl_xor2_1`` keeps one arc a pin,
+       because its states agree within about 1 ps.
+     - ``tests/test_char.py`` holds states just within and just past the
+       tolerance in both orders, a state that differs in transition only, and
+       a state that differs at one corner only. ``make kitcheck`` compares
+       ``sg13g2_xor2_1``, whose arcs from each pin now carry ``when``
+       conditions as in the kit's Liberty, with the kit's tables at both
+       corners in every CI run.
    * - C1 (second review, case 1)
      - The study times PADL cells with the project's characteriser but kit
        cells with the kit's Liberty, which misses ngspice on extracted layout
@@ -366,9 +377,12 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        the limit is checked in every block and given in the datasheet.
      - The shared-rail bench (``benches/shared_rail.sp``, spec row
        ``data_fanout``) simulates the A-to-X arc of ``padl_xor2_1`` again at
-       both corners with its B pair on a real ``padl_bufinv_1``. Its limit is
-       not met yet (pending row ``padl:spec:data_fanout``). The fan-out check
-       in every block is not built yet (step 8), and its pending row is
+       both corners with 1, 2, 3, 4 and 8 B pairs on a real
+       ``padl_bufinv_1`` and on a real ``padl_bufinv_4``. The row judges
+       ``padl_bufinv_4``, whose limit is one pair. The pair check
+       (``flow/paircheck.py``) holds every splitter of ``padl_showcase`` to
+       the limit in ``flow/fanout.toml``. The check on the study blocks and
+       the fold step are not built yet (step 8), and their pending row is
        ``plan:review2:2``.
    * - C3 (second review, case 3)
      - Nothing in a ``$fa`` cell says which of its inputs is the carry, so the
