@@ -6,32 +6,51 @@ PADL is a cell library for IHP SG13G2 that adds dual-rail double pass-transistor
 
 | Cell | Inputs | Outputs | Function | Width | Typical delay to X / X_N (rise, fall) | Data-pin fan-out limit |
 |---|---|---|---|---|---|---|
-| `padl_bufinv_1` | A | X, X_N | X = A, X_N = !A | 9 sites (4.32 um) | from A: 103.8, 102.5 ps / 106.2, 104.3 ps at 0.0109 pF | |
-| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 10 sites (4.80 um) | from A: 141.8, 129.4 ps / 141.6, 129.5 ps at 0.0233 pF | 1, not met (see below) |
+| `padl_bufinv_1` | A | X, X_N | X = A, X_N = !A | 9 sites (4.32 um) | from A: 85.6, 87.1 ps / 87.6, 87.7 ps at 0.0045 pF | 0 (select pairs and kit inputs only) |
+| `padl_bufinv_4` | A | X, X_N | X = A, X_N = !A | 16 sites (7.68 um) | from A: 97.4, 100.9 ps / 92.7, 101.5 ps at 0.0209 pF | 1 |
+| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 10 sites (4.80 um) | from A: 141.8, 129.4 ps / 141.6, 129.5 ps at 0.0233 pF | |
 
-The widths are those of `lef/padl.lef`, written by `make` (`layout/lef.py`). The delays are entries of `lib/padl_typ_1p20V_25C.lib` at an input slew of 0.0966 ns, written by `make` (`python -m char` and `python -m char.liberty`) and copied by `make views`. The fan-out limit is the bound of the `data_fanout` row in `signoff/padl.toml`, which `signoff run` checks with `benches/shared_rail.sp`.
+The widths are those of `lef/padl.lef`, written by `make` (`layout/lef.py`). The delays are the entries of `lib/padl_typ_1p20V_25C.lib` at an input slew of 0.0966 ns and the second load of each output's own load axis, written by `make` (`python -m char` and `python -m char.liberty`) and copied by `make views`. The data-pin fan-out limits are those of `flow/fanout.toml`, measured by `benches/shared_rail.sp` (see below). The remaining cells of the library are listed in `signoff/pending` until they are drawn.
 
-`padl_bufinv_1` splits a single-rail signal into a rail pair. X comes through two inverters and X_N through an always-on transmission gate and an inverter, so that both outputs are two stages from A. The output inverters have the size of `sg13g2_inv_1`. The remaining cells of the library are listed in `signoff/pending` until they are drawn.
+### Rail splitters
 
-The two rails of the splitter part when the input edge is slow, because the X_N inverter sees the ramp of A through the gate, and when the load is heavy, because X rises through a pMOS while X_N falls through an nMOS. The Liberty therefore limits both against the rail-skew limit of 30 ps (`benches/limits.sp`). The `max_capacitance` of X and X_N is the largest load at which the skew stays within the limit at the shortest input slew at both corners. The `max_transition` of A is the largest input slew at which the slow-corner skew stays within it at every load up to that `max_capacitance`. Both values are written in both Liberty files.
+A rail splitter turns a single-rail signal into a rail pair. X comes through two inverters and X_N through an always-on transmission gate and an inverter, so that both outputs are two stages from A. `padl_bufinv_1` has output inverters of the size of `sg13g2_inv_1`, and `padl_bufinv_4` has output inverters of four fingers, the size of `sg13g2_inv_4`. Use `padl_bufinv_4` on every pair that reaches a data pin (B of `padl_xor2_1`). `padl_bufinv_1` drives select pairs and kit inputs only, because a data pair on a unit driver droops while the select pair switches (see `padl_xor2_1` below). Note that A of `padl_bufinv_4` loads its driver with 20.0 fF, against 7.5 fF for `padl_bufinv_1`, because its transmission gate passes A straight to the gate of a four-finger inverter.
 
-| Pin | Limit | Value |
+The two rails of a splitter part when the input edge is slow, because the X_N inverter sees the ramp of A through the gate, and when the load is heavy, because X rises through a pMOS while X_N falls through an nMOS. The Liberty therefore limits both against the rail-skew limit of 30 ps (`benches/limits.sp`). The `max_capacitance` of X and X_N is the largest load at which the skew stays within the limit at the shortest input slew at both corners. The `max_transition` of A is the largest input slew at which the slow-corner skew stays within it at every load up to that `max_capacitance`. Both values are written in both Liberty files.
+
+| Cell | `max_transition` of A | `max_capacitance` of X, X_N |
 |---|---|---|
-| A | `max_transition` | 0.1498 ns |
-| X, X_N | `max_capacitance` | 0.0472 pF |
+| `padl_bufinv_1` | 0.1498 ns | 0.0472 pF |
+| `padl_bufinv_4` | 0.2077 ns | 0.266 pF |
 
-OpenSTA checks both, so OpenROAD's `repair_design` keeps the edge at A sharp. The skew over the whole grid is in `cells/bufinv/skew.md`.
+OpenSTA checks both, so OpenROAD's `repair_design` keeps the edge at A sharp. The skew of both cells over the whole grid is in `cells/bufinv/skew.md`. The rule holds the slow corner, so at the typical corner the skew of `padl_bufinv_4` reaches 31.3 ps at 0.174 ns and 0.266 pF.
+
+### `padl_xor2_1`
 
 `padl_xor2_1` is a double pass-transistor XOR2/XNOR2. The A pair selects and the B pair is passed, so X = A ? !B : B, and each pass node is restored by an inverter of the size of `sg13g2_inv_1`. Every pull-up and pull-down of a pass node runs through one nMOS and one pMOS pass transistor (0.50 and 0.90 um). Both rails of every pair must be driven, and a pair with both rails equal gives `x` on both outputs of the Verilog model. `signoff/padl.toml` gives the legal inputs as `(A ^ A_N) & (B ^ B_N)`. The B pins load their driver about 2.5 times as much as the A pins (9.4 against 3.8 fF), because the B rails carry the charge of the pass nodes.
 
-A data pair on a real driver droops while the select pair switches, and the select-to-output delay grows beyond the Liberty, which is characterised with ideal sources on every pin. The data-pin fan-out limit is the largest number of `padl_xor2_1` B pairs on one `padl_bufinv_1` for which the A-to-X delay stays within 1.10 times the Liberty delay (`data_ratio_max` in `benches/limits.sp`). `benches/shared_rail.sp` measures it for 1, 2, 3, 4 and 8 cells at 0.0966 ns and 0.01 pF, at both corners. The library sets the limit at one cell, and that is not met yet.
+A data pair on a real driver droops while the select pair switches, and the select-to-output delay grows beyond the Liberty, which is characterised with ideal sources on every pin. The data-pin fan-out limit of a splitter is the largest number of `padl_xor2_1` B pairs on one splitter for which the A-to-X delay stays within 1.10 times the Liberty delay (`data_ratio_max` in `benches/limits.sp`). `benches/shared_rail.sp` measures it for 1, 2, 3, 4 and 8 cells on each splitter at 0.0966 ns and 0.01 pF, at both corners. The `data_fanout` row of `signoff/padl.toml` holds `padl_bufinv_4` to at least one pair, and it is met. The pair check of every block fails a splitter that drives more data pairs than its limit.
 
-| Cells on one splitter | 1 | 2 | 3 | 4 | 8 |
-|---|---|---|---|---|---|
-| Delay over Liberty, typical | 1.224 | 1.398 | 1.556 | 1.701 | 2.215 |
-| Delay over Liberty, slow | 1.245 | 1.449 | 1.636 | 1.809 | 2.420 |
+| Delay over Liberty | 1 cell | 2 | 3 | 4 | 8 | Limit |
+|---|---|---|---|---|---|---|
+| `padl_bufinv_1`, typical | 1.224 | 1.398 | 1.556 | 1.701 | 2.215 | 0 |
+| `padl_bufinv_1`, slow | 1.245 | 1.449 | 1.636 | 1.809 | 2.420 | 0 |
+| `padl_bufinv_4`, typical | 1.078 | 1.129 | 1.178 | 1.225 | 1.400 | 1 |
+| `padl_bufinv_4`, slow | 1.080 | 1.136 | 1.192 | 1.246 | 1.451 | 1 |
 
-The figures come from `signoff run signoff/padl.toml --only spec`, which runs the bench on the extracted cells. On the schematic (`cells/xor2/sweep.sp`), no pass width brought one cell within 1.10, while splitter outputs of 2.5 times `sg13g2_inv_1` did. Until such a splitter exists, count on the table delays of a select arc being 22 to 25% optimistic for a data pair on a unit-drive output.
+The figures come from `signoff run signoff/padl.toml --only spec`, which runs the bench on the extracted cells.
+
+Between PADL cells the same effect appears in chains. `benches/chain.sp` chains eight extracted cells, each on the previous stage's output pair, and takes the delay of a stage over stages 3 to 6, the slowest of both input edges and both side levels. `benches/chain.py` times the same netlist in OpenSTA, with only the corner's own Liberty read (the project's for the PADL chains, the kit's for the kit chain), and prints the ratio of ngspice to OpenSTA and the PADL stage over the kit stage. The spec rows hold each PADL ratio within 0.90 to 1.10 (`sta_ratio_min` and `sta_ratio_max` in `benches/limits.sp`) and each PADL stage at 0.70 times a kit stage or less. The list of chains is fixed:
+
+| Chain | Stage, ngspice (ps) | Stage, OpenSTA (ps) | Ratio | Over kit |
+|---|---|---|---|---|
+| `padl_xor2_1` through A, each B pair on `padl_bufinv_1` | 73.4 / 118.5 | 55.9 / 89.3 | 1.315 / 1.328, not met | 0.646 / 0.652 |
+| `padl_xor2_1` through A, each B pair on `padl_bufinv_4` | 61.3 / 98.6 | 54.9 / 88.8 | 1.117 / 1.111, not met | 0.539 / 0.542 |
+| `padl_xor2_1` through B, the A pairs on `padl_bufinv_1` | 73.4 / 120.0 | 76.2 / 123.2 | 0.963 / 0.974 | 0.645 / 0.660 |
+| `padl_xor2_1` through A and B in turn, as in a parity tree | 73.0 / 118.8 | 65.9 / 105.9 | 1.108 / 1.122, not met | 0.642 / 0.653 |
+| `sg13g2_xor2_1` through A, B held low by `sg13g2_inv_1` | 113.7 / 181.8 | 139.5 / 217.3 | 0.815 / 0.837, printed only | |
+
+Each cell gives the typical and then the slow figure, from `signoff sim signoff/padl.toml chain` at both corners on the extracted cells. A PADL stage takes about 0.65 times a stage of the kit's XOR in ngspice. Count on a select stage taking 31 to 33% longer than its table delay where its data pair comes from a unit-drive PADL output, and 11 to 12% longer on `padl_bufinv_4`. Stages through the B pair are within 4% of the table. OpenSTA times the kit's XOR 20 to 23% slower than ngspice, so a comparison of the two Liberty files favours PADL twice. The rows that miss are listed in `signoff/pending` with these values.
 
 ## Building
 
@@ -51,7 +70,7 @@ PADL cells are placed and routed by OpenROAD-flow-scripts (ORFS) on the `ihp-sg1
     export PADL_ROOT = /path/to/padl
     include $(PADL_ROOT)/flow/padl.mk
 
-Instantiate the PADL cells by name in your RTL, and drive both pins of every input pair from the X and X_N outputs of one PADL cell, for example a `padl_bufinv_1` on each single-rail signal. Yosys reads the PADL Liberty as hard cells. `flow/padl.mk` sets these variables:
+Instantiate the PADL cells by name in your RTL, and drive both pins of every input pair from the X and X_N outputs of one PADL cell, for example a splitter on each single-rail signal: `padl_bufinv_4` where the pair reaches a data pin, `padl_bufinv_1` where it reaches select pins only. Yosys reads the PADL Liberty as hard cells. `flow/padl.mk` sets these variables:
 
 | Variable | Value | Reason |
 |---|---|---|
@@ -67,7 +86,7 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 
 ## The showcase block
 
-`padl_showcase` (`rtl/padl_showcase.v`) shows the flow on a small registered datapath. Kit flip-flops register the 8-bit inputs `a` and `b`, a `padl_bufinv_1` splits every input bit into a rail pair, a row of eight `padl_xor2_1` forms `x = a ^ b`, and a tree of seven `padl_xor2_1` forms the parity of the row. Both rails pass from cell to cell, and `x` and `parity` are registered again. Its constraints (`flow/padl_showcase/constraint.sdc`) give a 1.5 ns clock, so the register-to-register path through the PADL cells is the critical one.
+`padl_showcase` (`rtl/padl_showcase.v`) shows the flow on a small registered datapath. Kit flip-flops register the 8-bit inputs `a` and `b`, a `padl_bufinv_1` splits every bit of `a` into the rail pair of a select input and a `padl_bufinv_4` every bit of `b` into the rail pair of a data input, a row of eight `padl_xor2_1` forms `x = a ^ b`, and a tree of seven `padl_xor2_1` forms the parity of the row. Both rails pass from cell to cell, and `x` and `parity` are registered again. Its constraints (`flow/padl_showcase/constraint.sdc`) give a 1.5 ns clock, so the register-to-register path through the PADL cells is the critical one.
 
 `make block` runs ORFS in `build/padl_showcase` with `NUM_CORES` (2 by default) and checks the result:
 
@@ -76,7 +95,7 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 | place and route | ORFS with `flow/padl_showcase/config.mk` | the flow stops |
 | timing at both corners | `flow/report.tcl` in OpenROAD, once for each corner with that corner's Liberty and the routed parasitics | the script stops |
 | block report | `flow/blockreport.py`, which writes `build/padl_showcase/report.md` | OpenROAD holds no `padl_*` library cell, a critical path holds no PADL instance, a PADL pin has no arrival, a PADL instance or pair net is not `dont_touch`, or a slew at a PADL input is over its limit |
-| pair check | `flow/paircheck.py` on the final netlist | an input pair is not driven by the X and X_N outputs of one PADL cell in that orientation, through equal chains of identical kit buffers |
+| pair check | `flow/paircheck.py` on the final netlist, with `flow/fanout.toml` | an input pair is not driven by the X and X_N outputs of one PADL cell in that orientation, through equal chains of identical kit buffers, or a splitter drives more data pairs (`data_pins` in `cells/<function>/cell.toml`) than its data-pin fan-out limit, or a splitter has no limit |
 | function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b` or its parity, or is `x`, over 399 fixed and fixed-seed random vectors |
 
 `signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path at each corner with the cells on it, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The CI run of commit b0ec163 (`make block` with `NUM_CORES=2`) gave:
@@ -100,11 +119,11 @@ The Liberty files `lib/padl_typ_1p20V_25C.lib` (`mos_tt`, 1.20 V, 25 C) and `lib
 | run count and CPU time | `make runs` |
 | comparison of the characteriser with the kit's Liberty | `make kitcheck` |
 
-Tables have the kit's seven input slews (0.0186 to 2.5074 ns) and seven loads from 0.001 pF to the output's own `max_capacitance`, spaced as the kit spaces 0.001 to 0.3 pF. Delays are taken at 50% and slews from 20% to 80%, with a straight input ramp. Both rails of an input pair switch in the same transient. Each ngspice run holds the seven loads of one slew as separate copies of the cell, runs on one thread in its own folder under `build/char/`, and the runs are spread over `JOBS` jobs (2 by default). Every side state of an input is first simulated at the shortest and the longest slew, and the remaining slews only for the state that is slowest at either corner of the grid.
+Tables have the kit's seven input slews (0.0186 to 2.5074 ns) and seven loads from 0.001 pF to the output's own `max_capacitance`, spaced as the kit spaces 0.001 to 0.3 pF. Delays are taken at 50% and slews from 20% to 80%, with a straight input ramp. Both rails of an input pair switch in the same transient. Each ngspice run holds the seven loads of one slew as separate copies of the cell, runs on one thread in its own folder under `build/char/`, and the runs are spread over `JOBS` jobs (2 by default). Every side state of an input is first simulated at the shortest and the longest slew. Where two states differ in delay or transition by more than the tolerance of `signoff`'s `arcs` check (5% or 2 ps, whichever is larger) at either corner point of the grid, at either corner, each of them gets full tables and an arc of its own with a `when` condition that names the true pins of the other inputs, as in the kit's Liberty. Beside them, the default arc without `when` takes the slowest delay and the longest transition of the states at every point, so that a tool that reads only the default arc never sees an edge sharper than the cell gives. States that agree share the default arc, which is simulated in full only for the slowest state. `padl_bufinv_1` and `padl_bufinv_4` have no side state, and the two states of `padl_xor2_1` agree within about 1 ps, so every PADL arc is a default arc today.
 
 The `max_capacitance` of an output is the load at which its slower output transition, at the shortest input slew and the typical corner, reaches 1.2 ns, which is what `sg13g2_inv_1` gives at its own 0.3 pF. A splitter's outputs are limited further by the rail-skew limit. Input capacitance is the charge over swing of the pin's source in every legal state, and the largest value is written. Leakage is given for every legal input vector, and internal energy is the energy drawn from the supply on an edge, less leakage and the charge of the rising loads, shared among the outputs that switch.
 
-`make kitcheck` characterises `sg13g2_inv_1` from its `signoff extract` netlist in the same way and compares it with the kit's Liberty over the whole grid. It fails when the median error at the typical corner is over 10%, when any point at either corner is over 25%, or when rise and fall are ordered against the kit where the kit's two differ by more than 20%. The kit's own tables are up to 18% slower than ngspice on the extracted cell in the middle of the grid, so a tighter point test would fail a correct characteriser.
+`make kitcheck` characterises `sg13g2_inv_1` and `sg13g2_xor2_1` from their `signoff extract` netlists in the same way and compares them with the kit's Liberty over the whole grid, arc by arc, matched by related pin and `when` condition. Each pin of `sg13g2_xor2_1` gets a `when` arc for each state of the other input, as in the kit. The kit's default arc of that cell is a copy of its negative-unate `when` arc, so a default arc is compared with the larger of the kit's `when` arcs at each point. It fails on an arc or a timing sense that only one side has, and when the median error at the typical corner is over 10%, when any point at either corner is over 25%, or when rise and fall are ordered against the kit where the kit's two differ by more than 20%. The kit's own tables are up to 18% slower than ngspice on the extracted cell in the middle of the grid, so a tighter point test would fail a correct characteriser.
 
 Note that `$PDK` on this machine names another kit. The Makefile sets `PDK=ihp-sg13g2` for the kit's own scripts and `.spiceinit`.
 
@@ -112,7 +131,7 @@ Note that `$PDK` on this machine names another kit. The Makefile sets `PDK=ihp-s
 
 The library is signed off by `signoff`, a tool that this project needs and does not contain. `make test` runs `signoff run signoff/padl.toml` on the views that `make` has just built. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, with its reason, and no release is cut while that list holds a row.
 
-`signoff/padl.limits.toml` is the specification's part of the configuration and is never edited. `signoff/padl.toml` lists the cells, their views, the legal inputs of each DPL cell, the Liberty file of each corner, the routed showcase block, the rebuilt files, the shared-rail bench with its spec row, and the planted faults.
+`signoff/padl.limits.toml` is the specification's part of the configuration and is never edited. `signoff/padl.toml` lists the cells, their views, the legal inputs of each DPL cell, the Liberty file of each corner, the routed showcase block, the rebuilt files, the shared-rail and chain benches with their spec rows, and the planted faults.
 
 A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project, followed by the fault's build step, after which a named check must fail. `xor2_rails_swapped.patch` swaps B and B_N of `padl_xor2_1` in its schematic and its layout together, so that LVS still matches and only `logic` can catch it. Its build step, `make cell CELL=padl_xor2_1`, remakes only that cell.
 
@@ -122,12 +141,12 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 |---|---|
 | `tech/` | the rule table (`rules.py`) and the row template (`template.py`), each tested against the kit's files |
 | `layout/` | transistor drawing (`devices.py`), the row frame (`row.py`), device columns, contacts, straps and pins shared by the cell scripts (`cell.py`), and the LEF writer (`lef.py`) |
-| `cells/<function>/` | the schematic (`.cdl`), the layout script, the Verilog model, the functions that the characteriser reads (`cell.toml`), the sizing sweep of the schematic, generated reports |
+| `cells/<function>/` | the schematics (`.cdl`), the layout script of every drive, the Verilog models, the functions that the characteriser reads and the data pins that the pair check reads (`cell.toml`), the sizing sweep of the schematic, generated reports |
 | `char/` | the characteriser, the Liberty reader and writer, the `specify` writer and the kit comparison |
 | `lef/`, `lib/` | the committed library LEF and Liberty files |
 | `rtl/` | block RTL (`padl_showcase.v`) |
-| `flow/` | the ORFS settings for PADL (`padl.mk`) and their hook (`padl_dont_touch.tcl`), one folder of settings and testbench for each block, the report script (`report.tcl`), and the block report, pair check and function check (`blockreport.py`, `paircheck.py`, `function.py`) |
-| `benches/` | limits shared by the benches and the characteriser (`limits.sp`), and the shared-rail bench (`shared_rail.sp` with its script `shared_rail.py`) |
+| `flow/` | the ORFS settings for PADL (`padl.mk`) and their hook (`padl_dont_touch.tcl`), one folder of settings and testbench for each block, the report script (`report.tcl`), the block report, pair check and function check (`blockreport.py`, `paircheck.py`, `function.py`), and the data-pin fan-out limit of each splitter (`fanout.toml`) |
+| `benches/` | limits shared by the benches and the characteriser (`limits.sp`), the shared-rail bench (`shared_rail.sp` with its script `shared_rail.py`) and the chain bench (`chain.sp` with its script `chain.py`, which also runs OpenSTA) |
 | `signoff/` | the sign-off configuration and the pending list |
 | `tests/` | pytest tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere (a routed netlist of the showcase), `faults/` the planted faults that `signoff` must catch |
 | `doc/` | the design review table (`design_review.rst`) |
