@@ -3,8 +3,9 @@ Design review
 
 Reviews of the PADL design found the faults in the table below before the parts
 that they concern were built. R1 to R12 come from the first review, S1 to S12
-from the reviews and trials that followed it, and C1 to C4 from the second
-review, which found its cases by reading the design. A fault is rated high when
+from the reviews and trials that followed it, C1 to C4 from the second
+review, which found its cases by reading the design, S13 and S14 from the
+first routed showcase, and S15 to S20 from the third review. A fault is rated high when
 it gives a wrong result or silently breaks a check, medium when it hits a limit
 or overruns a budget, and low when it is only an inconvenience. Where the test
 or run that keeps a fault fixed is not built yet, its row gives the step of the
@@ -477,3 +478,49 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        ``plan:check:path``, and it must hold a case at the wrong supply.
        The chain bench (``benches/chain.py``) already times each corner in an
        OpenSTA session that reads only that corner's Liberty files.
+   * - S18
+     - A chain bench over every cell on the outputs of every other cell would
+       need 72 to 81 pairs at 12 cells, about 300 runs at both corners, or 5 to
+       6 minutes of 2-core time, against a budget that already summed to 43 of
+       45 minutes.
+     - medium
+     - The chain bench runs a fixed list of chains, and the benches have a
+       budget row of their own.
+     - ``benches/chain.py`` names the fixed list (``CHAINS``), five chains of
+       eight cells in one deck, about 35 to 40 s of CPU a corner. The
+       ``signoff`` stage time that ``.ci/run`` prints holds both benches.
+   * - S19
+     - The showcase of step 4 drives its row XOR B pairs from
+       ``padl_bufinv_1``, whose data-pin fan-out limit is zero, so the drive
+       rule of the pair check would fail the block in the change that adds it.
+     - medium
+     - The change that adds ``padl_bufinv_4`` and the drive rule moves the
+       showcase's B pairs onto ``padl_bufinv_4``.
+     - ``make block`` runs the pair check with ``flow/fanout.toml`` on the
+       routed showcase. ``tests/test_paircheck.py`` fails a ``padl_bufinv_1``
+       on one data pair (``tests/cases/paircheck/unit_on_data.v``), passes a
+       splitter at its limit and fails one pair past it, and fails the routed
+       netlist of the step-4 showcase (``tests/fixtures/function``).
+   * - S20
+     - In chains of eight extracted ``padl_xor2_1`` whose static pairs sit on
+       unit splitters, a stage took 73 ps (typical) and 119 ps (slow) in
+       ngspice against 56 and 89 ps in OpenSTA where the chain runs through
+       the A pairs. The kit's Liberty is 20 to 28% slower than ngspice on a
+       chain of extracted ``sg13g2_xor2_1``, so a study built on both Liberty
+       files would favour PADL twice.
+     - high
+     - Data pairs at block inputs go on ``padl_bufinv_4``. The chain bench
+       measures every chain against OpenSTA, and its ratio rows stay pending
+       with their values while they miss. The study confirms each critical
+       path in ngspice (step 8) and times kit cells with the project's
+       characteriser as well (step 9).
+     - ``benches/chain.sp`` and ``benches/chain.py`` in every
+       ``signoff run``. A stage through the A pairs takes 1.315 (typical) and
+       1.328 (slow) times OpenSTA's with the B pairs on ``padl_bufinv_1``, and
+       1.117 and 1.111 on ``padl_bufinv_4``. The parity chain gives 1.108 and
+       1.122, and the chain through the B pairs 0.963 and 0.974. The rows that
+       miss are pending as ``padl:spec:chain_select_bufinv1_ratio``,
+       ``padl:spec:chain_select_bufinv4_ratio`` and
+       ``padl:spec:chain_parity_ratio``. A PADL stage takes 0.54 to 0.66
+       times a kit stage in ngspice. The path check and the second timing of
+       the study are pending as ``plan:check:path`` and ``plan:review2:1``.
