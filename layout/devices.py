@@ -71,9 +71,13 @@ class Gate:
 
 @dataclass
 class Diffusion:
+    """A source or drain; extra widens a shared one, and side (-1 or 1) moves its contacts to that gate."""
+
     contacted: bool = True
     x: float = 0.0
     metal: tuple = (0.0, 0.0)
+    extra: float = 0.0
+    side: int = 0
 
 
 @dataclass
@@ -113,7 +117,7 @@ class Strip:
             if isinstance(item, Gate):
                 width = GATE_LENGTH
             elif item.contacted:
-                width = um("Cnt.a") + um("Cnt.f") + (um("Cnt.c") if index in (0, last) else um("Cnt.f"))
+                width = um("Cnt.a") + um("Cnt.f") + (um("Cnt.c") if index in (0, last) else um("Cnt.f") + item.extra)
             else:
                 width = um("Act.c") if index in (0, last) else um("Gat.b")
             spans.append((x, x + width))
@@ -148,7 +152,7 @@ def draw_strip(draw, strip):
         elif index == last:
             item.x = x0 + um("Cnt.f") + um("Cnt.a") / 2
         else:
-            item.x = (x0 + x1) / 2
+            item.x = (x0 + x1) / 2 + item.side * item.extra / 2
 
     # Activ, one rectangle per item so that fingers may differ in width
     for index, (item, (x0, x1)) in enumerate(zip(strip.items, extents)):
@@ -189,11 +193,12 @@ def draw_strip(draw, strip):
     return strip
 
 
-def poly_contact(draw, x, y, pad=None):
+def poly_contact(draw, x, y, pad=None, vertical=True):
     """A contact on GatPoly with its poly pad and Metal1 cover, centred at x, y.
 
     pad, if given, is the (x0, y0, x1, y1) poly extent; it must enclose the
-    contact by Cnt.d.
+    contact by Cnt.d. The Metal1 endcaps lie along y, or along x when vertical
+    is false.
     """
     half = um("Cnt.a") / 2
     enclosure = um("Cnt.d")
@@ -206,7 +211,10 @@ def poly_contact(draw, x, y, pad=None):
     draw.rect("GatPoly", *pad)
     draw.rect("Cont", x - half, y - half, x + half, y + half)
     endcap = um("M1.c1")
-    draw.rect("Metal1", x - half, y - half - endcap, x + half, y + half + endcap)
+    if vertical:
+        draw.rect("Metal1", x - half, y - half - endcap, x + half, y + half + endcap)
+    else:
+        draw.rect("Metal1", x - half - endcap, y - half, x + half + endcap, y + half)
 
 
 def join_gates(draw, n_strip, p_strip, index=0):
