@@ -33,7 +33,7 @@ CROSSING = {2: (0.17, 1, -1)}
 # Their gate contacts have endcaps along the track, so that the two tracks keep M1.b over the
 # inverter straps.
 TRACK = 1.44
-PIN_TRACK = 1.81
+PIN_TRACK = 1.865
 
 # Inverter gate contacts stand off their gate towards the strap, M1.b clear of the outputs
 STANDOFF = 0.165
@@ -44,9 +44,9 @@ B_N_CHANNEL = (3.10, 3.34)
 A_BAR = (0.22, 0.35)
 A_N_BAR = (3.43, 3.56)
 
-# Jogs of the crossing rails in the middle band, B_N low and B high
+# Jogs of the crossing rails in the middle band, B_N low and B M1.b above it
 B_N_JOG = 1.19
-B_JOG = 2.08
+B_JOG = 1.53
 
 # Half width of a Via1 landing on Metal1, kept by the columns that lead to it
 LANDING = 0.105
@@ -91,14 +91,17 @@ def build(drive):
     for index in (0, 4):
         cell.wire(p[index].x - LANDING, p[index].metal[0], p[index].x + LANDING, B_N_CHANNEL[1])
 
-    # Cross the rails of column 2 in Metal1: B drops from its pMOS contact left of the nMOS
-    # contact to the B channel, and B_N rises from its nMOS contact right of the pMOS contact
-    # to the B_N channel, each M1.b clear of the other's contact and of the pass-node columns
+    # Cross the rails of column 2 in Metal1: B drops from its pMOS contact midway between its
+    # neighbours, and passes left of the nMOS contact to the B channel; B_N rises from its nMOS
+    # contact right of the pMOS contact to the B_N channel. Each keeps M1.b from the other's
+    # contact and from the pass-node columns, and B keeps clear of them where it can, because
+    # the coupling to them adds to the load of the B pair.
     low = n[1].x + 2 * STRAP + space
     high = n[3].x - 2 * STRAP - space
+    middle = (n[1].x + high) / 2
     cell.wire(low - STRAP, B_CHANNEL[0], low + STRAP, B_JOG + STRAP)
-    cell.wire(low - STRAP, B_JOG - STRAP, p[2].x + STRAP, B_JOG + STRAP)
-    cell.wire(p[2].x - STRAP, B_JOG - STRAP, p[2].x + STRAP, p[2].metal[1])
+    cell.wire(low - STRAP, B_JOG - STRAP, middle + STRAP, B_JOG + STRAP)
+    cell.wire(middle - STRAP, B_JOG - STRAP, middle + STRAP, p[2].metal[1])
     cell.wire(n[2].x - STRAP, n[2].metal[0], n[2].x + STRAP, B_N_JOG + STRAP)
     cell.wire(n[2].x - STRAP, B_N_JOG - STRAP, high + STRAP, B_N_JOG + STRAP)
     cell.wire(high - STRAP, B_N_JOG - STRAP, high + STRAP, B_N_CHANNEL[1])
