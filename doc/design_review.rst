@@ -423,28 +423,20 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - ``signoff``'s ``routed`` check (LVS of the routed block) in every
        ``make test``.
    * - S14
-     - The A and A_N pins of ``padl_xor2_1`` lay in one 0.5 um span between
-       the pass-node columns, boxed in on Metal2 by the cell's own crossovers
-       of B and B_N, so the router had to stack their Via1 landings on one
-       Metal2 track. With the pins 0.485 um apart the detailed router of the
-       showcase needed 7 iterations and 110 s, and at 0.50 um 6 iterations and
-       47 s (``make block``, ``NUM_CORES=2``). Once the showcase moved its B
-       pairs onto ``padl_bufinv_4``, the new placement left one Metal2 short
-       between the A and A_N nets of ``tree[4].u_xor`` after all 64
-       iterations (12 min 19 s of wall time with ``NUM_CORES=4``), and ORFS
-       finished with the short in the routed GDS.
-     - high
-     - ``padl_xor2_1`` is redrawn on 11 sites with no Metal2. B and B_N cross
-       the middle column of the pass network in Metal1, and A and A_N are
-       Metal1 bars 1.215 um long beside the pass network, open to Metal2
-       above and below, so that a Via1 from at least two Metal2 tracks
-       reaches each pin in any placement and flip. The schematic is
-       unchanged. The B pins load their driver 17% more (11.0 against
-       9.4 fF), and the delays grew by about 2%.
-     - ``signoff``'s ``routed`` check in every ``make test``, and the block
-       stage time that ``.ci/run`` prints. With the redrawn cell the showcase
-       routed in 4 iterations, 5 s of detailed routing
-       (``make block``, ``NUM_CORES=3``), with no violation.
+     - The A and A_N pins of ``padl_xor2_1`` lie in one 0.5 um span between
+       the pass-node columns, boxed in on Metal2 by the cell's own straps, so
+       the router must stack their Via1 landings on one Metal2 track. With the
+       pins 0.485 um apart the landings were 0.195 um apart, under M2.b, and
+       the detailed router of the showcase needed 7 iterations and 110 s
+       (``make block``, ``NUM_CORES=2``).
+     - medium
+     - The pins are now 0.50 um apart, which Cnt.e and Gat.d allow, so that
+       stacked landings keep M2.b. The same block and settings then routed
+       in 6 iterations and 47 s. The pins remain reachable only through a stacked Via1 and
+       Via2 or a wrong-way Metal2 jog.
+     - The block stage time that ``.ci/run`` prints. A redrawn cell with
+       open Metal2 above A and below A_N is pending as
+       ``cell:padl_xor2_1:pin_access``.
    * - S15
      - OpenROAD's ``write_path_spice`` (26Q2) stopped with signal 11 on the
        worst showcase path, which enters ``row[7].u_xor`` through ``B_N``. It

@@ -8,7 +8,7 @@ PADL is a cell library for IHP SG13G2 that adds dual-rail double pass-transistor
 |---|---|---|---|---|---|---|
 | `padl_bufinv_1` | A | X, X_N | X = A, X_N = !A | 9 sites (4.32 um) | from A: 85.6, 87.1 ps / 87.6, 87.7 ps at 0.0045 pF | 0 (select pairs and kit inputs only) |
 | `padl_bufinv_4` | A | X, X_N | X = A, X_N = !A | 16 sites (7.68 um) | from A: 97.4, 100.9 ps / 92.7, 101.5 ps at 0.0209 pF | 1 |
-| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 11 sites (5.28 um) | from A: 144.2, 132.3 ps / 144.7, 132.8 ps at 0.0233 pF | |
+| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 10 sites (4.80 um) | from A: 141.8, 129.4 ps / 141.6, 129.5 ps at 0.0233 pF | |
 
 The widths are those of `lef/padl.lef`, written by `make` (`layout/lef.py`). The delays are the entries of `lib/padl_typ_1p20V_25C.lib` at an input slew of 0.0966 ns and the second load of each output's own load axis, written by `make` (`python -m char` and `python -m char.liberty`) and copied by `make views`. The data-pin fan-out limits are those of `flow/fanout.toml`, measured by `benches/shared_rail.sp` (see below). The remaining cells of the library are listed in `signoff/pending` until they are drawn.
 
@@ -27,7 +27,7 @@ OpenSTA checks both, so OpenROAD's `repair_design` keeps the edge at A sharp. Th
 
 ### `padl_xor2_1`
 
-`padl_xor2_1` is a double pass-transistor XOR2/XNOR2. The A pair selects and the B pair is passed, so X = A ? !B : B, and each pass node is restored by an inverter of the size of `sg13g2_inv_1`. Every pull-up and pull-down of a pass node runs through one nMOS and one pMOS pass transistor (0.50 and 0.90 um). Both rails of every pair must be driven, and a pair with both rails equal gives `x` on both outputs of the Verilog model. `signoff/padl.toml` gives the legal inputs as `(A ^ A_N) & (B ^ B_N)`. The B pins load their driver about 2.8 times as much as the A pins (11.0 against 4.0 fF), because the B rails carry the charge of the pass nodes. The cell has no Metal2. B and B_N cross over the middle column of the pass network in Metal1, and A and A_N are Metal1 bars 1.215 um long beside the pass network, so that a Via1 from at least two Metal2 tracks can reach each pin in any placement and flip. The Metal1 crossing couples the B rails to the pass nodes, so the delay from B depends on the state of A by up to 5.6%, and the Liberty gives the B arcs a `when` arc for each state of A beside the default arc.
+`padl_xor2_1` is a double pass-transistor XOR2/XNOR2. The A pair selects and the B pair is passed, so X = A ? !B : B, and each pass node is restored by an inverter of the size of `sg13g2_inv_1`. Every pull-up and pull-down of a pass node runs through one nMOS and one pMOS pass transistor (0.50 and 0.90 um). Both rails of every pair must be driven, and a pair with both rails equal gives `x` on both outputs of the Verilog model. `signoff/padl.toml` gives the legal inputs as `(A ^ A_N) & (B ^ B_N)`. The B pins load their driver about 2.5 times as much as the A pins (9.4 against 3.8 fF), because the B rails carry the charge of the pass nodes.
 
 A data pair on a real driver droops while the select pair switches, and the select-to-output delay grows beyond the Liberty, which is characterised with ideal sources on every pin. The data-pin fan-out limit of a splitter is the largest number of `padl_xor2_1` B pairs on one splitter for which the A-to-X delay stays within 1.10 times the Liberty delay (`data_ratio_max` in `benches/limits.sp`). `benches/shared_rail.sp` measures it for 1, 2, 3, 4 and 8 cells on each splitter at 0.0966 ns and 0.01 pF, at both corners. The `data_fanout` row of `signoff/padl.toml` holds `padl_bufinv_4` to at least one pair, and it is met. The pair check of every block fails a splitter that drives more data pairs than its limit.
 
