@@ -542,25 +542,15 @@ def read_paths(text):
 
 # Liberty table
 
-def table_delay(liberty, cell, pin, related, edge, slew, load, when=None):
-    """Delay of a cell's arc, in seconds, at a slew in seconds and a load in farads, as STA reads it.
-
-    The arc is the one with the given when condition where the cell has one, because STA
-    takes that arc when case analysis holds the side pins at that state, and else the arc
-    without a condition.
-    """
+def table_delay(liberty, cell, pin, related, edge, slew, load):
+    """Delay of a cell's arc without a when condition, in seconds, at a slew in seconds and a load in farads, as STA reads it."""
     try:
         library = libread.read(liberty)
         seconds, farads = shared_rail.library_units(library)
-        timing = [arc for arc in library.one("cell", cell).one("pin", pin).all("timing")
-                  if arc.attributes.get("related_pin") == related]
-        arcs = [arc for arc in timing if when is not None and arc.attributes.get("when") == when]
-        if not arcs:
-            arcs = [arc for arc in timing if "when" not in arc.attributes]
-            if len(arcs) != 1:
-                raise BenchError(f"{cell} pin {pin} has {len(arcs)} timing arcs from {related} without a when condition")
+        arcs = [arc for arc in library.one("cell", cell).one("pin", pin).all("timing")
+                if arc.attributes.get("related_pin") == related and "when" not in arc.attributes]
         if len(arcs) != 1:
-            raise BenchError(f"{cell} pin {pin} has {len(arcs)} timing arcs from {related} when {when}")
+            raise BenchError(f"{cell} pin {pin} has {len(arcs)} timing arcs from {related} without a when condition")
         index, values = shared_rail.table_axes(library, arcs[0].one(f"cell_{edge}"))
         value = shared_rail.interpolate(index, values, slew / seconds, load / farads) * seconds
     except (libread.LibertyError, shared_rail.BenchError, BenchError) as error:

@@ -39,21 +39,16 @@ class CellDrawing:
         self.name = name
         self.draw, self.width = frame(self.layout, name, sites)
 
-    def island(self, left, widths, n_edge, p_edge, joined=True, wide=None):
+    def island(self, left, widths, n_edge, p_edge, joined=True):
         """Fingers of shared diffusion from x = left; widths are (nMOS, pMOS) of each finger.
 
         nMOS bottoms sit on n_edge and pMOS tops on p_edge. Joined gates run straight from
-        the nMOS to the pMOS finger above. wide maps a shared column to (extra width, nMOS
-        side, pMOS side): the column is widened and its contacts in each strip move to the
-        gate on that side (-1 left, 1 right), which leaves room for a wire past the contact.
+        the nMOS to the pMOS finger above.
         """
-        wide = wide or {}
-
         def items(index):
             found = [Diffusion()]
             for pair in widths:
-                extra, *sides = wide.get(len(found) // 2 + 1, (0.0, 0, 0))
-                found += [Gate(pair[index]), Diffusion(extra=extra, side=sides[index])]
+                found += [Gate(pair[index]), Diffusion()]
             return found
 
         n = draw_strip(self.draw, Strip("n", left, n_edge, items(0)))
@@ -106,17 +101,16 @@ class CellDrawing:
             self.wire(min(gates) - GATE_LENGTH / 2, y - GATE_LENGTH / 2, max(gates) + GATE_LENGTH / 2,
                       y + GATE_LENGTH / 2, "GatPoly")
 
-    def gate_contact(self, x, y, offset, vertical=True):
+    def gate_contact(self, x, y, offset):
         """Contact a gate at x on the track y, with the contact offset along the track.
 
-        The poly pad reaches from the far edge of the gate to Cnt.d past the contact. The
-        Metal1 endcaps lie along y, or along the track when vertical is false.
+        The poly pad reaches from the far edge of the gate to Cnt.d past the contact.
         """
         reach = um("Cnt.a") / 2 + um("Cnt.d")
         centre = x + offset
         pad = (min(x - GATE_LENGTH / 2, centre - reach), y - reach,
                max(x + GATE_LENGTH / 2, centre + reach), y + reach)
-        poly_contact(self.draw, centre, y, pad=pad, vertical=vertical)
+        poly_contact(self.draw, centre, y, pad=pad)
         return centre
 
     def via(self, x, y, vertical=True):

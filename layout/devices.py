@@ -71,13 +71,9 @@ class Gate:
 
 @dataclass
 class Diffusion:
-    """A source or drain; extra widens a shared one, and side (-1 or 1) moves its contacts to that gate."""
-
     contacted: bool = True
     x: float = 0.0
     metal: tuple = (0.0, 0.0)
-    extra: float = 0.0
-    side: int = 0
 
 
 @dataclass
@@ -117,7 +113,7 @@ class Strip:
             if isinstance(item, Gate):
                 width = GATE_LENGTH
             elif item.contacted:
-                width = um("Cnt.a") + um("Cnt.f") + (um("Cnt.c") if index in (0, last) else um("Cnt.f") + item.extra)
+                width = um("Cnt.a") + um("Cnt.f") + (um("Cnt.c") if index in (0, last) else um("Cnt.f"))
             else:
                 width = um("Act.c") if index in (0, last) else um("Gat.b")
             spans.append((x, x + width))
@@ -152,7 +148,7 @@ def draw_strip(draw, strip):
         elif index == last:
             item.x = x0 + um("Cnt.f") + um("Cnt.a") / 2
         else:
-            item.x = (x0 + x1) / 2 + item.side * item.extra / 2
+            item.x = (x0 + x1) / 2
 
     # Activ, one rectangle per item so that fingers may differ in width
     for index, (item, (x0, x1)) in enumerate(zip(strip.items, extents)):
@@ -193,12 +189,11 @@ def draw_strip(draw, strip):
     return strip
 
 
-def poly_contact(draw, x, y, pad=None, vertical=True):
+def poly_contact(draw, x, y, pad=None):
     """A contact on GatPoly with its poly pad and Metal1 cover, centred at x, y.
 
     pad, if given, is the (x0, y0, x1, y1) poly extent; it must enclose the
-    contact by Cnt.d. The Metal1 endcaps lie along y, or along x when vertical
-    is false.
+    contact by Cnt.d.
     """
     half = um("Cnt.a") / 2
     enclosure = um("Cnt.d")
@@ -211,10 +206,7 @@ def poly_contact(draw, x, y, pad=None, vertical=True):
     draw.rect("GatPoly", *pad)
     draw.rect("Cont", x - half, y - half, x + half, y + half)
     endcap = um("M1.c1")
-    if vertical:
-        draw.rect("Metal1", x - half, y - half - endcap, x + half, y + half + endcap)
-    else:
-        draw.rect("Metal1", x - half - endcap, y - half, x + half + endcap, y + half)
+    draw.rect("Metal1", x - half, y - half - endcap, x + half, y + half + endcap)
 
 
 def join_gates(draw, n_strip, p_strip, index=0):

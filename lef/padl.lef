@@ -166,7 +166,7 @@ MACRO padl_xor2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN padl_xor2_1 0 0 ;
-  SIZE 5.28 BY 3.78 ;
+  SIZE 4.8 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -174,7 +174,9 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.57 1.755 1.785 1.975 ;
+        RECT 2.405 1.82 2.565 2.08 ;
+        RECT 2.07 1.84 2.405 2.06 ;
+        RECT 2.565 1.84 2.57 2.06 ;
     END
   END A
   PIN A_N
@@ -182,7 +184,9 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.495 1.755 4.71 1.975 ;
+        RECT 2.075 1.32 2.235 1.58 ;
+        RECT 2.07 1.34 2.075 1.56 ;
+        RECT 2.235 1.34 2.57 1.56 ;
     END
   END A_N
   PIN B
@@ -190,13 +194,9 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.425 0.44 3.855 0.655 ;
-        RECT 1.43 0.655 1.64 1.11 ;
-        RECT 2.305 0.655 2.465 1.45 ;
-        RECT 3.64 0.655 3.85 1.11 ;
-        RECT 2.305 1.45 2.55 1.61 ;
-        RECT 2.39 1.61 2.55 2.32 ;
-        RECT 2.39 2.32 2.635 2.92 ;
+        RECT 1.19 0.44 3.45 0.655 ;
+        RECT 1.195 0.655 1.405 1.125 ;
+        RECT 3.235 0.655 3.445 1.11 ;
     END
   END B
   PIN B_N
@@ -204,12 +204,9 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.645 0.85 2.805 1.11 ;
-        RECT 2.645 1.11 2.975 1.27 ;
-        RECT 2.815 1.27 2.975 3.1 ;
-        RECT 1.43 2.32 1.64 3.1 ;
-        RECT 3.64 2.32 3.85 3.1 ;
-        RECT 1.425 3.1 3.855 3.34 ;
+        RECT 1.195 2.32 1.405 3.1 ;
+        RECT 3.235 2.32 3.445 3.1 ;
+        RECT 1.19 3.1 3.45 3.34 ;
     END
   END B_N
   PIN X
@@ -217,7 +214,7 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.17 0.55 0.39 3.095 ;
+        RECT 0.17 0.67 0.39 3.095 ;
     END
   END X
   PIN X_N
@@ -225,7 +222,7 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.89 0.55 5.11 3.095 ;
+        RECT 4.25 0.67 4.47 3.095 ;
     END
   END X_N
   PIN VDD
@@ -235,8 +232,8 @@ MACRO padl_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.71 2.155 0.87 3.56 ;
-        RECT 4.41 2.155 4.57 3.56 ;
-        RECT 0 3.56 5.28 4 ;
+        RECT 3.77 2.155 3.93 3.56 ;
+        RECT 0 3.56 4.8 4 ;
     END
   END VDD
   PIN VSS
@@ -245,17 +242,34 @@ MACRO padl_xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.28 0.22 ;
-        RECT 0.71 0.22 0.87 1.15 ;
-        RECT 4.41 0.22 4.57 1.15 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.71 0.22 0.87 1.27 ;
+        RECT 3.77 0.22 3.93 1.27 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.965 0.85 2.125 2.92 ;
-      RECT 3.155 0.85 3.315 2.92 ;
-      RECT 0.57 1.36 1.965 1.52 ;
-      RECT 3.315 1.36 4.71 1.52 ;
+      RECT 2.16 0.835 2.48 1.125 ;
+      RECT 1.73 0.85 1.89 2.92 ;
+      RECT 2.75 0.85 2.91 1.6 ;
+      RECT 0.58 1.55 0.74 1.6 ;
+      RECT 3.9 1.55 4.06 1.81 ;
+      RECT 0.58 1.6 1.73 1.76 ;
+      RECT 2.75 1.6 3.9 1.76 ;
+      RECT 0.58 1.76 0.74 1.81 ;
+      RECT 2.75 1.76 2.91 2.92 ;
+      RECT 2.24 2.32 2.4 2.475 ;
+      RECT 2.215 2.475 2.425 2.765 ;
+      RECT 2.24 2.765 2.4 2.92 ;
+    LAYER Metal2 ;
+      RECT 1.2 0.835 1.4 2.52 ;
+      RECT 2.22 0.835 2.42 0.88 ;
+      RECT 2.175 0.88 3.44 1.08 ;
+      RECT 2.22 1.08 2.42 1.125 ;
+      RECT 3.24 1.08 3.44 2.765 ;
+      RECT 2.22 2.475 2.42 2.765 ;
+      RECT 1.2 2.52 2.22 2.72 ;
+      RECT 2.42 2.52 2.465 2.72 ;
   END
 END padl_xor2_1
 

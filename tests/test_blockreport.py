@@ -12,7 +12,7 @@ from conftest import ROOT
 from flow import blockreport
 
 CASES = ROOT / "tests" / "cases" / "blockreport"
-NETLIST = ROOT / "tests" / "fixtures" / "blockreport" / "showcase_6_final.v"
+NETLIST = ROOT / "tests" / "fixtures" / "function" / "showcase_6_final.v"
 
 
 def corner(name):
@@ -72,7 +72,7 @@ def test_critical_path_without_padl_fails():
 def test_slew_violation_at_padl_input_fails():
     faults = blockreport.judge(corner("slew_everywhere"))
     assert faults and all("at PADL input" in fault for fault in faults)
-    assert any("tree[6].u_xor/B" in fault for fault in faults)
+    assert any("row[5].u_xor/B_N" in fault for fault in faults)
 
 
 def test_slew_violation_elsewhere_is_listed(tmp_path):
@@ -158,7 +158,9 @@ def test_skew_by_hand():
 
 
 def test_area_against_netlist_and_lef():
-    # Recompute the cell area from the final netlist of the same run and the LEF sizes
+    # Recompute the cell area from the final netlist of the same run and the LEF sizes. The netlist
+    # is the old showcase, which the pair check now fails on the drive rule, and its area still
+    # must match the reports of its own run.
     sizes = {}
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
     for lef in (kit, ROOT / "lef" / "padl.lef"):

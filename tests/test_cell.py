@@ -59,33 +59,6 @@ def test_island_shares_diffusion():
     assert island.gate(3) == island.n.gates[3].x
 
 
-def test_gate_contact_endcaps_along_track():
-    print("cell: a gate contact with its Metal1 endcaps along the track is no taller than the contact")
-    cell = CellDrawing("test_contact", 3)
-    centre = cell.gate_contact(0.7, 1.68, 0.165, vertical=False)
-    contact = [polygon.bbox() for polygon in region(cell, "Cont").each()
-               if polygon.bbox().center().y == nm(1.68)][0]
-    cover = [polygon.bbox() for polygon in region(cell, "Metal1").each()
-             if polygon.bbox().contains(contact.center())][0]
-    assert cover.height() == contact.height() == nm(um("Cnt.a"))
-    assert cover.left == nm(centre - um("Cnt.a") / 2 - um("M1.c1"))
-    assert cover.right == nm(centre + um("Cnt.a") / 2 + um("M1.c1"))
-
-
-def test_island_widened_column():
-    print("cell: a widened column moves its nMOS and pMOS contacts to opposite gates")
-    cell = CellDrawing("test_wide", 8)
-    plain = cell.island(0.2, [(0.5, 0.9)] * 4, 0.73, 3.07)
-    wide = cell.island(0.2, [(0.5, 0.9)] * 4, 0.73, 3.07, wide={2: (0.17, 1, -1)})
-    pitch = plain.gate(2) - plain.gate(1)
-    assert wide.gate(2) - wide.gate(1) == pytest.approx(pitch + 0.17)
-    assert wide.gate(3) - wide.gate(2) == pytest.approx(plain.gate(3) - plain.gate(2))
-    reach = GATE_LENGTH / 2 + um("Cnt.f") + um("Cnt.a") / 2
-    assert wide.n.diffusions[2].x == pytest.approx(wide.gate(2) - reach)
-    assert wide.p.diffusions[2].x == pytest.approx(wide.gate(1) + reach)
-    assert [d.x for d in wide.n.diffusions[:2]] == [d.x for d in plain.n.diffusions[:2]]
-
-
 def test_vertical_pin_and_strap():
     print("cell: a column joined as a pin, and a column strapped to both rails")
     cell = CellDrawing("test_strap", 4)

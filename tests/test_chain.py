@@ -331,20 +331,16 @@ def test_hand_check_of_one_stage():
 
 def test_hand_check_live(tmp_path):
     # The same comparison at every middle stage of a fresh OpenSTA run of the deck with the committed Liberty.
-    # A stage entered through its B pair has its A pair on a splitter of the side level, so STA takes the
-    # arc of that A state where the Liberty gives the side states arcs of their own.
     timing = session()
     timing.run("sta", tmp_path)
     for name, path in timing.paths.items():
-        side = int(name.split("_")[1][1:])
         for stage in range(chain.FIRST, chain.LAST + 1):
             pins = [pin for pin in path if pin.startswith(f"x{name[:2]}{stage}/")]
             assert len(pins) == 2, (name, pins)
             related, output = (pin.split("/")[1] for pin in pins)
             point = path[pins[1]]
-            when = ("A" if side else "!A") if related.startswith("B") else None
             table = chain.table_delay(LIBERTY, "padl_xor2_1", output, related, point.edge, path[pins[0]].slew * 1e-9,
-                                      point.cap * 1e-12, when=when)
+                                      point.cap * 1e-12)
             assert table * 1e9 == pytest.approx(point.delay, abs=2e-6), (name, stage)
 
 

@@ -1,5 +1,6 @@
 """padl_xor2_1 layout"""
 
+import math
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ from layout.cell import PIN, STRAP, CellDrawing, main  # noqa: E402
 from layout.devices import GATE_LENGTH  # noqa: E402
 from tech.rules import um  # noqa: E402
 
-SITES = 11
+SITES = 10
 
 # Device widths in um, as in padl_xor2_1.cdl
 WIDTHS = {
@@ -17,26 +18,20 @@ WIDTHS = {
 }
 
 # Left Activ edges of the X inverter, the pass network and the X_N inverter
-LEFT = {"x": 0.13, "pass": 1.385, "xn": 4.34}
+LEFT = {"x": 0.13, "pass": 1.15, "xn": 3.70}
 
-# Row edges. The inverter nMOS sits as low as pSD.j lets its gate, so that the pass-node
-# track and the A pins can both cross its strap; the pass network is pulled in from the rails
-# to make room for the B channel and the A poly bar below it, and the B_N channel and the
-# A_N poly bar above it.
-INVERTER_EDGES = (0.48, 3.185)
+# Row edges: the inverters as in padl_bufinv_1; the pass network is pulled in from the
+# rails to make room for the B channel and the A poly bar below it, and the B_N channel
+# and the A_N poly bar above it
+INVERTER_EDGES = (0.60, 3.185)
 PASS_EDGES = (0.73, 3.07)
 
-# Column 2 is widened so that each rail passes the other's contact on its way to its channel
-CROSSING = {2: (0.17, 1, -1)}
-
-# Middle-band tracks: the pass nodes to the inverter gates, and the A and A_N pins above them.
-# Their gate contacts have endcaps along the track, so that the two tracks keep M1.b over the
-# inverter straps.
-TRACK = 1.44
-PIN_TRACK = 1.865
-
-# Inverter gate contacts stand off their gate towards the strap, M1.b clear of the outputs
-STANDOFF = 0.165
+# Middle-band tracks: the pass nodes to the inverter gates, and the A_N and A pins. The
+# pins share their Metal2 tracks, so they lie 0.50 apart, as far as Cnt.e and Gat.d allow
+# from the Activ, and a router can stack a Via1 on each with M2.b between the landings.
+TRACK = 1.68
+A_N_TRACK = 1.45
+A_TRACK = 1.95
 
 # Channels above and below the pass network, M1.e from the rails and M1.b from the contacts
 B_CHANNEL = (0.44, 0.655)
@@ -44,9 +39,8 @@ B_N_CHANNEL = (3.10, 3.34)
 A_BAR = (0.22, 0.35)
 A_N_BAR = (3.43, 3.56)
 
-# Jogs of the crossing rails in the middle band, B_N low and B M1.b above it
-B_N_JOG = 1.19
-B_JOG = 1.53
+# Gate contacts stand off their gate, away from the neighbouring pass-node column
+STANDOFF = 0.09
 
 # Half width of a Via1 landing on Metal1, kept by the columns that lead to it
 LANDING = 0.105
@@ -55,12 +49,11 @@ LANDING = 0.105
 def build(drive):
     size = WIDTHS[drive]
     cell = CellDrawing(f"padl_xor2_{drive}", SITES)
-    space = um("M1.b")
 
-    # Pass columns B | pass_x | B_N | pass_xn | B on the nMOS side and B_N | pass_x | B |
-    # pass_xn | B_N on the pMOS side, under the gates A | A_N | A | A_N
+    # Pass columns B | A | pass_x | A_N | B_N | A | pass_xn | A_N | B on the nMOS side; the
+    # pMOS side holds B_N, pass_x, B, pass_xn, B_N under the same gates
     inv_x = cell.island(LEFT["x"], [size["out"]], *INVERTER_EDGES)
-    network = cell.island(LEFT["pass"], [size["pass"]] * 4, *PASS_EDGES, wide=CROSSING)
+    network = cell.island(LEFT["pass"], [size["pass"]] * 4, *PASS_EDGES)
     inv_xn = cell.island(LEFT["xn"], [size["out"]], *INVERTER_EDGES)
     n, p = network.n.diffusions, network.p.diffusions
 
@@ -72,12 +65,12 @@ def build(drive):
 
     # pass_x: column 1 to the gate of the X inverter
     x = cell.vertical(network, 1)
-    contact = cell.gate_contact(inv_x.gate(), TRACK, STANDOFF, vertical=False)
+    contact = cell.gate_contact(inv_x.gate(), TRACK, 0.125)
     cell.wire(contact - STRAP, TRACK - STRAP, x + STRAP, TRACK + STRAP)
 
     # pass_xn: column 3 to the gate of the X_N inverter
     x = cell.vertical(network, 3)
-    contact = cell.gate_contact(inv_xn.gate(), TRACK, -STANDOFF, vertical=False)
+    contact = cell.gate_contact(inv_xn.gate(), TRACK, -0.125)
     cell.wire(x - STRAP, TRACK - STRAP, contact + STRAP, TRACK + STRAP)
 
     # B: channel under the nMOS joins the outer nMOS columns
@@ -91,20 +84,23 @@ def build(drive):
     for index in (0, 4):
         cell.wire(p[index].x - LANDING, p[index].metal[0], p[index].x + LANDING, B_N_CHANNEL[1])
 
-    # Cross the rails of column 2 in Metal1: B drops from its pMOS contact midway between its
-    # neighbours, and passes left of the nMOS contact to the B channel; B_N rises from its nMOS
-    # contact right of the pMOS contact to the B_N channel. Each keeps M1.b from the other's
-    # contact and from the pass-node columns, and B keeps clear of them where it can, because
-    # the coupling to them adds to the load of the B pair.
-    low = n[1].x + 2 * STRAP + space
-    high = n[3].x - 2 * STRAP - space
-    middle = (n[1].x + high) / 2
-    cell.wire(low - STRAP, B_CHANNEL[0], low + STRAP, B_JOG + STRAP)
-    cell.wire(low - STRAP, B_JOG - STRAP, middle + STRAP, B_JOG + STRAP)
-    cell.wire(middle - STRAP, B_JOG - STRAP, middle + STRAP, p[2].metal[1])
-    cell.wire(n[2].x - STRAP, n[2].metal[0], n[2].x + STRAP, B_N_JOG + STRAP)
-    cell.wire(n[2].x - STRAP, B_N_JOG - STRAP, high + STRAP, B_N_JOG + STRAP)
-    cell.wire(high - STRAP, B_N_JOG - STRAP, high + STRAP, B_N_CHANNEL[1])
+    # Metal2 carries the middle column of each rail over the pass-node columns: B from the
+    # pMOS of column 2 to the nMOS of column 0, B_N from the nMOS of column 2 to the pMOS of
+    # column 4
+    low, high = sum(n[0].metal) / 2, sum(p[0].metal) / 2
+    centre = network.column(2)
+    half = um("M2.a") / 2
+    reach = um("V1.a") / 2 + um("M2.c1")
+    for x, y in ((left, low), (centre, high), (centre, low), (right, high)):
+        cell.via(x, y)
+
+    # Widen the lone nMOS landing of B_N to the Metal1 area
+    wide = math.ceil(um("M1.d") / (2 * reach) / 2 / um("grid")) * um("grid")
+    cell.wire(centre - wide, low - reach, centre + wide, low + reach)
+    cell.wire(left - half, low - reach, left + half, high + half, "Metal2")
+    cell.wire(left - half, high - half, centre + reach, high + half, "Metal2")
+    cell.wire(centre - reach, low - half, right + half, low + half, "Metal2")
+    cell.wire(right - half, low - half, right + half, high + reach, "Metal2")
 
     # A: poly bar under the nMOS joins gates 0 and 2; A_N: poly bar over the pMOS joins 1 and 3
     for first, bar, leg in ((0, A_BAR, (A_BAR[0], PASS_EDGES[0])), (1, A_N_BAR, (PASS_EDGES[1], A_N_BAR[1]))):
@@ -114,18 +110,12 @@ def build(drive):
             x = network.gate(index)
             cell.wire(x - GATE_LENGTH / 2, leg[0], x + GATE_LENGTH / 2, leg[1], "GatPoly")
 
-    # A and A_N pins run outwards from the outer gates over the free band beside the pass
-    # network and the inverter straps, up to M1.b from the output pins, so that a Via1 from
-    # two Metal2 tracks lands on each at any placement
-    endcap = um("M1.c1") + um("Cnt.a") / 2
-    outer = network.column(1) - STRAP - space - endcap
-    contact = cell.gate_contact(network.gate(0), PIN_TRACK, outer - network.gate(0), vertical=False)
-    edge = inv_x.column(0) + PIN + space
-    cell.pin("A", edge, PIN_TRACK - PIN, contact + endcap, PIN_TRACK + PIN)
-    outer = network.column(3) + STRAP + space + endcap
-    contact = cell.gate_contact(network.gate(3), PIN_TRACK, outer - network.gate(3), vertical=False)
-    edge = inv_xn.column(1) - PIN - space
-    cell.pin("A_N", contact - endcap, PIN_TRACK - PIN, edge, PIN_TRACK + PIN)
+    # A and A_N pins between the pass-node columns, on staggered tracks
+    x0, x1 = network.column(1) + STRAP + um("M1.b"), network.column(3) - STRAP - um("M1.b")
+    cell.gate_contact(network.gate(1), A_N_TRACK, STANDOFF)
+    cell.pin("A_N", x0, A_N_TRACK - PIN, x1, A_N_TRACK + PIN)
+    cell.gate_contact(network.gate(2), A_TRACK, -STANDOFF)
+    cell.pin("A", x0, A_TRACK - PIN, x1, A_TRACK + PIN)
 
     return cell.finish()
 
