@@ -424,18 +424,25 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        ``make test``.
    * - S14
      - The A and A_N pins of ``padl_xor2_1`` lie in one 0.5 um span between
-       the pass-node columns, boxed in on Metal2 by the cell's own straps, so
-       the router must stack their Via1 landings on one Metal2 track. With the
-       pins 0.485 um apart the landings were 0.195 um apart, under M2.b, and
-       the detailed router of the showcase needed 7 iterations and 110 s
-       (``make block``, ``NUM_CORES=2``).
-     - medium
+       the pass-node columns, boxed in on Metal2 by the cell's own crossovers
+       of B and B_N, so the router must stack their Via1 landings on one
+       Metal2 track. With the pins 0.485 um apart the detailed router of the
+       showcase needed 7 iterations and 110 s (``make block``,
+       ``NUM_CORES=2``). Once the showcase moved its B pairs onto
+       ``padl_bufinv_4``, the placement at a density of 0.60 left one Metal2
+       short between the A and A_N nets of ``tree[4].u_xor`` after all 64
+       iterations (12 min 19 s of wall time with ``NUM_CORES=4``), and ORFS
+       finished with the short in the routed GDS.
+     - high
      - The pins are now 0.50 um apart, which Cnt.e and Gat.d allow, so that
-       stacked landings keep M2.b. The same block and settings then routed
-       in 6 iterations and 47 s. The pins remain reachable only through a stacked Via1 and
-       Via2 or a wrong-way Metal2 jog.
-     - The block stage time that ``.ci/run`` prints. A redrawn cell with
-       open Metal2 above A and below A_N is pending as
+       stacked landings keep M2.b, and the showcase is placed at a density of
+       0.50, where it routes without a violation. A redraw on 11 sites with no
+       Metal2 routed in 4 iterations, but its Metal1 crossing of B and B_N
+       raised the B pin capacitance from 9.4 to 11.0 fF and made a chain
+       stage 7 to 14% slower, so it was not taken.
+     - ``signoff``'s ``routed`` check in every ``make test``, and the block
+       stage time that ``.ci/run`` prints. A redrawn cell with open Metal2
+       above A and below A_N that keeps the chain speed is pending as
        ``cell:padl_xor2_1:pin_access``.
    * - S15
      - OpenROAD's ``write_path_spice`` (26Q2) stopped with signal 11 on the

@@ -10,4 +10,7 @@ export VERILOG_FILES = $(PADL_ROOT)/rtl/padl_showcase.v
 export SDC_FILE = $(PADL_ROOT)/flow/padl_showcase/constraint.sdc
 
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# Place at a density of 0.50. At 0.60 the placement of the padl_bufinv_4 splitters left a Metal2
+# short between the A and A_N nets of one padl_xor2_1 after all 64 iterations of detailed routing,
+# because the cell's own Metal2 boxes in those pins (cell:padl_xor2_1:pin_access in signoff/pending).
+export PLACE_DENSITY = 0.50
