@@ -98,14 +98,14 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 | pair check | `flow/paircheck.py` on the final netlist, with `flow/fanout.toml` | an input pair is not driven by the X and X_N outputs of one PADL cell in that orientation, through equal chains of identical kit buffers, or a splitter drives more data pairs (`data_pins` in `cells/<function>/cell.toml`) than its data-pin fan-out limit, or a splitter has no limit |
 | function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b` or its parity, or is `x`, over 399 fixed and fixed-seed random vectors |
 
-`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path at each corner with the cells on it, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The CI run of commit b0ec163 (`make block` with `NUM_CORES=2`) gave:
+`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path at each corner with the cells on it, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The block is placed at a density of 0.50 (`flow/padl_showcase/config.mk`), because at 0.60 the detailed router left a Metal2 short at the A pins of one `padl_xor2_1`, whose own Metal2 boxes those pins in (`cell:padl_xor2_1:pin_access` in `signoff/pending`). A `.ci/run` of commit 4552092 on a clean clone (`make block` with `NUM_CORES=2`) gave:
 
 | Corner | Critical path | Data arrival | Slack | Cell area | Slew violations |
 |---|---|---|---|---|---|
-| typical | `b_q[7]` through a splitter, a row XOR and three tree XORs to `parity` | 0.770 ns | 0.817 ns | 2182.7 um2 | none |
-| slow | the same | 1.228 ns | 0.396 ns | 2182.7 um2 | none |
+| typical | `b_q[7]` through a `padl_bufinv_4`, a row XOR and three tree XORs to `parity` | 0.821 ns | 0.770 ns | 2284.3 um2 | none |
+| slow | the same | 1.302 ns | 0.327 ns | 2284.3 um2 | none |
 
-The largest arrival difference of a pair at the slow corner was 22.0 ps, at the A pair of a tree XOR. The XOR delays on this path are Liberty delays with ideal data sources, so they are optimistic by the shared-rail penalty described above.
+The path enters every XOR through its B pair, whose arcs the chain bench puts within 4% of ngspice. The largest arrival difference of a pair at the slow corner was 18.1 ps, at the A pair of a tree XOR. Detailed routing took 11 iterations and 191 s, and the block stage 333 s, over the 5 minutes that the budget gives the showcase, because the router works around the boxed-in A pins.
 
 ## Characterisation
 
