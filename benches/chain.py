@@ -25,7 +25,6 @@ OUTPUTS = ("X", "X_N")
 INPUT = "A"
 POWER_PINS = ("vdd", "vss")
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
-STA_SECONDS = 120
 SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[afpnumkgt])?[a-z]*", re.I)
 MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)(?:\s+targ=\s*(\S+)\s+trig=\s*(\S+))?")
@@ -464,11 +463,8 @@ class Timing:
         (folder / f"{self.design.top}.v").write_text(self.design.verilog)
         script = folder / f"{self.design.top}.tcl"
         script.write_text(self.script(folder / f"{self.design.top}.v"))
-        try:
-            done = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                                  timeout=STA_SECONDS)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"OpenSTA did not end within {STA_SECONDS} s on {script}") from None
+        # A run that hangs is ended, and failed, by signoff's own limit on the bench.
+        done = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
         (folder / f"{self.design.top}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise BenchError(f"OpenSTA ended with status {done.returncode} on {script}: {(done.stderr or done.stdout).strip()[-300:]}")
