@@ -23,7 +23,7 @@ The two rails of a splitter part when the input edge is slow, because the X_N in
 | `padl_bufinv_1` | 0.1498 ns | 0.0472 pF |
 | `padl_bufinv_4` | 0.2077 ns | 0.266 pF |
 
-OpenSTA checks both, so OpenROAD's `repair_design` keeps the edge at A sharp. The skew of both cells over the whole grid is in `cells/bufinv/skew.md`. The rule holds the slow corner, so at the typical corner the skew of `padl_bufinv_4` reaches 31.3 ps at 0.174 ns and 0.266 pF.
+OpenSTA checks both, so OpenROAD's `repair_design` keeps the edge at A sharp. The skew of both cells over the whole grid is in `cells/bufinv/skew.md`. The `max_transition` rule holds the slow corner only. At the typical corner, interpolated between the slews of that report, A falling at the limits gives about 32 ps on `padl_bufinv_1` and 38 ps on `padl_bufinv_4`, so the typical corner is not yet held to the rail-skew limit (`char:splitter_skew_typical` in `signoff/pending`).
 
 ### `padl_xor2_1`
 
