@@ -10,13 +10,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import libread  # noqa: E402
+from char.cells import function_folder  # noqa: E402
 
 TOKEN = re.compile(r"\s+|//[^\n]*|/\*.*?\*/|\\\S+|[A-Za-z_][\w$]*|\d+'[bdhoBDHO][\da-fA-FxXzZ_]+|\d+|[().,;:\[\]=]",
                    re.S)
 SIMPLE = re.compile(r"[A-Za-z_][\w$]*")
 KEYWORDS = {"module", "endmodule", "input", "output", "inout", "wire", "assign"}
 CELLS = ROOT / "cells"
-CELL_NAME = re.compile(r"padl_([a-z0-9]+)_(\d+)")
 
 # statement forms, one letter a word: k keyword, n name, 0 number, c constant
 REFERENCE = r"(?:n(?:\[0\])?|c)"
@@ -190,8 +190,11 @@ def read_data_pins(padl, folder=CELLS):
     """Data pins of every PADL cell, from data_pins in its cells/<function>/cell.toml."""
     found = {}
     for cell, pins in sorted(padl.items()):
-        pairs, match = input_pairs(pins), CELL_NAME.fullmatch(cell)
-        path = folder / match.group(1) / "cell.toml" if match else None
+        pairs = input_pairs(pins)
+        try:
+            path = folder / function_folder(cell).name / "cell.toml"
+        except ValueError:
+            path = None
         entry = None
         if path is not None and path.is_file():
             try:
