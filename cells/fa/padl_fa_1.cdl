@@ -18,17 +18,19 @@
 * pair drives only the gates of the four small sum-select gates on each
 * rail, and the local prop rails are passed.
 *
-* Widths. The propagate stage and the sum stage are padl_xor2_1 (0.50/0.90
-* um pass devices, inverters of sg13g2_inv_1). The carry stage was sized for
-* a ripple in which each CO pair drives the next CI pair and its sum-select
-* gates with 3 fF of wire on each rail (cells/fa/sweep.sp, schematic, typical
-* corner, delay a bit over bits 3 to 7). With carry inverters of one
-* sg13g2_inv_1 the bit took 86 to 94 ps for every carry pass width tried;
-* two sg13g2_inv_1 (1.48/2.24 um) and carry pass devices of 1.00/1.50 um
-* brought it to 74 ps, and wider devices of either gained under 3 ps each
-* step while they load the previous carry as much more. The generate branch
-* (A pair) and the sum-select devices are 0.30 um, the narrowest that takes
-* a diffusion contact; at 0.15 um they gained about 3 ps a bit.
+* Widths. The propagate stage and the sum inverters are those of padl_xor2_1
+* (0.50/0.90 um pass devices, inverters of sg13g2_inv_1). The carry stage
+* was sized for a ripple in which each CO pair drives the next CI pair and
+* its sum-select gates with 3 fF of wire on each rail (cells/fa/sweep.sp,
+* schematic, typical corner, delay a bit over bits 3 to 7). With carry
+* inverters of one sg13g2_inv_1 the bit took 88 to 93 ps at every carry pass
+* width tried (0.60/0.90 to 1.20/1.80 um). Two sg13g2_inv_1 (1.48/2.24 um)
+* with carry pass devices of 1.00/1.50 um brought it to 74.7 ps. Wider
+* devices gained 1 to 3 ps (71.6 ps at 1.20/1.80 um and 2.6 sg13g2_inv_1),
+* because a larger inverter loads the previous carry as much more as it
+* drives harder. The generate branch (A pair) and the sum-select devices are
+* 0.30 um, the narrowest that takes a diffusion contact, and at 0.15 um
+* they would gain 3.5 ps a bit.
 *
 .SUBCKT padl_fa_1 A A_N B B_N CI CI_N S S_N CO CO_N VDD VSS
 *.PININFO A:I A_N:I B:I B_N:I CI:I CI_N:I S:O S_N:O CO:O CO_N:O VDD:B VSS:B
