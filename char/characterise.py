@@ -24,6 +24,10 @@ SEARCH_LOADS = tuple(float(f"{0.004 * 1.28 ** step:.3g}") for step in range(25))
 START = 0.02
 SETTLE_NS = 0.5
 SETTLE_NS_PER_PF = 30.0
+# An output at its max_capacitance has a transition of at most MAX_TRANSITION_OUT at the typical corner, so a
+# table deck settles within a fixed window at any drive. The per-pF bound, set by a unit drive, is kept where
+# it is shorter (splitters limited by rail skew).
+SETTLE_NS_AT_MAX_CAPACITANCE = 9.0
 # Bound the step only loosely and tighten the error control instead: against a 1 ps step this
 # moved delays by under 1 ps and slews by under 2%, at a tenth of the CPU time.
 OPTIONS = ".option reltol=1e-4 trtol=1"
@@ -61,6 +65,21 @@ def differ(first, second):
         raise ValueError(f"figures {first} and {second} ns cannot be compared")
     smaller = min(abs(first), abs(second))
     return abs(first - second) > max(ARCS_TOLERANCE["share"] * smaller, ARCS_TOLERANCE["least_ns"])
+
+
+def settling(copies, max_capacitance=None):
+    """Time for the outputs to settle after an edge, in ns: the shorter of the per-pF bound of a unit drive
+    and, where each output's max_capacitance is known, the fixed bound scaled by its heaviest share of it."""
+    heaviest = max(load for copy in copies for load in copy.values())
+    if not heaviest >= 0:
+        raise ValueError(f"load {heaviest} pF is not a load")
+    bound = SETTLE_NS_PER_PF * heaviest
+    if max_capacitance is None:
+        return bound
+    if not all(max_capacitance.get(pin, 0) > 0 for copy in copies for pin in copy):
+        raise ValueError(f"max_capacitance {max_capacitance} does not cover every loaded output")
+    share = max(load / max_capacitance[pin] for copy in copies for pin, load in copy.items())
+    return min(bound, SETTLE_NS_AT_MAX_CAPACITANCE * share)
 
 
 def limit_crossing(points, limit):
@@ -118,13 +137,12 @@ class Cell:
 class Deck:
     """One transient: copies of a cell, each with its own sources and loads, switching one group both ways."""
 
-    def __init__(self, cell, corner, group, side, slew, copies):
+    def __init__(self, cell, corner, group, side, slew, copies, max_capacitance=None):
         self.cell, self.corner, self.group, self.side = cell, corner, group, side
         self.slew, self.copies = slew, copies
         self.vdd = CORNERS[corner]["vdd"]
         self.ramp = slew / (THRESHOLDS[2] - THRESHOLDS[0])
-        heaviest = max(load for copy in copies for load in copy.values())
-        self.window = self.ramp + SETTLE_NS + SETTLE_NS_PER_PF * heaviest
+        self.window = self.ramp + SETTLE_NS + settling(copies, max_capacitance)
         self.step = min(max(self.ramp / 50, 0.001), 0.005)
         self.tmax = MAX_STEP_NS
 
@@ -332,8 +350,9 @@ def max_capacitances(cell, searched, skew_limit_ps=None):
 
 def table_decks(cell, corner, group, side, slews, load_axes):
     copies = [{pin: load_axes[pin][index] for pin in cell.outputs} for index in range(len(KIT_LOADS))]
+    max_capacitance = {pin: axis[-1] for pin, axis in load_axes.items()}
     return [(f"{corner}/{'_'.join(group)}/{side_key(side)}/slew{KIT_SLEWS.index(slew)}",
-             Deck(cell, corner, group, side, slew, copies)) for slew in slews]
+             Deck(cell, corner, group, side, slew, copies, max_capacitance)) for slew in slews]
 
 
 def characterise(cell, folder, jobs=2, skew_limit_ps=None, runner=None):

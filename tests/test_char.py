@@ -469,3 +469,29 @@ def test_kit_cell_from_the_kit_liberty():
     assert functions == {"Y": "!(A)"} and area == pytest.approx(5.4432) and caps == {"Y": 0.3}
     with pytest.raises(ValueError):
         kit_cell(spice.kit_liberty("typ_1p20V_25C"), "nokit_inv_1")
+
+
+def test_settling_of_a_table_deck_is_fixed_at_max_capacitance():
+    copies = [{"X": 0.001}, {"X": 0.6}]
+    assert characterise.settling(copies, {"X": 0.6}) == characterise.SETTLE_NS_AT_MAX_CAPACITANCE
+    assert characterise.settling(copies) == characterise.SETTLE_NS_PER_PF * 0.6
+
+
+@pytest.mark.parametrize("loads", [{"S": 0.3, "CO": 0.3}, {"CO": 0.3, "S": 0.3}])
+def test_settling_takes_the_heaviest_share_in_either_order(loads):
+    found = characterise.settling([loads], {"S": 0.3, "CO": 0.6})
+    assert found == characterise.SETTLE_NS_AT_MAX_CAPACITANCE
+
+
+def test_settling_keeps_the_per_pf_bound_where_it_is_shorter():
+    # a splitter held by rail skew: max_capacitance far below the transition limit
+    found = characterise.settling([{"X": 0.05}], {"X": 0.05})
+    assert found == pytest.approx(characterise.SETTLE_NS_PER_PF * 0.05)
+    just_past = characterise.SETTLE_NS_AT_MAX_CAPACITANCE / characterise.SETTLE_NS_PER_PF * 1.001
+    assert characterise.settling([{"X": just_past}], {"X": just_past}) == characterise.SETTLE_NS_AT_MAX_CAPACITANCE
+
+
+@pytest.mark.parametrize("limits", [{}, {"X": 0.0}, {"Y": 0.3}])
+def test_settling_without_a_max_capacitance_of_every_output_fails(limits):
+    with pytest.raises(ValueError):
+        characterise.settling([{"X": 0.1}], limits)
