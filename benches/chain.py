@@ -32,19 +32,96 @@ MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S*)(?:\s+targ=\s*(\S+)\s+trig=\s*(\S+))
 
 @dataclasses.dataclass(frozen=True)
 class Chain:
-    """A chain of the deck: its figure name, the prefix of its instances and nodes, and whether it is the kit's."""
+    """A chain of the deck: its figure name, the prefix of its instances and nodes, and whether it is the kit's.
+
+    Stage 0 is the splitter or buffer from the input, and the span runs over stages first to last. A chain is
+    timed in one OpenSTA session with the other chains of its session, and compared with the chain against.
+    """
 
     name: str
     prefix: str
     kit: bool = False
+    first: int = FIRST
+    last: int = LAST
+    outputs: tuple = OUTPUTS
+    per_bit: bool = False
+    session: str = "chain_padl"
+    against: str = "kit"
 
     @property
     def sides(self):
         # The kit chain's B pins are held low at either side level.
-        return (None,) if self.kit else (0, 1)
+        return (None,) if self.session == "chain_kit" else (0, 1)
+
+    @property
+    def entry(self):
+        return f"x{self.prefix}0"
+
+    @property
+    def count(self):
+        return self.last - self.first + 1
 
     def measure(self, side, edge):
         return f"{self.prefix}_{edge}" if side is None else f"{self.prefix}_s{side}_{edge}"
+
+    def figure(self, tool):
+        """Name of the printed delay of one stage or bit in ngspice or OpenSTA."""
+        if self.per_bit:
+            return f"{self.name}_bit" if tool == "ngspice" else f"{self.name}_sta_bit"
+        return f"{self.name}_{tool}_ps"
+
+    def span(self, deck_nodes):
+        """Nodes that the deck's measures must start and end on."""
+        return f"{self.prefix}{self.first - 1}", f"{self.prefix}{self.last}"
+
+    def sta_pins(self, timing, path):
+        """Pins of OpenSTA's path at the start and the end of the span."""
+        pins = [timing.stage_pin(self, path, stage) for stage in range(1, timing.stages(self) + 1)]
+        return pins[self.first - 2], pins[self.last - 1]
+
+    def ends(self, timing):
+        """The loaded nodes on the outputs of the chain's last stage."""
+        name = f"x{self.prefix}{timing.stages(self)}"
+        pins = timing.design.pins(name)
+        nodes = [pins.get(pin) for pin in self.outputs if pin in pins]
+        if not nodes or any(node not in timing.design.loads for node in nodes):
+            raise BenchError(f"the outputs of {name} are on {', '.join(map(str, nodes))}, not all of which carry a load")
+        return nodes
+
+
+@dataclasses.dataclass(frozen=True)
+class Ripple(Chain):
+    """The kit's own map of the eight-bit ripple RTL, spanned from its buffered carry input to the end of its worst path.
+
+    benches/ripple.py writes it into the deck, with the measures that name the end.
+    """
+
+    first: int = 1
+    last: int = 8
+
+    @property
+    def entry(self):
+        return f"x{self.prefix}_c0"
+
+    def span(self, deck_nodes):
+        ends = {targ for trig, targ in deck_nodes}
+        if len(ends) != 1:
+            raise BenchError(f"the measures of {self.name} end on {len(ends)} nodes, not one")
+        return f"{self.prefix}_c0", ends.pop()
+
+    def sta_pins(self, timing, path):
+        start, end = timing.nodes[self]
+        pins = timing.design.pins(self.entry)
+        output = [pin for pin, node in pins.items() if node == start]
+        if len(output) != 1 or f"{self.entry}/{output[0]}" not in path or end not in path:
+            raise BenchError(f"OpenSTA's path through {self.name} does not run from {start} to {end}")
+        return f"{self.entry}/{output[0]}", end
+
+    def ends(self, timing):
+        end = timing.nodes[self][1]
+        if end not in timing.design.loads:
+            raise BenchError(f"{self.name} ends on {end}, which carries no load")
+        return [end]
 
 
 CHAINS = (
@@ -52,7 +129,9 @@ CHAINS = (
     Chain("select_bufinv4", "sb"),
     Chain("data", "da"),
     Chain("parity", "pa"),
-    Chain("kit", "kt", kit=True),
+    Chain("carry", "fc", first=3, last=8, outputs=("CO", "CO_N"), per_bit=True, against="kit_ripple"),
+    Chain("kit", "kt", kit=True, session="chain_kit"),
+    Ripple("kit_ripple", "kr", kit=True, per_bit=True, session="chain_ripple"),
 )
 
 
@@ -117,7 +196,7 @@ class Deck:
 
 
 def read_deck(path):
-    """Parameters and elements of a deck, and the measure lines of its control block."""
+    """Parameters and elements of a deck, and the measure lines of its control block with each foreach loop unrolled."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"deck {path} is missing")
@@ -129,15 +208,23 @@ def read_deck(path):
         elif line and not line.startswith("*"):
             lines.append(line)
 
-    deck, control = Deck({}, [], []), False
+    deck, control, loop = Deck({}, [], []), False, None
     for line in lines:
         words = line.split()
         first = words[0].lower()
         if first in (".control", ".endc"):
             control = first == ".control"
+        elif control and first == "foreach":
+            if loop or len(words) < 3:
+                raise BenchError(f"{path}: cannot read {line!r}")
+            loop = (words[1], words[2:])
+        elif control and first == "end":
+            if not loop:
+                raise BenchError(f"{path}: end without foreach")
+            loop = None
         elif control:
             if first == "meas":
-                deck.measures.append(line)
+                deck.measures += unroll(line, loop)
         elif first == ".param":
             for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)", line[len(".param"):]):
                 deck.parameters[name.lower()] = value
@@ -150,7 +237,17 @@ def read_deck(path):
             break
         elif not first.startswith("."):
             deck.elements.append(element(line, path))
+    if loop:
+        raise BenchError(f"{path}: foreach {loop[0]} has no end")
     return deck
+
+
+def unroll(line, loop):
+    """A control line once for each value of the loop around it."""
+    if not loop:
+        return [line]
+    name, values = loop
+    return [re.sub(rf"\{{\${name}\}}|\${name}\b", value, line) for value in values]
 
 
 def element(line, path):
@@ -169,15 +266,31 @@ def element(line, path):
     raise BenchError(f"{path}: {line!r} is an element that the bench cannot time")
 
 
-def check_measures(deck):
-    """Every measure spans the outputs of stages FIRST - 1 to LAST."""
+def check_measures(deck, chains):
+    """Start and end node of each chain's span; every measure of a chain spans the same nodes."""
     if not deck.measures:
         raise BenchError("the deck has no meas line")
+    owners = {chain.measure(side, edge): chain for chain in chains for side in chain.sides for edge in EDGES}
+    found = {}
     for line in deck.measures:
-        trig = re.search(r"\btrig\s+v\(\S*?(\d+)\)", line, re.I)
-        targ = re.search(r"\btarg\s+v\(\S*?(\d+)\)", line, re.I)
-        if not trig or not targ or (int(trig[1]), int(targ[1])) != (FIRST - 1, LAST):
-            raise BenchError(f"the deck's {line!r} does not span stages {FIRST} to {LAST}")
+        name = re.match(r"meas\s+tran\s+(\w+)\s", line, re.I)
+        trig = re.search(r"\btrig\s+v\((\w+)\)", line, re.I)
+        targ = re.search(r"\btarg\s+v\((\w+)\)", line, re.I)
+        if not name or not trig or not targ:
+            raise BenchError(f"cannot read the deck's {line!r}")
+        if name[1].lower() not in owners:
+            raise BenchError(f"the deck's measure {name[1]} belongs to no chain")
+        found.setdefault(owners[name[1].lower()], []).append((trig[1].lower(), targ[1].lower(), line))
+    spans = {}
+    for chain in chains:
+        if chain not in found:
+            raise BenchError(f"the deck has no measure of chain {chain.name}")
+        start, end = chain.span([(trig, targ) for trig, targ, _ in found[chain]])
+        for trig, targ, line in found[chain]:
+            if (trig, targ) != (start, end):
+                raise BenchError(f"the deck's {line!r} does not span {chain.name} from {start} to {end}")
+        spans[chain] = (start, end)
+    return spans
 
 
 # sources and the windows between their edges
@@ -287,7 +400,7 @@ def stage_delays(spans, found):
         if not window.start <= trig < targ < window.end:
             raise BenchError(f"{chain.measure(side, edge)} runs from {trig:g} s to {targ:g} s, outside the window "
                              f"of its input edge ({window.start:g} s to {window.end:g} s)")
-        delays[chain, side, edge] = value / (LAST - FIRST + 1)
+        delays[chain, side, edge] = value / chain.count
     return delays
 
 
@@ -389,8 +502,8 @@ def library_facts(path):
 class Timing:
     """One OpenSTA session over a group of chains, with the paths that it reported."""
 
-    def __init__(self, deck, cells, sources, chains, liberty, top):
-        self.chains, self.liberty = chains, liberty
+    def __init__(self, deck, cells, sources, chains, liberty, top, nodes):
+        self.chains, self.liberty, self.nodes = chains, liberty, nodes
         self.design = design(deck, cells, sources, chains, top)
         self.sources = sources
         self.seconds, self.farads, self.share, known = library_facts(liberty)
@@ -402,23 +515,15 @@ class Timing:
 
     def stages(self, chain):
         found = sorted(int(match[1]) for name, _, _ in self.design.instances if (match := re.fullmatch(rf"x{chain.prefix}(\d+)", name)))
-        if found != list(range(len(found))) or len(found) < LAST + 2:
-            raise BenchError(f"chain {chain.name} has the stages {found}, not 0 to {LAST + 1} or more")
+        if found != list(range(len(found))) or len(found) < chain.last + 2:
+            raise BenchError(f"chain {chain.name} has the stages {found}, not 0 to {chain.last + 1} or more")
         return len(found) - 1
 
     def chain_input(self, chain):
-        node = self.design.pins(f"x{chain.prefix}0").get(INPUT)
+        node = self.design.pins(chain.entry).get(INPUT)
         if node not in self.design.inputs:
-            raise BenchError(f"x{chain.prefix}0 has its {INPUT} on {node}, which no source drives")
+            raise BenchError(f"{chain.entry} has its {INPUT} on {node}, which no source drives")
         return node
-
-    def ends(self, chain):
-        """The loaded nodes on the outputs of the chain's last stage."""
-        name = f"x{chain.prefix}{self.stages(chain)}"
-        nodes = [self.design.pins(name).get(pin) for pin in OUTPUTS if pin in self.design.pins(name)]
-        if not nodes or any(node not in self.design.loads for node in nodes):
-            raise BenchError(f"the outputs of {name} are on {', '.join(map(str, nodes))}, not all of which carry a load")
-        return nodes
 
     def script(self, verilog):
         """Commands that report OpenSTA's worst path through each chain, for every window of the deck."""
@@ -450,7 +555,8 @@ class Timing:
                     lines.append(f"set_case_analysis {levels[node]} [get_ports {node}]")
             for chain, side, edge in members:
                 lines.append(f'puts "chain case {chain.measure(side, edge)}"')
-                lines.append(f"report_checks -unconstrained -{edge}_from [get_ports {start}] -to [get_ports {{{' '.join(self.ends(chain))}}}] "
+                ends = " ".join(chain.ends(self))
+                lines.append(f"report_checks -unconstrained -{edge}_from [get_ports {start}] -to [get_ports {{{ends}}}] "
                              "-format full -fields {slew cap input_pins} -digits 6")
         return "\n".join(lines) + "\n"
 
@@ -475,13 +581,13 @@ class Timing:
 
     def stage_pin(self, chain, path, stage):
         """The output pin of a stage that the path passes; it must pass exactly one."""
-        pins = [f"x{chain.prefix}{stage}/{pin}" for pin in OUTPUTS if f"x{chain.prefix}{stage}/{pin}" in path]
+        pins = [f"x{chain.prefix}{stage}/{pin}" for pin in chain.outputs if f"x{chain.prefix}{stage}/{pin}" in path]
         if len(pins) != 1:
             raise BenchError(f"OpenSTA's path through chain {chain.name} passes {len(pins)} outputs of x{chain.prefix}{stage}")
         return pins[0]
 
     def delays(self):
-        """Delay of one stage along OpenSTA's worst path for each chain, side level and edge, in seconds, over the deck's span."""
+        """Delay of one stage or bit along OpenSTA's worst path for each chain, side level and edge, in seconds, over the deck's span."""
         delays = {}
         for chain in self.chains:
             for side in chain.sides:
@@ -490,9 +596,9 @@ class Timing:
                     path = self.paths.get(name)
                     if not path:
                         raise BenchError(f"OpenSTA reported no path for {name}")
-                    pins = [self.stage_pin(chain, path, stage) for stage in range(1, self.stages(chain) + 1)]
-                    span = path[pins[LAST - 1]].time - path[pins[FIRST - 2]].time
-                    delays[chain, side, edge] = span * self.seconds / (LAST - FIRST + 1)
+                    start, end = chain.sta_pins(self, path)
+                    span = path[end].time - path[start].time
+                    delays[chain, side, edge] = span * self.seconds / chain.count
                     if span <= 0:
                         raise BenchError(f"OpenSTA's path for {name} gives a stage {delays[chain, side, edge]:g} s long")
         return delays
@@ -575,17 +681,19 @@ def ratio_limits(limits):
 
 
 def figures(simulated, timed, chains):
-    """Slowest stage of each chain in ngspice and in OpenSTA, their ratio, and each PADL chain over the kit's."""
+    """Slowest stage or bit of each chain in ngspice and in OpenSTA, their ratio, and each PADL chain over its kit chain."""
     printed = {}
-    kit = next(chain for chain in chains if chain.kit)
     slowest = {chain: max(value for key, value in simulated.items() if key[0] == chain) for chain in chains}
+    named = {chain.name: chain for chain in chains}
     for chain in chains:
         table = max(value for key, value in timed.items() if key[0] == chain)
-        printed[f"{chain.name}_ngspice_ps"] = slowest[chain] * 1e12
-        printed[f"{chain.name}_sta_ps"] = table * 1e12
+        printed[chain.figure("ngspice")] = slowest[chain] * 1e12
+        printed[chain.figure("sta")] = table * 1e12
         printed[f"{chain.name}_ratio"] = slowest[chain] / table
         if not chain.kit:
-            printed[f"{chain.name}_over_kit"] = slowest[chain] / slowest[kit]
+            if chain.against not in named:
+                raise BenchError(f"chain {chain.name} is compared with {chain.against}, which was not measured")
+            printed[f"{chain.name}_over_{chain.against}"] = slowest[chain] / slowest[named[chain.against]]
     return printed
 
 
@@ -623,32 +731,39 @@ def main(argv=None):
 
         # read the deck, its sources and the cells that ran
         deck = read_deck(arguments.deck)
-        check_measures(deck)
+        nodes = check_measures(deck, CHAINS)
         sources = deck_sources(deck)
         cells = subcircuit_ports(cell_netlist)
 
-        # stage delays in OpenSTA, one session for each Liberty of the corner
+        # delays in OpenSTA, one session for each input and Liberty of the corner
         work = Path(arguments.work or folder or tempfile.mkdtemp(prefix="chain_"))
         work.mkdir(parents=True, exist_ok=True)
         spans = read_spans(run_log, CHAINS)
         simulated, timed = {}, {}
-        for kit, path, top in ((False, liberty, "chain_padl"), (True, kit_liberty, "chain_kit")):
-            session = Timing(deck, cells, sources, [chain for chain in CHAINS if chain.kit == kit], path, top)
+        for top in dict.fromkeys(chain.session for chain in CHAINS):
+            members = [chain for chain in CHAINS if chain.session == top]
+            path = kit_liberty if members[0].kit else liberty
+            session = Timing(deck, cells, sources, members, path, top, nodes)
             session.run(arguments.sta, work)
             timed |= session.delays()
-            progress(f"{Path(path).name}: timed {', '.join(chain.name for chain in session.chains)}")
+            progress(f"{Path(path).name}: timed {', '.join(chain.name for chain in members)}")
 
-            # stage delays in ngspice, each inside the window of its input edge
-            simulated |= stage_delays({key: value for key, value in spans.items() if key[0] in session.chains}, session.windows)
-        progress(f"read {len(simulated)} spans of stages {FIRST} to {LAST} from {run_log}")
+            # delays in ngspice, each inside the window of its input edge
+            simulated |= stage_delays({key: value for key, value in spans.items() if key[0] in members}, session.windows)
+        progress(f"read {len(simulated)} spans from {run_log}")
     except (BenchError, OSError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
 
     for (chain, side, edge), value in simulated.items():
         state = "" if side is None else f" side {side}"
-        progress(f"{chain.name}{state} {edge}: ngspice {value * 1e12:.1f} ps, OpenSTA {timed[chain, side, edge] * 1e12:.1f} ps")
-    printed = figures(simulated, timed, CHAINS)
+        unit = "a bit" if chain.per_bit else "a stage"
+        progress(f"{chain.name}{state} {edge}: ngspice {value * 1e12:.1f} ps, OpenSTA {timed[chain, side, edge] * 1e12:.1f} ps {unit}")
+    try:
+        printed = figures(simulated, timed, CHAINS)
+    except BenchError as error:
+        print(f"chain: {error}", file=sys.stderr)
+        return 1
     low, high = limits
     for chain in CHAINS:
         if not chain.kit and not low <= printed[f"{chain.name}_ratio"] <= high:

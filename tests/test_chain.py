@@ -3,6 +3,7 @@
 import importlib.util
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -10,6 +11,7 @@ import tomllib
 
 import pytest
 
+from benches import ripple
 from tests.conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "chain"
@@ -18,28 +20,32 @@ LIMITS = ROOT / "benches" / "limits.sp"
 CELLS = CASES / "cells.spice"
 RUN_LOG = CASES / "run_output.txt"
 STA_OUTPUT = CASES / "sta_output.txt"
+RIPPLE_STA_OUTPUT = CASES / "ripple_sta_output.txt"
+RIPPLE_NETLIST = CASES / "ripple8_kit.v"
 CASE_LIBERTY = CASES / "xor2_typ.lib"
-LIBERTY = ROOT / "lib" / "padl_typ_1p20V_25C.lib"
+LIBERTY = CASES / "padl_typ_1p20V_25C.lib"
 
 SPEC = importlib.util.spec_from_file_location("chain", ROOT / "benches" / "chain.py")
 chain = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(chain)
 
-PADL = [one for one in chain.CHAINS if not one.kit]
-KIT = next(one for one in chain.CHAINS if one.kit)
+PADL = [one for one in chain.CHAINS if one.session == "chain_padl"]
+KIT = next(one for one in chain.CHAINS if one.session == "chain_kit")
+CARRY = next(one for one in chain.CHAINS if one.name == "carry")
+RIPPLE = next(one for one in chain.CHAINS if one.session == "chain_ripple")
 
 
 def spans_log(path, stages, chains=chain.CHAINS):
-    """A run log whose spans are four stages of the given delay in ps, each inside its window of the deck."""
-    starts = {(0, "rise"): 0.1e-9, (0, "fall"): 1.3e-9, (1, "rise"): 3.6e-9, (1, "fall"): 4.8e-9,
+    """A run log whose spans are stages or bits of the given delay in ps, each inside its window of the deck."""
+    starts = {(0, "rise"): 0.1e-9, (0, "fall"): 2.0e-9, (1, "rise"): 5.8e-9, (1, "fall"): 7.7e-9,
               (None, "rise"): 0.1e-9, (None, "fall"): 1.9e-9}
     lines = ["", "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", ""]
     for one in chains:
         for side in one.sides:
             for edge in chain.EDGES:
-                stage = stages.get((one, side, edge), stages.get(one, 70.0)) * 1e-12
+                span = one.count * stages.get((one, side, edge), stages.get(one, 70.0)) * 1e-12
                 trig = starts[side, edge] + 0.3e-9
-                lines.append(f"{one.measure(side, edge):<20}=  {4 * stage:.6e} targ=  {trig + 4 * stage:.6e} trig=  {trig:.6e}")
+                lines.append(f"{one.measure(side, edge):<20}=  {span:.6e} targ=  {trig + span:.6e} trig=  {trig:.6e}")
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -48,9 +54,18 @@ def session(chains=PADL, liberty=LIBERTY, top="chain_padl"):
     """An OpenSTA session of the deck over some chains, its script written but not run."""
     deck = chain.read_deck(DECK)
     sources = chain.deck_sources(deck)
-    one = chain.Timing(deck, chain.subcircuit_ports(CELLS), sources, chains, liberty, top)
+    nodes = chain.check_measures(deck, chain.CHAINS)
+    one = chain.Timing(deck, chain.subcircuit_ports(CELLS), sources, chains, liberty, top, nodes)
     one.text = one.script(f"{top}.v")
     return one
+
+
+def kit_session():
+    return session([KIT], kit_liberty_path(), "chain_kit")
+
+
+def ripple_session():
+    return session([RIPPLE], kit_liberty_path(), "chain_ripple")
 
 
 def run(capsys, *extra, run_log=RUN_LOG, cells=CELLS, liberty=LIBERTY, kit_liberty=None, work=None, limits=LIMITS, deck=DECK):
@@ -87,21 +102,59 @@ def assert_fails(capsys, says, **arguments):
 
 def test_deck_spans_the_middle_stages():
     deck = chain.read_deck(DECK)
-    chain.check_measures(deck)
-    assert len(deck.measures) == 4 + 2
+    nodes = chain.check_measures(deck, chain.CHAINS)
+    assert len(deck.measures) == 4 * 4 + 4 + 4 + 2
+    assert nodes[PADL[0]] == ("su2", "su6") and nodes[KIT] == ("kt2", "kt6")
+    assert nodes[CARRY] == ("fc2", "fc8")
+    assert nodes[RIPPLE] == ("kr_c0", "kr_s7")
 
 
-def test_deck_with_another_span_fails():
+def measures_changed(old, new, count=1):
     deck = chain.read_deck(DECK)
-    deck.measures[0] = deck.measures[0].replace("v({$chain}6)", "v({$chain}7)")
-    with pytest.raises(chain.BenchError, match="does not span stages 3 to 6"):
-        chain.check_measures(deck)
+    changed = [line.replace(old, new) for line in deck.measures]
+    assert sum(a != b for a, b in zip(changed, deck.measures)) == count
+    deck.measures = changed
+    return deck
+
+
+@pytest.mark.parametrize("old, new, count, says", [
+    ("targ v(su6) val=$&half td=2.0n", "targ v(su7) val=$&half td=2.0n", 1, "does not span select_bufinv1 from su2 to su6"),
+    ("trig v(fc2) val=$&half td=5.8n", "trig v(fc3) val=$&half td=5.8n", 1, "does not span carry from fc2 to fc8"),
+    ("targ v(fc8)", "targ v(fc6)", 4, "does not span carry from fc2 to fc8"),
+    ("trig v(kr_c0) val=$&half td=5.8n", "trig v(kr_a0) val=$&half td=5.8n", 1, "does not span kit_ripple from kr_c0"),
+    ("targ v(kr_s7) val=$&half td=2.0n", "targ v(kr_c8) val=$&half td=2.0n", 1, "end on 2 nodes, not one"),
+    ("meas tran kt_fall", "meas tran kt_fell", 1, "measure kt_fell belongs to no chain"),
+    ("meas tran su_s0_rise trig v(su2)", "meas tran su_s0_rise trig v(su2 )", 1, "cannot read"),
+])
+def test_deck_with_another_span_fails(old, new, count, says):
+    with pytest.raises(chain.BenchError, match=re.escape(says)):
+        chain.check_measures(measures_changed(old, new, count), chain.CHAINS)
+
+
+def test_deck_without_a_chain_fails():
+    deck = chain.read_deck(DECK)
+    deck.measures = [line for line in deck.measures if not line.startswith("meas tran fc_")]
+    with pytest.raises(chain.BenchError, match="no measure of chain carry"):
+        chain.check_measures(deck, chain.CHAINS)
+
+
+@pytest.mark.parametrize("old, new, says", [("\nend\n", "\n", "foreach chain has no end"),
+                                            ("foreach chain su sb da pa\n", "", "end without foreach"),
+                                            ("foreach chain su sb da pa", "foreach chain", "cannot read")])
+def test_deck_with_a_broken_loop_fails(tmp_path, old, new, says):
+    deck = tmp_path / "chain.sp"
+    deck.write_text(DECK.read_text().replace(old, new, 1))
+    assert deck.read_text() != DECK.read_text()
+    with pytest.raises(chain.BenchError, match=says):
+        chain.read_deck(deck)
 
 
 def test_windows_follow_the_sources():
     padl = [(round(window.start * 1e12), window.edge, dict(window.levels)["side"]) for window in session().windows]
-    assert padl == [(100, "rise", 0), (1300, "fall", 0), (2500, None, 1), (3600, "rise", 1), (4800, "fall", 1)]
-    kit = session([KIT], kit_liberty_path(), "chain_kit").windows
+    assert padl == [(100, "rise", 0), (2000, "fall", 0), (3900, None, 1), (5800, "rise", 1), (7700, "fall", 1)]
+    assert [(round(window.start * 1e12), window.edge) for window in ripple_session().windows] == \
+        [(100, "rise"), (2000, "fall"), (3900, None), (5800, "rise"), (7700, "fall")]
+    kit = kit_session().windows
     assert [(round(window.start * 1e12), window.edge, window.levels) for window in kit] == \
         [(100, "rise", (("high", 1),)), (1900, "fall", (("high", 1),))]
     assert chain.case_window(kit, None, "fall").start == pytest.approx(1.9e-9)
@@ -127,9 +180,23 @@ def test_netlist_is_the_decks():
     assert "padl_xor2_1 xsu3 (.A(su2), .A_N(su2n), .B(su3b), .B_N(su3bn), .X(su3), .X_N(su3n));" in built.verilog
     assert "padl_xor2_1 xda3 (.A(das), .A_N(dasn), .B(da2), .B_N(da2n), .X(da3), .X_N(da3n));" in built.verilog
     assert "padl_bufinv_4 xsb3b (.A(side), .X(sb3b), .X_N(sb3bn));" in built.verilog
+    assert "padl_fa_1 xfc3 (.A(fc3a), .A_N(fc3an), .B(fc3b), .B_N(fc3bn), .CI(fc2), .CI_N(fc2n), .S(fc3s), .S_N(fc3sn), " \
+        ".CO(fc3), .CO_N(fc3n));" in built.verilog
+    assert "padl_bufinv_4 xfc3a (.A(side), .X(fc3a), .X_N(fc3an));" in built.verilog
+    assert "padl_bufinv_4 xfc3b (.A(side), .X(fc3bn), .X_N(fc3b));" in built.verilog
     assert built.inputs == ["chain_in", "side"]
-    assert built.loads == {node: pytest.approx(10e-15) for node in ("da8", "da8n", "pa8", "pa8n", "sb8", "sb8n", "su8", "su8n")}
+    ends = ("da8", "da8n", "pa8", "pa8n", "sb8", "sb8n", "su8", "su8n", "fc10", "fc10n", "fc10s", "fc10sn")
+    wires = [f"fc{bit}{rail}" for bit in range(1, 10) for rail in ("", "n")]
+    assert built.loads == {node: pytest.approx(10e-15) for node in ends} | {node: pytest.approx(3e-15) for node in wires}
     assert "vdd" not in built.verilog.replace("VDD", "")
+
+    # the kit ripple, every a and b on its own kit cell from the side level
+    built = chain.design(deck, chain.subcircuit_ports(CELLS), sources, [RIPPLE], "chain_ripple")
+    assert built.inputs == ["chain_in", "side"]
+    assert sorted(built.loads) == sorted([f"kr_s{bit}" for bit in range(8)] + ["kr_c8"])
+    assert "sg13g2_buf_1 xkr_c0 (.X(kr_c0), .A(chain_in));" in built.verilog
+    assert "sg13g2_inv_1 xkr_b5 (.Y(kr_b5), .A(side));" in built.verilog
+    assert len(built.instances) == 63 + 17
 
 
 def test_deck_with_its_own_cell_fails(tmp_path, capsys):
@@ -144,21 +211,33 @@ def test_deck_with_its_own_cell_fails(tmp_path, capsys):
 # ngspice spans
 
 def test_ngspice_output_reads():
-    spans = chain.read_spans(RUN_LOG, PADL + [KIT])
-    assert len(spans) == 4 * 4 + 2
-    delays = chain.stage_delays({key: value for key, value in spans.items() if not key[0].kit}, session().windows)
+    spans = chain.read_spans(RUN_LOG, chain.CHAINS)
+    assert len(spans) == 5 * 4 + 2 + 4
+    delays = chain.stage_delays({key: value for key, value in spans.items() if key[0] in PADL}, session().windows)
     assert all(50e-12 < value < 100e-12 for value in delays.values())
+    ripple = chain.stage_delays({key: value for key, value in spans.items() if key[0] == RIPPLE}, ripple_session().windows)
+    assert all(60e-12 < value < 100e-12 for value in ripple.values())
+    assert spans[RIPPLE, 1, "fall"][0] / ripple[RIPPLE, 1, "fall"] == pytest.approx(8)
+    assert spans[CARRY, 0, "rise"][0] / delays[CARRY, 0, "rise"] == pytest.approx(6)
 
 
-def test_span_outside_its_window_fails(tmp_path):
-    log = spans_log(tmp_path / "run.log", {(PADL[0], 0, "rise"): 500.0})
+@pytest.mark.parametrize("one, side, edge, stage", [(PADL[0], 0, "rise", 500.0), (CARRY, 0, "fall", 300.0), (CARRY, 1, "rise", 270.0)])
+def test_span_outside_its_window_fails(tmp_path, one, side, edge, stage):
+    log = spans_log(tmp_path / "run.log", {(one, side, edge): stage})
     spans = chain.read_spans(log, PADL)
-    with pytest.raises(chain.BenchError, match="outside the window"):
+    with pytest.raises(chain.BenchError, match=f"{one.measure(side, edge)} runs .* outside the window"):
         chain.stage_delays(spans, session().windows)
 
 
+def test_ripple_span_outside_its_window_fails(tmp_path):
+    log = spans_log(tmp_path / "run.log", {(RIPPLE, 1, "rise"): 250.0})
+    with pytest.raises(chain.BenchError, match="kr_s1_rise runs .* outside the window"):
+        chain.stage_delays(chain.read_spans(log, [RIPPLE]), ripple_session().windows)
+
+
 @pytest.mark.parametrize("name, value, says", [("su_s0_fall", "0", "not a delay"), ("su_s0_fall", "-1e-10", "not a delay"),
-                                               ("su_s0_fall", "nan", "not a delay"), ("kt_rise", "x", "cannot read")])
+                                               ("su_s0_fall", "nan", "not a delay"), ("kt_rise", "x", "cannot read"),
+                                               ("fc_s1_rise", "0", "not a delay"), ("kr_s0_fall", "x", "cannot read")])
 def test_span_that_is_no_delay_fails(tmp_path, capsys, name, value, says):
     log = spans_log(tmp_path / "run.log", {})
     lines = [line if not line.startswith(name) else f"{name} = {value} targ= 1e-9 trig= 2e-10"
@@ -175,10 +254,11 @@ def test_garbled_run_log_fails(capsys):
     assert_fails(capsys, "da_s1_rise", run_log=CASES / "garbled_output.txt")
 
 
-def test_missing_span_fails(tmp_path, capsys):
+@pytest.mark.parametrize("name", ["pa_s1_fall", "fc_s0_rise", "kr_s1_fall"])
+def test_missing_span_fails(tmp_path, capsys, name):
     log = spans_log(tmp_path / "run.log", {})
-    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith("pa_s1_fall")))
-    assert_fails(capsys, "no value printed for pa_s1_fall", run_log=log)
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith(name)))
+    assert_fails(capsys, f"no value printed for {name}", run_log=log)
 
 
 def test_span_printed_twice_fails(tmp_path, capsys):
@@ -195,6 +275,10 @@ def test_sta_output_reads():
     point = paths["su_s0_rise"]["xsu4/X_N"]
     assert point.edge == "rise" and point.cap > 0 and point.slew > 0 and point.delay > 0
     assert list(paths["da_s1_fall"])[:3] == ["chain_in", "xda0/A", "xda0/X_N"]
+    assert list(paths["fc_s0_fall"])[-3:] == ["xfc10/CI_N", "xfc10/CO_N", "fc10n"]
+    ripple = chain.read_paths(RIPPLE_STA_OUTPUT.read_text())
+    assert set(ripple) == {RIPPLE.measure(side, edge) for side in (0, 1) for edge in chain.EDGES}
+    assert list(ripple["kr_s1_fall"])[-3:] == ["xkr_g096/A", "xkr_g096/Y", "kr_s7"]
 
 
 @pytest.mark.parametrize("old, new, says", [("Path Type: max", "Warning: unknown cell", "cannot read OpenSTA's line"),
@@ -223,6 +307,29 @@ def test_sta_path_off_the_chain_fails():
     one.paths["pa_s0_fall"]["xpa2/X"] = one.paths["pa_s0_fall"]["xpa2/X_N"] = chain.Point("rise", 0.004, 0.03, 0.07, 0.5)
     with pytest.raises(chain.BenchError, match="passes 2 outputs of xpa2"):
         one.delays()
+    one.paths = chain.read_paths(STA_OUTPUT.read_text())
+    for pin in ("xfc7/CO", "xfc7/CO_N"):
+        one.paths["fc_s1_fall"].pop(pin, None)
+    with pytest.raises(chain.BenchError, match="passes 0 outputs of xfc7"):
+        one.delays()
+
+
+def test_sta_of_the_ripple():
+    one = ripple_session()
+    one.paths = chain.read_paths(RIPPLE_STA_OUTPUT.read_text())
+    delays = one.delays()
+    path = one.paths["kr_s1_fall"]
+    assert delays[RIPPLE, 1, "fall"] == pytest.approx((path["kr_s7"].time - path["xkr_c0/X"].time) * 1e-9 / 8)
+    assert 70e-12 < delays[RIPPLE, 1, "fall"] < 110e-12
+
+
+@pytest.mark.parametrize("pin", ["xkr_c0/X", "kr_s7"])
+def test_ripple_path_off_its_span_fails(pin):
+    one = ripple_session()
+    one.paths = chain.read_paths(RIPPLE_STA_OUTPUT.read_text())
+    one.paths["kr_s0_rise"].pop(pin)
+    with pytest.raises(chain.BenchError, match="does not run from kr_c0 to kr_s7"):
+        one.delays()
 
 
 def test_sta_script_matches_the_deck():
@@ -233,7 +340,14 @@ def test_sta_script_matches_the_deck():
     assert lines.count("set_case_analysis 1 [get_ports side]") == 2
     report = lines[lines.index('puts "chain case da_s1_rise"') + 1]
     assert report.startswith("report_checks -unconstrained -rise_from [get_ports chain_in] -to [get_ports {da8 da8n}]")
-    kit = session([KIT], kit_liberty_path(), "chain_kit").text.splitlines()
+    report = lines[lines.index('puts "chain case fc_s0_fall"') + 1]
+    assert report.startswith("report_checks -unconstrained -fall_from [get_ports chain_in] -to [get_ports {fc10 fc10n}]")
+    ripple = ripple_session().text.splitlines()
+    assert "set_load 0.01 [get_ports kr_c8]" in ripple
+    assert ripple.count("set_case_analysis 1 [get_ports side]") == 2
+    report = ripple[ripple.index('puts "chain case kr_s1_rise"') + 1]
+    assert report.startswith("report_checks -unconstrained -rise_from [get_ports chain_in] -to [get_ports {kr_s7}]")
+    kit = kit_session().text.splitlines()
     assert "set_case_analysis 1 [get_ports high]" in kit
     assert "report_checks -unconstrained -fall_from [get_ports kit_in] -to [get_ports {kt8}] " \
         "-format full -fields {slew cap input_pins} -digits 6" in kit
@@ -272,7 +386,8 @@ def without_cell(text, cell, follower):
     return text[:start] + text[end:]
 
 
-@pytest.mark.parametrize("cell, follower, instance", [("padl_bufinv_4", "padl_xor2_1", "xsb1b"), ("padl_bufinv_1", "padl_bufinv_4", "xsu0")])
+@pytest.mark.parametrize("cell, follower, instance", [("padl_bufinv_4", "padl_fa_1", "xsb1b"), ("padl_bufinv_1", "padl_bufinv_4", "xsu0"),
+                                                      ("padl_fa_1", "padl_xor2_1", "xfc1")])
 def test_liberty_without_a_cell_fails(tmp_path, capsys, cell, follower, instance):
     liberty = tmp_path / "padl_typ_1p20V_25C.lib"
     liberty.write_text(without_cell(LIBERTY.read_text(), cell, follower))
@@ -299,6 +414,14 @@ def test_cell_netlist_without_bufinv4_fails(tmp_path, capsys):
     cells = tmp_path / "cells.spice"
     cells.write_text(text[:start] + text[end + len(".ends padl_bufinv_4"):])
     assert_fails(capsys, "xsb1b is an instance of padl_bufinv_4, which the cell netlist does not define", cells=cells, work=tmp_path)
+
+
+def test_cell_netlist_without_the_full_adder_fails(tmp_path, capsys):
+    text = CELLS.read_text()
+    start, end = text.index(".subckt padl_fa_1 "), text.index(".ends padl_fa_1")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(text[:start] + text[end + len(".ends padl_fa_1"):])
+    assert_fails(capsys, "xfc1 is an instance of padl_fa_1, which the cell netlist does not define", cells=cells, work=tmp_path)
 
 
 def test_cell_netlist_with_other_ports_fails(tmp_path, capsys):
@@ -333,14 +456,16 @@ def test_hand_check_live(tmp_path):
     # The same comparison at every middle stage of a fresh OpenSTA run of the deck with the committed Liberty.
     timing = session()
     timing.run("sta", tmp_path)
+    cells = {name: cell for name, cell, _ in timing.design.instances}
     for name, path in timing.paths.items():
-        for stage in range(chain.FIRST, chain.LAST + 1):
-            pins = [pin for pin in path if pin.startswith(f"x{name[:2]}{stage}/")]
+        one = next(one for one in PADL if name.startswith(f"{one.prefix}_"))
+        for stage in range(one.first, one.last + 1):
+            pins = [pin for pin in path if pin.startswith(f"x{one.prefix}{stage}/")]
             assert len(pins) == 2, (name, pins)
             related, output = (pin.split("/")[1] for pin in pins)
             point = path[pins[1]]
-            table = chain.table_delay(LIBERTY, "padl_xor2_1", output, related, point.edge, path[pins[0]].slew * 1e-9,
-                                      point.cap * 1e-12)
+            table = chain.table_delay(LIBERTY, cells[f"x{one.prefix}{stage}"], output, related, point.edge,
+                                      path[pins[0]].slew * 1e-9, point.cap * 1e-12)
             assert table * 1e9 == pytest.approx(point.delay, abs=2e-6), (name, stage)
 
 
@@ -361,11 +486,14 @@ def test_limits_are_the_spec_rows():
     low, high = chain.ratio_limits(LIMITS)
     assert (low, high) == (0.90, 1.10)
     rows = spec_rows()
-    for one in [one for one in chain.CHAINS if not one.kit]:
+    for one in PADL:
         ratio = rows[f"chain_{one.name}_ratio"]
         assert ratio["figure"] == f"chain.{one.name}_ratio"
         assert (ratio["min"], ratio["max"]) == (low, high)
-        assert rows[f"chain_{one.name}_over_kit"]["figure"] == f"chain.{one.name}_over_kit"
+        if one.against == "kit":
+            assert rows[f"chain_{one.name}_over_kit"]["figure"] == f"chain.{one.name}_over_kit"
+    assert rows["chain_carry_bit"]["figure"] == f"chain.{CARRY.figure('ngspice')}"
+    assert rows["chain_carry_bit"]["corners"] == ["typ_1p20V_25C"]
     assert not any(row["figure"].startswith("chain.kit_") for row in rows.values())
 
 
@@ -375,12 +503,16 @@ def test_missing_limit_fails(tmp_path, capsys):
     assert_fails(capsys, "sta_ratio_min", limits=limits)
 
 
-def delays(values):
-    """Delays in seconds for one PADL chain and the kit from ps values in the order s0 rise, s0 fall, s1 rise, s1 fall."""
-    keys = [(PADL[0], side, edge) for side in (0, 1) for edge in chain.EDGES]
+def delays(values, one=PADL[0], ripple=None):
+    """Delays in seconds for one PADL chain and the kit chain and ripple, from ps values in the order s0 rise,
+    s0 fall, s1 rise, s1 fall."""
+    keys = [(one, side, edge) for side in (0, 1) for edge in chain.EDGES]
     found = {key: value * 1e-12 for key, value in zip(keys, values)}
     found[KIT, None, "rise"] = 100e-12
     found[KIT, None, "fall"] = 100e-12
+    for side in (0, 1):
+        for edge, value in zip(chain.EDGES, ripple or (100.0, 100.0)):
+            found[RIPPLE, side, edge] = value * 1e-12
     return found
 
 
@@ -391,6 +523,55 @@ def test_just_past_a_limit(ratio):
     printed = chain.figures(simulated, timed, [PADL[0], KIT])
     assert printed["select_bufinv1_ratio"] == pytest.approx(ratio)
     assert not 0.90 <= printed["select_bufinv1_ratio"] <= 1.10
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.101, False), (1.099, True), (0.899, False), (0.901, True)])
+def test_carry_ratio_either_side_of_a_limit(ratio, passes):
+    row = spec_rows()["chain_carry_ratio"]
+    simulated = delays([60.0, 80.0 * ratio, 61.0, 62.0], CARRY)
+    timed = delays([70.0, 80.0, 79.0, 78.0], CARRY)
+    printed = chain.figures(simulated, timed, [CARRY, KIT, RIPPLE])
+    assert printed["carry_ratio"] == pytest.approx(ratio)
+    assert (row["min"] <= printed["carry_ratio"] <= row["max"]) == passes
+
+
+@pytest.mark.parametrize("bit, passes", [(53.1, False), (52.9, True)])
+def test_carry_bit_either_side_of_the_limit(bit, passes):
+    limit = spec_rows()["chain_carry_bit"]["max"]
+    assert limit == 53
+    simulated = delays([50.0, 51.0, bit, 50.5], CARRY)
+    printed = chain.figures(simulated, simulated, [CARRY, KIT, RIPPLE])
+    assert printed["carry_bit"] == pytest.approx(bit)
+    assert (printed["carry_bit"] <= limit) == passes
+
+
+@pytest.mark.parametrize("first, second", [(0, 3), (3, 0), (1, 2), (2, 1)])
+def test_slowest_carry_bit_is_picked_either_way(first, second):
+    values = [70.0] * 4
+    values[first], values[second] = 75.0, 78.0
+    printed = chain.figures(delays(values, CARRY), delays([80.0] * 4, CARRY), [CARRY, KIT, RIPPLE])
+    assert printed["carry_bit"] == pytest.approx(78.0)
+    assert printed["carry_sta_bit"] == pytest.approx(80.0)
+    assert printed["carry_ratio"] == pytest.approx(78.0 / 80.0)
+    assert printed["carry_over_kit_ripple"] == pytest.approx(0.78)
+    printed = chain.figures(delays([80.0] * 4, CARRY), delays(values, CARRY), [CARRY, KIT, RIPPLE])
+    assert printed["carry_sta_bit"] == pytest.approx(78.0)
+
+
+@pytest.mark.parametrize("ripple, slowest", [((90.0, 95.0), 95.0), ((95.0, 90.0), 95.0)])
+def test_slower_ripple_edge_is_picked(ripple, slowest):
+    simulated = delays([70.0] * 4, CARRY, ripple)
+    timed = delays([70.0] * 4, CARRY, (ripple[1] * 1.2, ripple[0] * 1.2))
+    printed = chain.figures(simulated, timed, [CARRY, KIT, RIPPLE])
+    assert printed["kit_ripple_bit"] == pytest.approx(slowest)
+    assert printed["kit_ripple_sta_bit"] == pytest.approx(slowest * 1.2)
+    assert printed["carry_over_kit_ripple"] == pytest.approx(70.0 / slowest)
+
+
+def test_carry_without_the_kit_ripple_fails():
+    simulated = delays([70.0] * 4, CARRY)
+    with pytest.raises(chain.BenchError, match="compared with kit_ripple, which was not measured"):
+        chain.figures(simulated, simulated, [CARRY, KIT])
 
 
 @pytest.mark.parametrize("stage, passes", [(70.1, False), (69.9, True)])
@@ -437,11 +618,14 @@ def test_slower_kit_edge_is_picked(slower):
 def test_case_run(tmp_path, capsys):
     status, figures, errors = run(capsys, work=tmp_path)
     assert status == 0, errors
-    assert "timed select_bufinv1, select_bufinv4, data, parity" in errors
-    names = {f"{one.name}_{figure}" for one in PADL for figure in ("ngspice_ps", "sta_ps", "ratio", "over_kit")}
-    assert set(figures) == names | {"kit_ngspice_ps", "kit_sta_ps", "kit_ratio"}
+    assert "timed select_bufinv1, select_bufinv4, data, parity, carry" in errors and "timed kit_ripple" in errors
+    names = {f"{one.name}_{figure}" for one in PADL if one != CARRY for figure in ("ngspice_ps", "sta_ps", "ratio", "over_kit")}
+    names |= {"carry_bit", "carry_sta_bit", "carry_ratio", "carry_over_kit_ripple"}
+    assert set(figures) == names | {"kit_ngspice_ps", "kit_sta_ps", "kit_ratio", "kit_ripple_bit", "kit_ripple_sta_bit", "kit_ripple_ratio"}
     assert all(math.isfinite(value) and value > 0 for value in figures.values())
     assert (tmp_path / "chain_padl.v").is_file() and (tmp_path / "chain_kit.log").is_file()
+    assert (tmp_path / "chain_ripple.log").is_file()
+    assert 60 < figures["carry_bit"] < 100 and 60 < figures["kit_ripple_bit"] < 100
 
 
 def test_signoff_environment(tmp_path):
@@ -458,3 +642,88 @@ def test_signoff_environment(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stdout == ""
+
+
+# kit ripple
+
+def kit_cells():
+    return ripple.kit_cells(kit_liberty_path())
+
+
+def test_deck_holds_the_kit_ripple(tmp_path, capsys):
+    assert ripple.main(["--check", "--work", str(tmp_path)]) == 0
+    assert "holds the kit ripple as written" in capsys.readouterr().err
+    assert (tmp_path / "ripple8_kit.v").read_text() == RIPPLE_NETLIST.read_text()
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("XKR_G092 kr_n034 kr_n015 kr_n033 vdd 0 sg13g2_or2_1", "XKR_G092 kr_n034 kr_n015 kr_n033 vdd 0 sg13g2_or2_2", "does not hold"),
+    ("td=5.8n rise=1 targ v(kr_s7) val=$&half td=5.8n fall=1", "td=5.8n rise=1 targ v(kr_s7) val=$&half td=5.8n rise=1", "does not hold"),
+    (ripple.BEGIN + "\n", "", "has 1 blocks between"),
+])
+def test_stale_kit_ripple_fails(tmp_path, capsys, old, new, says):
+    deck = tmp_path / "chain.sp"
+    deck.write_text(DECK.read_text().replace(old, new, 1))
+    assert deck.read_text() != DECK.read_text()
+    assert ripple.main(["--check", "--deck", str(deck), "--work", str(tmp_path)]) == 1
+    assert says in capsys.readouterr().err.strip().splitlines()[-1]
+
+
+def test_mapped_netlist_reads():
+    netlist = ripple.read_netlist(RIPPLE_NETLIST, kit_cells())
+    assert len(netlist.instances) == 63
+    assert netlist.inputs == [f"a[{i}]" for i in range(8)] + [f"b[{i}]" for i in range(8)] + ["c0"]
+    assert netlist.outputs == [f"s[{i}]" for i in range(8)] + ["c8"]
+    assert netlist.instances["_096_"] == ("sg13g2_xnor2_1", {"A": "_036_", "B": "_037_", "Y": "s[7]"}, ["Y"])
+    assert netlist.driver("s[7]") == ("_096_", "Y") and netlist.driver("c0") is None
+
+
+@pytest.mark.parametrize("old, new, says", [("endmodule", "  assign c8 = c0;\nendmodule", "cannot read 'assign c8 = c0'"),
+                                            ("sg13g2_xnor2_1 _096_", "sg13g2_xnor9_1 _096_", "no kit cell"),
+                                            (".B(_037_),\n    .Y(s[7])", ".Y(s[7])", "connects A Y"),
+                                            ("module ripple8", "module adder8", "has no module ripple8")])
+def test_garbled_mapped_netlist_fails(tmp_path, old, new, says):
+    mapped = tmp_path / "ripple8_kit.v"
+    mapped.write_text(RIPPLE_NETLIST.read_text().replace(old, new, 1))
+    assert mapped.read_text() != RIPPLE_NETLIST.read_text()
+    with pytest.raises(ripple.RippleError, match=re.escape(says)):
+        ripple.read_netlist(mapped, kit_cells())
+
+
+def test_path_is_held_at_both_side_levels():
+    cells = kit_cells()
+    netlist = ripple.read_netlist(RIPPLE_NETLIST, cells)
+    path = [("_057_", "B1"), ("_059_", "B"), ("_069_", "A1"), ("_092_", "A"), ("_094_", "B"), ("_096_", "A")]
+    levels = ripple.sensitise(netlist, cells, path)
+    assert levels[0]["s[7]"] == levels[1]["s[7]"] == 0
+    assert levels[0]["c8"] == levels[1]["c8"] == 1
+
+
+@pytest.mark.parametrize("path, says", [([("_112_", "A2")], "_112_/B1 is on _050_, which the carry input reaches"),
+                                        ([("_111_", "A2")], "at side level 1 the output of _111_ does not follow its A2")])
+def test_path_that_is_not_held_fails(path, says):
+    cells = kit_cells()
+    with pytest.raises(ripple.RippleError, match=re.escape(says)):
+        ripple.sensitise(ripple.read_netlist(RIPPLE_NETLIST, cells), cells, path)
+
+
+def test_paths_that_differ_between_corners_fail(tmp_path, monkeypatch):
+    found = ripple.critical_path
+
+    def moved(mapped, liberty, netlist, scope, folder):
+        stages, end, delay = found(mapped, liberty, netlist, scope, folder)
+        return (stages, "c8", delay) if "slow" in str(liberty) else (stages, end, delay)
+
+    monkeypatch.setattr(ripple, "critical_path", moved)
+    with pytest.raises(ripple.RippleError, match=r"ends at s\[7\] at typ_1p20V_25C and at c8 at slow_1p08V_125C"):
+        ripple.generate(DECK, tmp_path)
+
+
+def test_ripple_tools_that_fail(tmp_path, monkeypatch, capsys):
+    with pytest.raises(ripple.RippleError, match="no_such_yosys is not on the PATH"):
+        ripple.run(["no_such_yosys"], tmp_path)
+    with pytest.raises(ripple.RippleError, match="false ended with status 1"):
+        ripple.run(["false"], tmp_path)
+    monkeypatch.delenv("PDK_ROOT")
+    assert ripple.main(["--check", "--work", str(tmp_path)]) == 1
+    assert capsys.readouterr().err.strip() == "ripple: PDK_ROOT is not set"
