@@ -1,6 +1,6 @@
 // PADL showcase block
 
-module padl_showcase (clk, a, b, x, parity);
+module padl_showcase (clk, a, b, x, parity, ci, sum, co);
   localparam WIDTH = 8;
 
   input clk;
@@ -8,14 +8,19 @@ module padl_showcase (clk, a, b, x, parity);
   input [WIDTH-1:0] b;
   output reg [WIDTH-1:0] x;
   output reg parity;
+  input ci;
+  output reg [WIDTH-1:0] sum;
+  output reg co;
 
   // input registers
   reg [WIDTH-1:0] a_q;
   reg [WIDTH-1:0] b_q;
+  reg ci_q;
 
   always @(posedge clk) begin
     a_q <= a;
     b_q <= b;
+    ci_q <= ci;
   end
 
   // Rail splitters. The A pairs of the row select and the B pairs are passed,
@@ -55,9 +60,40 @@ module padl_showcase (clk, a, b, x, parity);
     end
   endgenerate
 
+  // Adder splitters on the row's operand registers. Every pair of a full
+  // adder is passed, and a splitter may drive one data pair, so the adder
+  // cannot share the row's splitters.
+  wire [WIDTH-1:0] addend_a_t, addend_a_c, addend_b_t, addend_b_c;
+  wire [WIDTH:0] carry_t, carry_c;
+
+  generate
+    for (i = 0; i < WIDTH; i = i + 1) begin : operand
+      padl_bufinv_4 u_a (.A(a_q[i]), .X(addend_a_t[i]), .X_N(addend_a_c[i]));
+      padl_bufinv_4 u_b (.A(b_q[i]), .X(addend_b_t[i]), .X_N(addend_b_c[i]));
+    end
+  endgenerate
+
+  padl_bufinv_4 u_ci (.A(ci_q), .X(carry_t[0]), .X_N(carry_c[0]));
+
+  // Ripple adder. Carry k enters bit k, and both rails of each CO pair go
+  // straight to the next CI pair.
+  wire [WIDTH-1:0] sum_t, sum_c;
+
+  generate
+    for (i = 0; i < WIDTH; i = i + 1) begin : ripple
+      padl_fa_1 u_fa (.A(addend_a_t[i]), .A_N(addend_a_c[i]),
+                      .B(addend_b_t[i]), .B_N(addend_b_c[i]),
+                      .CI(carry_t[i]), .CI_N(carry_c[i]),
+                      .S(sum_t[i]), .S_N(sum_c[i]),
+                      .CO(carry_t[i+1]), .CO_N(carry_c[i+1]));
+    end
+  endgenerate
+
   // output registers
   always @(posedge clk) begin
     x <= x_t;
     parity <= node_t[1];
+    sum <= sum_t;
+    co <= carry_t[WIDTH];
   end
 endmodule

@@ -17,6 +17,12 @@ TOP = "padl_showcase_testbench"
 KIT = (Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
        / "verilog" / "sg13g2_stdcell.v")
 MISMATCH = re.compile(r"mismatch vector (\d+) a=(\w+) b=(\w+) expected x=(\w+) parity=(\w) got x=(\w+) parity=(\w)")
+ADDER_MISMATCH = re.compile(r"mismatch vector (\d+) a=(\w+) b=(\w+) ci=(\w) expected sum=(\w+) co=(\w) "
+                            r"got sum=(\w+) co=(\w)")
+VECTORS = 455
+
+# The routed fixture is the showcase from before its adder, so it has no ci, sum and co ports.
+WITHOUT_ADDER = ("--define", "WITHOUT_ADDER")
 
 SPEC = importlib.util.spec_from_file_location("function", ROOT / "flow" / "function.py")
 function = importlib.util.module_from_spec(SPEC)
@@ -44,16 +50,28 @@ def edit(tmp_path, old, new):
     return path
 
 
-def assert_mismatches(capsys, tmp_path, netlist):
-    """The testbench runs the netlist to its end and reports mismatches; the mismatch lines."""
-    status, lines, errors = run(capsys, tmp_path, netlist)
+def assert_mismatches(capsys, tmp_path, netlist, *options, pattern=MISMATCH):
+    """The testbench runs the netlist to its end and reports mismatches; the mismatch lines of one kind,
+    and no line of the other kind."""
+    status, lines, errors = run(capsys, tmp_path, netlist, *options)
     assert errors == ""
     assert status == 1
-    assert any(re.fullmatch(r"FUNCTION FAIL mismatches=[1-9]\d* of \d+", line) for line in lines), lines
+    assert any(re.fullmatch(rf"FUNCTION FAIL mismatches=[1-9]\d* of {VECTORS}", line) for line in lines), lines
     assert lines[-1] == f"function: {netlist} fails"
-    shown = [match for line in lines if (match := MISMATCH.fullmatch(line))]
+    shown = [match for line in lines if (match := pattern.fullmatch(line))]
+    other = ADDER_MISMATCH if pattern is MISMATCH else MISMATCH
     assert 1 <= len(shown) <= 5
+    assert not any(other.fullmatch(line) for line in lines)
     return shown
+
+
+def broken_rtl(tmp_path, old, new):
+    """A copy of the RTL with one line changed."""
+    text = RTL.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "broken.v"
+    path.write_text(text.replace(old, new))
+    return path
 
 
 def assert_cannot_run(capsys, tmp_path, netlist, says, *options, **keywords):
@@ -73,15 +91,15 @@ def test_kit_models_are_present():
 
 # The routed fixture is the old showcase, whose B pairs sit on padl_bufinv_1. The pair check fails
 # it on the drive rule (test_paircheck.py), but its function is correct, so it must pass here.
-@pytest.mark.parametrize("netlist, options", [(ROUTED, ()), (ROUTED, ("--specify",)), (RTL, ())],
-                         ids=["routed", "routed with delays", "rtl"])
+@pytest.mark.parametrize("netlist, options", [(ROUTED, WITHOUT_ADDER), (ROUTED, (*WITHOUT_ADDER, "--specify")),
+                                              (RTL, ())], ids=["routed", "routed with delays", "rtl"])
 def test_correct_design_passes(capsys, tmp_path, netlist, options):
     status, lines, errors = run(capsys, tmp_path, netlist, *options)
     summary = [line for line in lines if line.startswith("FUNCTION")]
     progress(f"{' '.join([netlist.name, *options])}: {summary}")
     assert errors == ""
     assert status == 0
-    assert len(summary) == 1 and int(re.fullmatch(r"FUNCTION PASS vectors=(\d+)", summary[0]).group(1)) > 200
+    assert summary == [f"FUNCTION PASS vectors={VECTORS}"]
     assert (tmp_path / "build" / "simulation.txt").read_text().splitlines() == \
         lines[lines.index(summary[0]):-1]
 
@@ -90,7 +108,7 @@ def test_correct_design_passes(capsys, tmp_path, netlist, options):
 
 def test_swapped_rails_fail(capsys, tmp_path):
     netlist = edit(tmp_path, ".A(\\a_t[3] ),\n    .A_N(\\a_c[3] ),", ".A(\\a_c[3] ),\n    .A_N(\\a_t[3] ),")
-    shown = assert_mismatches(capsys, tmp_path, netlist)
+    shown = assert_mismatches(capsys, tmp_path, netlist, *WITHOUT_ADDER)
     progress(f"A and A_N exchanged at row[3]: {len(shown)} mismatches shown")
 
     # The inverted bit is legal, so it shows as a wrong value, never as x.
@@ -101,7 +119,7 @@ def test_swapped_rails_fail(capsys, tmp_path):
 
 def test_illegal_pair_gives_x(capsys, tmp_path):
     netlist = edit(tmp_path, ".A_N(\\a_c[3] ),", ".A_N(\\a_t[3] ),")
-    shown = assert_mismatches(capsys, tmp_path, netlist)
+    shown = assert_mismatches(capsys, tmp_path, netlist, *WITHOUT_ADDER)
     progress(f"A_N tied to the A rail at row[3]: {shown[0].group(0)}")
     for match in shown:
         assert match.group(6)[7 - 3] == "x" and match.group(7) == "x"
@@ -109,21 +127,59 @@ def test_illegal_pair_gives_x(capsys, tmp_path):
 
 def test_wrong_output_net_fails(capsys, tmp_path):
     netlist = edit(tmp_path, "output45 (.A(net44),", "output45 (.A(net45),")
-    shown = assert_mismatches(capsys, tmp_path, netlist)
+    shown = assert_mismatches(capsys, tmp_path, netlist, *WITHOUT_ADDER)
     progress(f"x[2] driven from the x[3] register: {shown[0].group(0)}")
     for match in shown:
         got = match.group(6)
         assert "x" not in got and got[7 - 2] == got[7 - 3]
 
 
-@pytest.mark.parametrize("limit, passing", [(10, False), (400, False), (401, True)])
+def test_carry_rails_swapped_fail(capsys, tmp_path):
+    netlist = broken_rtl(tmp_path, ".CI(carry_t[i]), .CI_N(carry_c[i]),",
+                         ".CI(i == 4 ? carry_c[i] : carry_t[i]), .CI_N(i == 4 ? carry_t[i] : carry_c[i]),")
+    shown = assert_mismatches(capsys, tmp_path, netlist, pattern=ADDER_MISMATCH)
+    progress(f"CO and CO_N of ripple[3] exchanged into ripple[4]: {shown[0].group(0)}")
+
+    # The inverted carry is legal, so it shows as a wrong value, never as x, and the bits below stay right.
+    for match in shown:
+        expected, got = match.group(5), match.group(7)
+        assert "x" not in got + match.group(8)
+        assert got[8 - 4:] == expected[8 - 4:] and got[:8 - 4] != expected[:8 - 4]
+
+
+def test_illegal_carry_pair_gives_x(capsys, tmp_path):
+    netlist = broken_rtl(tmp_path, ".CI(carry_t[i]), .CI_N(carry_c[i]),",
+                         ".CI(carry_t[i]), .CI_N(i == 3 ? carry_t[i] : carry_c[i]),")
+    shown = assert_mismatches(capsys, tmp_path, netlist, pattern=ADDER_MISMATCH)
+    progress(f"CI_N tied to the CI rail at ripple[3]: {shown[0].group(0)}")
+    for match in shown:
+        assert match.group(7)[:8 - 3] == "x" * (8 - 3) and match.group(8) == "x"
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("co <= carry_t[WIDTH];", "co <= carry_t[WIDTH-1];", "carry out from bit 6"),
+    ("ci_q <= ci;", "ci_q <= 1'b0;", "carry-in held at 0"),
+    ("sum <= sum_t;", "sum <= {sum_t[WIDTH-1:1], carry_t[1]};", "sum[0] from the carry")])
+def test_adder_faults_fail(capsys, tmp_path, old, new, says):
+    shown = assert_mismatches(capsys, tmp_path, broken_rtl(tmp_path, old, new), pattern=ADDER_MISMATCH)
+    progress(f"{says}: {shown[0].group(0)}")
+
+
+def test_routed_fixture_needs_the_define(capsys, tmp_path):
+    status, lines, errors = run(capsys, tmp_path, ROUTED)
+    progress("the routed fixture has no adder ports, so it runs only without the adder")
+    assert status == 2 and "iverilog failed" in errors
+    assert any("``ci'' is not a port of dut" in line for line in lines)
+
+
+@pytest.mark.parametrize("limit, passing", [(10, False), (VECTORS + 1, False), (VECTORS + 2, True)])
 def test_cycle_limit(capsys, tmp_path, limit, passing):
-    # 399 vectors and a latency of two take 401 clock cycles
-    status, lines, errors = run(capsys, tmp_path, ROUTED, "--define", f"CYCLE_LIMIT={limit}")
+    # The vectors and a latency of two take two clock cycles more than there are vectors
+    status, lines, errors = run(capsys, tmp_path, ROUTED, *WITHOUT_ADDER, "--define", f"CYCLE_LIMIT={limit}")
     progress(f"cycle limit of {limit}: {[line for line in lines if line.startswith('FUNCTION')]}")
     assert errors == ""
     if passing:
-        assert status == 0 and "FUNCTION PASS vectors=399" in lines
+        assert status == 0 and f"FUNCTION PASS vectors={VECTORS}" in lines
     else:
         assert status == 1 and f"FUNCTION FAIL timeout cycles={limit}" in lines
 

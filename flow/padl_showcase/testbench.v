@@ -17,22 +17,37 @@ module padl_showcase_testbench;
   localparam CYCLE_LIMIT = VECTOR_LIMIT + 16;
 `endif
 
+  // Define WITHOUT_ADDER to check a netlist of the showcase from before its adder.
+`ifdef WITHOUT_ADDER
+  localparam ADDER = 0;
+`else
+  localparam ADDER = 1;
+`endif
+
   reg clk = 1'b0;
   reg [WIDTH-1:0] a = {WIDTH{1'b0}};
   reg [WIDTH-1:0] b = {WIDTH{1'b0}};
+  reg ci = 1'b0;
   wire [WIDTH-1:0] x;
   wire parity;
+  wire [WIDTH-1:0] sum;
+  wire co;
 
-  padl_showcase dut (.clk(clk), .a(a), .b(b), .x(x), .parity(parity));
+  padl_showcase dut (.clk(clk), .a(a), .b(b), .x(x), .parity(parity)
+`ifndef WITHOUT_ADDER
+                     , .ci(ci), .sum(sum), .co(co)
+`endif
+                     );
 
   always #(PERIOD / 2) clk = !clk;
 
   // vector list
   reg [WIDTH-1:0] vector_a [0:VECTOR_LIMIT-1];
   reg [WIDTH-1:0] vector_b [0:VECTOR_LIMIT-1];
+  reg vector_ci [0:VECTOR_LIMIT-1];
   integer count = 0;
 
-  task add(input [WIDTH-1:0] next_a, input [WIDTH-1:0] next_b);
+  task add(input [WIDTH-1:0] next_a, input [WIDTH-1:0] next_b, input next_ci);
     begin
       if (count >= VECTOR_LIMIT) begin
         $display("FUNCTION FAIL more than %0d vectors", VECTOR_LIMIT);
@@ -40,6 +55,7 @@ module padl_showcase_testbench;
       end
       vector_a[count] = next_a;
       vector_b[count] = next_b;
+      vector_ci[count] = next_ci;
       count = count + 1;
     end
   endtask
@@ -55,56 +71,84 @@ module padl_showcase_testbench;
     end
   end
 
-  integer i, j, n, seed, mismatches;
-  reg [WIDTH-1:0] pattern, expected_x, applied_a, applied_b;
-  reg expected_parity;
+  integer i, j, n, seed, carry_seed, mismatches;
+  reg [WIDTH-1:0] pattern, expected_x, expected_sum, applied_a, applied_b;
+  reg expected_parity, expected_co, applied_ci, wrong_x, wrong_sum;
 
   initial begin
     // fixed patterns
-    add({WIDTH{1'b0}}, {WIDTH{1'b0}});
-    add({WIDTH{1'b1}}, {WIDTH{1'b1}});
-    add({WIDTH{1'b1}}, {WIDTH{1'b0}});
-    add({WIDTH{1'b0}}, {WIDTH{1'b1}});
-    add({WIDTH{1'b0}}, {WIDTH{1'b0}});
+    add({WIDTH{1'b0}}, {WIDTH{1'b0}}, 1'b0);
+    add({WIDTH{1'b1}}, {WIDTH{1'b1}}, 1'b0);
+    add({WIDTH{1'b1}}, {WIDTH{1'b0}}, 1'b0);
+    add({WIDTH{1'b0}}, {WIDTH{1'b1}}, 1'b0);
+    add({WIDTH{1'b0}}, {WIDTH{1'b0}}, 1'b0);
 
     // walking one and walking zero
     for (i = 0; i < WIDTH; i = i + 1) begin
       pattern = {{WIDTH-1{1'b0}}, 1'b1} << i;
-      add(pattern, {WIDTH{1'b0}});
-      add({WIDTH{1'b0}}, pattern);
-      add(pattern, pattern);
-      add(~pattern, {WIDTH{1'b1}});
-      add({WIDTH{1'b1}}, ~pattern);
+      add(pattern, {WIDTH{1'b0}}, 1'b0);
+      add({WIDTH{1'b0}}, pattern, 1'b0);
+      add(pattern, pattern, 1'b0);
+      add(~pattern, {WIDTH{1'b1}}, 1'b0);
+      add({WIDTH{1'b1}}, ~pattern, 1'b0);
     end
 
     // alternating patterns
     pattern = {WIDTH/2{2'b01}};
-    add(pattern, pattern);
-    add(pattern, ~pattern);
-    add(~pattern, pattern);
-    add(~pattern, ~pattern);
-    add(pattern, {WIDTH{1'b0}});
-    add(~pattern, {WIDTH{1'b1}});
+    add(pattern, pattern, 1'b0);
+    add(pattern, ~pattern, 1'b0);
+    add(~pattern, pattern, 1'b0);
+    add(~pattern, ~pattern, 1'b0);
+    add(pattern, {WIDTH{1'b0}}, 1'b0);
+    add(~pattern, {WIDTH{1'b1}}, 1'b0);
 
     // Toggle every bit of a, b and x both ways, one bit at a time.
     for (i = 0; i < WIDTH; i = i + 1) begin
       pattern = {{WIDTH-1{1'b0}}, 1'b1} << i;
       for (j = 0; j < 4; j = j + 1) begin
-        add({WIDTH{j[0]}}, {WIDTH{j[1]}});
-        add({WIDTH{j[0]}} ^ pattern, {WIDTH{j[1]}});
-        add({WIDTH{j[0]}}, {WIDTH{j[1]}});
-        add({WIDTH{j[0]}}, {WIDTH{j[1]}} ^ pattern);
+        add({WIDTH{j[0]}}, {WIDTH{j[1]}}, 1'b0);
+        add({WIDTH{j[0]}} ^ pattern, {WIDTH{j[1]}}, 1'b0);
+        add({WIDTH{j[0]}}, {WIDTH{j[1]}}, 1'b0);
+        add({WIDTH{j[0]}}, {WIDTH{j[1]}} ^ pattern, 1'b0);
       end
     end
 
-    // fixed-seed random vectors
+    // Ripple a carry from bit 0 up to bit i, where a kill stops it, or out of
+    // the top at i = WIDTH. Each vector is applied with a carry-in of 0 and
+    // then 1, so that every carry rail rises and falls along the chain.
+    for (i = 0; i <= WIDTH; i = i + 1) begin
+      pattern = ~({{WIDTH-1{1'b0}}, 1'b1} << i);
+      add(pattern, {WIDTH{1'b0}}, 1'b0);
+      add(pattern, {WIDTH{1'b0}}, 1'b1);
+      add({WIDTH{1'b0}}, pattern, 1'b0);
+      add({WIDTH{1'b0}}, pattern, 1'b1);
+    end
+
+    // Generate a carry at bit i and ripple it out of the top.
+    for (i = 0; i < WIDTH; i = i + 1) begin
+      pattern = {{WIDTH-1{1'b0}}, 1'b1} << i;
+      add({WIDTH{1'b1}}, pattern, 1'b0);
+      add({WIDTH{1'b1}}, pattern, 1'b1);
+    end
+
+    // propagate on mixed rails
+    pattern = {WIDTH/2{2'b01}};
+    add(pattern, ~pattern, 1'b0);
+    add(pattern, ~pattern, 1'b1);
+    add(~pattern, pattern, 1'b0);
+    add(~pattern, pattern, 1'b1);
+
+    // Fixed-seed random vectors. The carry-ins come from a seed of their
+    // own, so that the operands are those of the showcase before its adder.
     seed = 7919;
+    carry_seed = 104729;
     for (i = 0; i < RANDOM_COUNT; i = i + 1) begin
       applied_a = $random(seed);
       applied_b = $random(seed);
-      add(applied_a, applied_b);
+      applied_ci = $random(carry_seed);
+      add(applied_a, applied_b, applied_ci);
       if (i % 10 == 0)
-        add(applied_a, applied_a);
+        add(applied_a, applied_a, !applied_ci);
     end
 
     // Apply at the falling edge and check before the next vector, away from the rising edge.
@@ -114,18 +158,26 @@ module padl_showcase_testbench;
       if (n >= LATENCY) begin
         applied_a = vector_a[n - LATENCY];
         applied_b = vector_b[n - LATENCY];
+        applied_ci = vector_ci[n - LATENCY];
         expected_x = applied_a ^ applied_b;
         expected_parity = ^expected_x;
-        if (x !== expected_x || parity !== expected_parity) begin
+        {expected_co, expected_sum} = applied_a + applied_b + applied_ci;
+        wrong_x = x !== expected_x || parity !== expected_parity;
+        wrong_sum = ADDER && (sum !== expected_sum || co !== expected_co);
+        if (wrong_x || wrong_sum) begin
           mismatches = mismatches + 1;
-          if (mismatches <= SHOWN)
+          if (wrong_x && mismatches <= SHOWN)
             $display("mismatch vector %0d a=%h b=%h expected x=%b parity=%b got x=%b parity=%b",
                      n - LATENCY, applied_a, applied_b, expected_x, expected_parity, x, parity);
+          if (wrong_sum && mismatches <= SHOWN)
+            $display("mismatch vector %0d a=%h b=%h ci=%b expected sum=%b co=%b got sum=%b co=%b",
+                     n - LATENCY, applied_a, applied_b, applied_ci, expected_sum, expected_co, sum, co);
         end
       end
       if (n < count) begin
         a = vector_a[n];
         b = vector_b[n];
+        ci = vector_ci[n];
       end
     end
 
