@@ -13,6 +13,7 @@ from tests.conftest import ROOT
 CASES = ROOT / "tests" / "cases" / "paircheck"
 PADL = ROOT / "lib" / "padl_typ_1p20V_25C.lib"
 BUFINV_4 = CASES / "bufinv_4.lib"
+FA_1 = CASES / "fa_1.lib"
 FANOUT = CASES / "fanout.toml"
 PROJECT_FANOUT = ROOT / "flow" / "fanout.toml"
 ROUTED = ROOT / "tests" / "fixtures" / "function" / "showcase_6_final.v"
@@ -40,9 +41,9 @@ def run(capsys, netlist, liberty=(PADL, BUFINV_4), fanout=FANOUT):
     return status, pairs, summary, printed.err
 
 
-def assert_verdicts(capsys, case, count, faults, fanout=FANOUT, failed=None):
+def assert_verdicts(capsys, case, count, faults, fanout=FANOUT, failed=None, liberty=(PADL, BUFINV_4)):
     """Every pair of a case passes except the faults, each failing with its reason."""
-    status, pairs, summary, errors = run(capsys, case if isinstance(case, Path) else CASES / case, fanout=fanout)
+    status, pairs, summary, errors = run(capsys, case if isinstance(case, Path) else CASES / case, liberty, fanout)
     assert errors == ""
     assert len(pairs) == count
     assert summary == [f"pair check: {count} pairs, {len(faults) if failed is None else failed} failed"]
@@ -224,6 +225,58 @@ def test_splitter_missing_from_the_table_fails(tmp_path, capsys, case, cell, spl
                 f"({cell}, limit none): {cell} has no data-pin fan-out limit"), line
         else:
             assert line.startswith("PASS "), line
+
+
+# ripple of full adders
+
+def ripple(tmp_path, old, new):
+    """The ripple case with one connection changed."""
+    text = (CASES / "ripple.v").read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "ripple.v"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_carry_pair_into_the_next_carry_pair_passes(capsys):
+    pairs = assert_verdicts(capsys, "ripple.v", 6, {}, fanout=PROJECT_FANOUT, liberty=(PADL, FA_1))
+    progress("CO/CO_N of one full adder into CI/CI_N of the next passes, and is no splitter's load")
+    assert pairs[("\\ripple[1].u_fa", "CI/CI_N")].endswith(
+        ": CI from \\ripple[0].u_fa/CO, CI_N from \\ripple[0].u_fa/CO_N")
+    assert pairs[("\\ripple[0].u_fa", "CI/CI_N")].endswith(", 1 data pair on u_ci (padl_bufinv_4, limit 1)")
+    for bit in (0, 1):
+        for pin in ("A", "B"):
+            assert pairs[(f"\\ripple[{bit}].u_fa", f"{pin}/{pin}_N")].endswith(
+                f", 1 data pair on \\operand[{bit}].u_{pin.lower()} (padl_bufinv_4, limit 1)")
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    (".CI(\\carry_t[1] ),\n    .CI_N(\\carry_c[1] ),", ".CI(\\carry_c[1] ),\n    .CI_N(\\carry_t[1] ),",
+     "rails swapped"),
+    (".CI_N(\\carry_c[1] ),", ".CI_N(\\sum_c[0] ),", "CO and S_N are not an output pair"),
+    (".CI_N(\\carry_c[1] ),", ".CI_N(\\carry_c[2] ),", "rails driven by two instances")])
+def test_broken_carry_pair_fails(tmp_path, capsys, old, new, fault):
+    key = ("\\ripple[1].u_fa", "CI/CI_N")
+    pairs = assert_verdicts(capsys, ripple(tmp_path, old, new), 6, {key: fault}, fanout=PROJECT_FANOUT,
+                            liberty=(PADL, FA_1))
+    progress(f"carry pair into {key[0]}: {pairs[key]}")
+
+
+def test_shared_carry_in_splitter_fails(tmp_path, capsys):
+    # The carry-in splitter drives the A pair of the first full adder too, two data pairs on a limit of one
+    netlist = ripple(tmp_path, ".A(\\addend_a_t[0] ),\n    .A_N(\\addend_a_c[0] ),",
+                     ".A(\\carry_t[0] ),\n    .A_N(\\carry_c[0] ),")
+    fault = "2 data pairs on u_ci (padl_bufinv_4, limit 1): over the data-pin fan-out limit of u_ci"
+    assert_verdicts(capsys, netlist, 6, {("\\ripple[0].u_fa", "A/A_N"): fault,
+                                         ("\\ripple[0].u_fa", "CI/CI_N"): fault},
+                    fanout=PROJECT_FANOUT, liberty=(PADL, FA_1))
+    progress("one padl_bufinv_4 on the A and CI pairs of a full adder fails both on the project table")
+
+
+def test_full_adder_data_pins():
+    found = paircheck.read_data_pins(paircheck.read_cells([FA_1]))
+    progress(f"data pins of the full adder: {found}")
+    assert found == {"padl_fa_1": {"A", "B", "CI"}}
 
 
 def test_old_showcase_fails_the_drive_rule(capsys):
