@@ -9,7 +9,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-SECTIONS = ["run", "libcells", "path", "slew", "area", "padl_pins", "end"]
+SECTIONS = ["run", "libcells", "path", "adder", "slew", "area", "padl_pins", "end"]
 SLEW_ROW = re.compile(r"(\S+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \(VIOLATED\)")
 
 
@@ -54,6 +54,24 @@ def arrival(text, source, line):
     return None if text in ("INF", "-INF") else number(text, source, line)
 
 
+def read_checks(lines, source, what):
+    """The checks of a report_checks -format json section, each with its figures and points."""
+    try:
+        checks = json.loads("\n".join(line for _, line in lines))["checks"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{source}: cannot read the {what}: {error}") from None
+    if not isinstance(checks, list) or not all(isinstance(check, dict) for check in checks):
+        raise ReportError(f"{source}: cannot read the {what}: checks is not a list of checks")
+    if len(checks) > 1:
+        raise ReportError(f"{source}: expected at most one {what}, found {len(checks)}")
+    for check in checks:
+        points = check.get("source_path")
+        if any(key not in check for key in ("startpoint", "endpoint", "data_arrival_time", "slack")) or not points \
+                or any(key not in point for point in points for key in ("pin", "arrival", "slew")):
+            raise ReportError(f"{source}: the {what} lacks a point or a figure")
+    return checks
+
+
 def slew_violations(lines, source):
     """Pin, limit, slew and slack of every max_slew violation."""
     found = []
@@ -84,16 +102,14 @@ def read_corner(path):
         raise ReportError(f"{source}: the run section names no corner")
 
     # critical path
-    try:
-        checks = json.loads("\n".join(line for _, line in found["path"]))["checks"]
-    except (ValueError, KeyError, TypeError) as error:
-        raise ReportError(f"{source}: cannot read the critical path: {error}") from None
-    if len(checks) != 1 or not isinstance(checks[0], dict):
+    checks = read_checks(found["path"], source, "critical path")
+    if len(checks) != 1:
         raise ReportError(f"{source}: expected one critical path, found {len(checks)}")
-    path_points = checks[0].get("source_path")
-    if any(key not in checks[0] for key in ("startpoint", "endpoint", "data_arrival_time", "slack")) \
-            or not path_points or any(key not in point for point in path_points for key in ("pin", "arrival", "slew")):
-        raise ReportError(f"{source}: the critical path lacks a point or a figure")
+
+    # Adder path, None in a block without a full adder. OpenSTA writes no check where no timed
+    # path passes through one, which judge() fails.
+    adder = [line.strip() for _, line in found["adder"]]
+    adder = None if adder == ["none"] else read_checks(found["adder"], source, "adder path")
 
     # area
     area = [line.split() for _, line in found["area"]]
@@ -116,7 +132,8 @@ def read_corner(path):
         "run": run,
         "libcells": [line.strip() for _, line in found["libcells"]],
         "check": checks[0],
-        "path": path_points,
+        "path": checks[0]["source_path"],
+        "adder": adder,
         "slew": slew_violations(found["slew"], source),
         "area": number(area[0][1], source, found["area"][0][0]),
         "pins": pins,
@@ -159,8 +176,8 @@ def unmarked(pins, marks):
 
 
 def judge(corner):
-    """Faults of one corner: no PADL Liberty, no PADL cell on the critical path, an untimed or unmarked
-    PADL pin, a slow PADL input."""
+    """Faults of one corner: no PADL Liberty, no PADL cell on the critical path, no timed path through the
+    full adders of the block, an untimed or unmarked PADL pin, a slow PADL input."""
     faults = []
     name = corner["corner"]
     if not any(cell.startswith("padl_") for cell in corner["libcells"]):
@@ -168,6 +185,13 @@ def judge(corner):
     # A port's point names the top module as its cell, and the top may be named padl_*
     if not any(cell.startswith("padl_") for _, cell in cells_on_path(corner)):
         faults.append(f"{name}: the critical path holds no PADL instance")
+    adders = any(cell.startswith("padl_fa_") for cell, *_ in corner["pins"].values())
+    if corner["adder"] is None and adders:
+        faults.append(f"{name}: the block holds full adders, and the adder section names none")
+    elif corner["adder"] == []:
+        faults.append(f"{name}: no timed path passes through a full adder")
+    elif corner["adder"] and not full_adders_on(corner["adder"][0]["source_path"]):
+        faults.append(f"{name}: the adder path holds no full adder")
     untimed = [pin for pin, (_, direction, rise, fall) in corner["pins"].items() if None in (rise, fall)]
     if untimed:
         faults.append(f"{name}: {len(untimed)} PADL pins have no arrival, for example {untimed[0]}")
@@ -180,21 +204,46 @@ def judge(corner):
     return faults
 
 
-def path_rows(corner):
+def path_rows(points):
     rows = ["| Pin | Cell | Arrival (ns) | Slew (ns) |", "|---|---|---|---|"]
-    for point in corner["path"]:
+    for point in points:
         rows.append(f"| `{point['pin']}` | {point.get('cell', '')} | "
                     f"{point['arrival'] * 1e9:.3f} | {point['slew'] * 1e9:.3f} |")
     return rows
 
 
-def cells_on_path(corner):
+def cells_on(points):
     seen = []
-    for point in corner["path"]:
+    for point in points:
         instance = point.get("instance", "")
-        if instance and (instance, point["cell"]) not in seen:
-            seen.append((instance, point["cell"]))
+        if instance and (instance, point.get("cell", "")) not in seen:
+            seen.append((instance, point.get("cell", "")))
     return seen
+
+
+def cells_on_path(corner):
+    return cells_on(corner["path"])
+
+
+def full_adders_on(points):
+    return [name for name, cell in cells_on(points) if cell.startswith("padl_fa_")]
+
+
+def adder_lines(corner):
+    """The adder section of one corner in the written report."""
+    lines = ["", f"## Adder path, {corner['corner']}", ""]
+    if corner["adder"] is None:
+        return lines + ["The block holds no full adder."]
+    if not corner["adder"]:
+        return lines + ["No timed path passes through a full adder."]
+    check = corner["adder"][0]
+    points = check["source_path"]
+    count = len(full_adders_on(points))
+    lines += [f"Worst path through a full adder: `{check['startpoint']}` to `{check['endpoint']}`, arrival "
+              f"{check['data_arrival_time'] * 1e9:.3f} ns, slack {check['slack'] * 1e9:.3f} ns, "
+              f"{count} full adder{'' if count == 1 else 's'} on it.", ""]
+    lines += path_rows(points)
+    return lines + ["", "Cells on it: " + ", ".join(f"`{name}` ({cell})" for name, cell in cells_on(points))]
 
 
 def run_name():
@@ -224,13 +273,15 @@ def write(corners, faults, block, path, run, skew_corner):
     for corner in corners:
         lines += ["", f"## Critical path, {corner['corner']}", "",
                   "Liberty: " + ", ".join(f"`{lib}`" for lib in corner["run"].get("liberty", [])), ""]
-        lines += path_rows(corner)
+        lines += path_rows(corner["path"])
         lines += ["", "Cells on it: " + ", ".join(f"`{name}` ({cell})" for name, cell in cells_on_path(corner))]
         lines += ["", f"Slew violations, {corner['corner']}: "
                   + ("none." if not corner["slew"] else "")]
         if corner["slew"]:
             lines += ["", "| Pin | Limit (ns) | Slew (ns) | Slack (ns) |", "|---|---|---|---|"]
             lines += [f"| `{pin}` | {limit} | {slew} | {slack} |" for pin, limit, slew, slack in corner["slew"]]
+    for corner in corners:
+        lines += adder_lines(corner)
     for corner in (corner for corner in corners if corner["corner"] == skew_corner):
         skews = pair_skews(corner["pins"])
         worst = worst_skew(skews)
@@ -244,7 +295,9 @@ def write(corners, faults, block, path, run, skew_corner):
                   for instance, pin, rising, falling in skews]
     lines += ["", "## Verdict", ""]
     lines += [f"- FAIL {fault}" for fault in faults] or ["- PASS: PADL Liberty in OpenROAD, a PADL instance on "
-                                                         "every critical path, no slew violation at a PADL input"]
+                                                         "every critical path, a timed path through the full adders "
+                                                         "where the block has them, no slew violation at a PADL "
+                                                         "input"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -269,9 +322,15 @@ def main(argv=None):
     faults = []
     for corner in corners:
         found = judge(corner)
+        if corner["adder"] is None:
+            adder = "no full adder"
+        elif not corner["adder"]:
+            adder = "no adder path"
+        else:
+            adder = f"{len(full_adders_on(corner['adder'][0]['source_path']))} full adders on the adder path"
         say(f"blockreport: {corner['corner']}: {len(corner['libcells'])} PADL library cells, "
-            f"{len(cells_on_path(corner))} cells on the critical path, {len(corner['slew'])} slew violations, "
-            f"{len(found)} faults")
+            f"{len(cells_on_path(corner))} cells on the critical path, {adder}, {len(corner['slew'])} slew "
+            f"violations, {len(found)} faults")
         faults += found
     write(corners, faults, arguments.block, arguments.output, run_name(), arguments.skew_corner)
     for fault in faults:

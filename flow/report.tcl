@@ -49,6 +49,27 @@ foreach cell [get_lib_cells -quiet */padl_*] {
 section $out path
 report_checks -path_delay max -group_path_count 1 -format json >> $out
 
+# Worst path through an output of a full adder, which starts at the adder's
+# inputs and ends at its sum or carry-out registers, or none in a block
+# without one
+section $out adder
+set adder_pins {}
+foreach inst [get_cells *] {
+  if {![string match padl_fa_* [get_property $inst ref_name]]} {
+    continue
+  }
+  foreach pin [get_pins -of_objects $inst] {
+    if {[get_property $pin direction] eq "output"} {
+      lappend adder_pins $pin
+    }
+  }
+}
+if {[llength $adder_pins] == 0} {
+  line $out none
+} else {
+  report_checks -path_delay max -group_path_count 1 -through $adder_pins -format json >> $out
+}
+
 # slew violations
 section $out slew
 report_check_types -max_slew -violators -digits 4 >> $out

@@ -1,5 +1,6 @@
 """Block report tests"""
 
+import json
 import os
 import re
 from pathlib import Path
@@ -13,6 +14,8 @@ from flow import blockreport
 
 CASES = ROOT / "tests" / "cases" / "blockreport"
 NETLIST = ROOT / "tests" / "fixtures" / "function" / "showcase_6_final.v"
+ADDER = CASES / "adder_path.json"
+NO_ADDER = "\n== adder\nnone\n== slew\n"
 
 
 def corner(name):
@@ -26,6 +29,30 @@ def edited(tmp_path, name, old, new):
     path = tmp_path / f"{name}.txt"
     path.write_text(text.replace(old, new, 1))
     return path
+
+
+def with_adder(tmp_path, name, checks=None, extra_pins=()):
+    """A case with its adder section replaced by checks (the hand-written adder path when None) and pin
+    lines added to its padl_pins section."""
+    checks = json.loads(ADDER.read_text())["checks"] if checks is None else checks
+    text = (CASES / f"{name}.txt").read_text()
+    assert text.count(NO_ADDER) == 1 and text.count("\n== end") == 1
+    text = text.replace(NO_ADDER, "\n== adder\n" + json.dumps({"checks": checks}, indent=2) + "\n== slew\n")
+    text = text.replace("\n== end", "".join(f"\n{line}" for line in extra_pins) + "\n== end")
+    path = tmp_path / f"{name}_adder.txt"
+    path.write_text(text)
+    return path
+
+
+def adder_check(cells):
+    """The hand-written adder path with the cell of each full adder on it replaced, in order."""
+    check = json.loads(ADDER.read_text())["checks"][0]
+    instances = [name for name, cell in blockreport.cells_on(check["source_path"]) if cell == "padl_fa_1"]
+    assert len(instances) == len(cells) == 8
+    for point in check["source_path"]:
+        if point["instance"] in instances:
+            point["cell"] = cells[instances.index(point["instance"])]
+    return check
 
 
 def test_routed_corners_pass(tmp_path):
@@ -53,6 +80,81 @@ def test_faulty_corner_exits_1(tmp_path, capsys, reports):
     assert code == 1
     assert "blockreport: FAIL " in printed and "- FAIL " in output.read_text()
     assert "- PASS" not in output.read_text()
+
+
+# adder path
+
+def test_adder_path_read_and_written(tmp_path):
+    paths = [with_adder(tmp_path, name) for name in ("typ", "slow")]
+    for path in paths:
+        found = blockreport.read_corner(path)
+        assert blockreport.judge(found) == []
+        assert blockreport.full_adders_on(found["adder"][0]["source_path"]) == [f"ripple[{k}].u_fa" for k in range(8)]
+    output = tmp_path / "report.md"
+    assert blockreport.main([*map(str, paths), "--skew-corner", "slow", "--block", "padl_showcase",
+                             "-o", str(output)]) == 0
+    text = output.read_text()
+    print(f"blockreport adder path: {text.split('## Adder path, slow')[1].splitlines()[2]}", flush=True)
+    for name in ("typ", "slow"):
+        section = text.split(f"## Adder path, {name}\n")[1].split("\n## ")[0]
+        assert "Worst path through a full adder: `ci_q$_DFF_P_/Q` to `co$_DFF_P_/D`, arrival 1.501 ns, " \
+               "slack 0.099 ns, 8 full adders on it." in section
+        assert "| `ripple[7].u_fa/CO` | padl_fa_1 | 1.500 | 0.050 |" in section
+        assert "`ripple[0].u_fa` (padl_fa_1)" in section
+    # The critical path of each corner stays in its own section
+    assert text.index("## Critical path, slow") < text.index("## Adder path, typ")
+
+
+def test_block_without_adder_says_so(tmp_path):
+    output = tmp_path / "report.md"
+    assert blockreport.main([str(CASES / "typ.txt"), str(CASES / "slow.txt"), "--skew-corner", "slow",
+                             "--block", "padl_showcase", "-o", str(output)]) == 0
+    text = output.read_text()
+    print("blockreport case without a full adder", flush=True)
+    for name in ("typ", "slow"):
+        assert f"## Adder path, {name}\n\nThe block holds no full adder.\n" in text
+    assert corner("slow")["adder"] is None
+
+
+@pytest.mark.parametrize("count, failing", [(0, True), (1, False), (8, False)])
+def test_full_adders_on_the_adder_path(tmp_path, count, failing):
+    print(f"blockreport adder path with {count} of 8 full adders left on it", flush=True)
+    check = adder_check(["padl_fa_1"] * count + ["padl_xor2_1"] * (8 - count))
+    found = blockreport.read_corner(with_adder(tmp_path, "slow", [check]))
+    assert len(blockreport.full_adders_on(found["adder"][0]["source_path"])) == count
+    assert blockreport.judge(found) == (["slow: the adder path holds no full adder"] if failing else [])
+
+
+def test_adder_path_count(tmp_path):
+    check = json.loads(ADDER.read_text())["checks"][0]
+    print("blockreport adder section with no, one and two paths", flush=True)
+    found = blockreport.read_corner(with_adder(tmp_path, "slow", []))
+    assert blockreport.judge(found) == ["slow: no timed path passes through a full adder"]
+    assert blockreport.judge(blockreport.read_corner(with_adder(tmp_path, "slow", [check]))) == []
+    with pytest.raises(blockreport.ReportError, match="expected at most one adder path, found 2"):
+        blockreport.read_corner(with_adder(tmp_path, "slow", [check, check]))
+
+
+def test_full_adder_pins_need_an_adder_path(tmp_path):
+    pins = ["ripple[0].u_fa/CI padl_fa_1 input 0.701 0.701 1 1", "ripple[0].u_fa/CI_N padl_fa_1 input 0.701 0.701 1 1"]
+    print("blockreport full adder pins with and without an adder path", flush=True)
+    found = blockreport.read_corner(edited(tmp_path, "slow", "\n== end", "".join(f"\n{pin}" for pin in pins)
+                                           + "\n== end"))
+    assert blockreport.judge(found) == ["slow: the block holds full adders, and the adder section names none"]
+    assert blockreport.judge(blockreport.read_corner(with_adder(tmp_path, "slow", extra_pins=pins))) == []
+
+
+def test_adder_path_without_padl_liberty_fails(tmp_path):
+    # Without the PADL Liberty OpenSTA finds no path through a full adder and writes an empty list
+    found = blockreport.read_corner(with_adder(tmp_path, "no_padl_liberty", []))
+    print(f"blockreport adder section without the PADL Liberty: {found['adder']}", flush=True)
+    assert "typ: no timed path passes through a full adder" in blockreport.judge(found)
+
+
+def test_report_script_writes_the_sections_in_order():
+    names = re.findall(r"^section \$out (\w+)$", (ROOT / "flow" / "report.tcl").read_text(), re.M)
+    print(f"blockreport sections of flow/report.tcl: {names}", flush=True)
+    assert names == blockreport.SECTIONS
 
 
 def test_liberty_left_out_fails():
@@ -208,6 +310,14 @@ def test_stage_delay_by_hand():
     ('"slack"', '"margin_of_slack"', "lacks a point or a figure"),
     ('"pin": "b_q[7]$_DFF_P_/Q"', '"name": "b_q[7]$_DFF_P_/Q"', "lacks a point or a figure"),
     ("\n== end", "", "sections"),
+    ("== adder\nnone\n", "", "sections"),
+    ("== adder\nnone\n", "== adder\n", "cannot read the adder path"),
+    ("== adder\nnone\n", "== adder\nnone\nnone\n", "cannot read the adder path"),
+    ("== adder\nnone\n", "== adder\nNone\n", "cannot read the adder path"),
+    ("== adder\nnone\n", '== adder\n{"checks": {}}\n', "checks is not a list"),
+    ("== adder\nnone\n", '== adder\n{"checks": [{"startpoint": "a"}]}\n', "adder path lacks a point or a figure"),
+    ("== adder\nnone\n", "== adder\nnone\n== adder\nnone\n", "appears twice"),
+    ("== adder\nnone\n== slew\n", "== slew\n== adder\nnone\n", "sections"),
 ])
 def test_garbled_report_fails(tmp_path, old, new, message):
     print(f"blockreport garbled case: {message}", flush=True)

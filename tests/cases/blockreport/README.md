@@ -9,3 +9,7 @@ Every `.txt` file here is a raw report that `flow/report.tcl` wrote on one route
 | `late_outputs.txt` | typ | an output delay of 1.2 ns added, so that a register-to-port path is critical |
 | `slew_everywhere.txt` | slow | `set_max_transition 0.075` on the whole design |
 | `slew_ports.txt` | slow | `set_max_transition 0.05` on the outputs only |
+
+The cases were captured before `flow/report.tcl` gained its adder section. That section was added to each of them as the line `none`, which is what the script writes on a block without a full adder.
+
+`adder_path.json` is a path in the form of `report_checks -format json` with the fields that `flow/blockreport.py` reads, from the carry-in register through the splitter and the eight full adders of the ripple to the carry-out register. It was written by hand, and its figures are chosen for the tests and measure nothing. The tests put it into the adder section of a case. Replace it with the adder section of a captured case once the showcase is routed with `padl_fa_1`.
