@@ -9,7 +9,11 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(PADL_ROOT)/rtl/padl_showcase.v
 export SDC_FILE = $(PADL_ROOT)/flow/padl_showcase/constraint.sdc
 
-export CORE_UTILIZATION = 40
+# Global placement raises PLACE_DENSITY to the utilization where that is higher (0.52 on the
+# block before the adder, at 40), and its utilization is the synthesized area, by which the core
+# is sized, plus a tie cell for every register and a buffer for every port. At 35 it comes to
+# about 0.42 with a padl_fa_1 of 20 to 28 sites.
+export CORE_UTILIZATION = 35
 # Place at a density of 0.50. At 0.60 the placement of the padl_bufinv_4 splitters left a Metal2
 # short between the A and A_N nets of one padl_xor2_1 after all 64 iterations of detailed routing,
 # because the cell's own Metal2 boxes in those pins (cell:padl_xor2_1:pin_access in signoff/pending).
