@@ -43,23 +43,23 @@ MN3 pass_pn A B_N VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MP3 pass_pn A_N B_N VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
 MN4 pass_pn A_N B VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 MP4 pass_pn A B VDD sg13_lv_pmos m=1 w=0.90u l=0.13u ng=1
-MN5 prop pass_p VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP5 prop pass_p VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN6 prop_n pass_pn VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP6 prop_n pass_pn VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN5 prop pass_p VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=2
+MP5 prop pass_p VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=2
+MN6 prop_n pass_pn VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=2
+MP6 prop_n pass_pn VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=2
 * carry
-MN7 pass_co prop CI_N VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=1
-MP7 pass_co prop_n CI_N VDD sg13_lv_pmos m=1 w=1.50u l=0.13u ng=1
-MN8 pass_co prop_n A_N VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MP8 pass_co prop A_N VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MN9 pass_con prop CI VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=1
-MP9 pass_con prop_n CI VDD sg13_lv_pmos m=1 w=1.50u l=0.13u ng=1
-MN10 pass_con prop_n A VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MP10 pass_con prop A VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MN11 CO pass_co VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=1
-MP11 CO pass_co VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=1
-MN12 CO_N pass_con VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=1
-MP12 CO_N pass_con VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=1
+MN7 pass_co prop CI_N VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=2
+MP7 pass_co prop_n CI_N VDD sg13_lv_pmos m=1 w=1.50u l=0.13u ng=2
+MN8 pass_co prop_n A_N VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=2
+MP8 pass_co prop A_N VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=2
+MN9 pass_con prop CI VSS sg13_lv_nmos m=1 w=1.00u l=0.13u ng=2
+MP9 pass_con prop_n CI VDD sg13_lv_pmos m=1 w=1.50u l=0.13u ng=2
+MN10 pass_con prop_n A VSS sg13_lv_nmos m=1 w=0.60u l=0.13u ng=2
+MP10 pass_con prop A VDD sg13_lv_pmos m=1 w=0.60u l=0.13u ng=2
+MN11 CO pass_co VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=4
+MP11 CO pass_co VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=4
+MN12 CO_N pass_con VSS VSS sg13_lv_nmos m=1 w=1.48u l=0.13u ng=4
+MP12 CO_N pass_con VDD VDD sg13_lv_pmos m=1 w=2.24u l=0.13u ng=4
 * sum
 MN13 pass_s CI prop VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP13 pass_s CI_N prop VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
@@ -69,8 +69,8 @@ MN15 pass_sn CI prop_n VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP15 pass_sn CI_N prop_n VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MN16 pass_sn CI_N prop VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 MP16 pass_sn CI prop VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MN17 S pass_s VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP17 S pass_s VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
-MN18 S_N pass_sn VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=1
-MP18 S_N pass_sn VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=1
+MN17 S pass_s VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=2
+MP17 S pass_s VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=2
+MN18 S_N pass_sn VSS VSS sg13_lv_nmos m=1 w=0.74u l=0.13u ng=2
+MP18 S_N pass_sn VDD VDD sg13_lv_pmos m=1 w=1.12u l=0.13u ng=2
 .ENDS
