@@ -10,7 +10,7 @@ from layout.devices import GATE_LENGTH, poly_contact  # noqa: E402
 from tech import template as row  # noqa: E402
 from tech.rules import um  # noqa: E402
 
-SITES = 57
+SITES = 52
 
 # Device widths in um, (nMOS, pMOS) of each finger, as in padl_fa_1.cdl
 PROPAGATE = [(0.50, 0.90)] * 4
@@ -165,23 +165,23 @@ def inverter_gate(cell, island, indices, side, y):
 def build(drive):
     cell = Cell(f"padl_fa_{drive}", SITES)
     gap = um("Act.b") + 0.09
-    wide = OUTER + um("M1.b") + 2 * 0.105 + INNER
+    wraps = um("M1.b") + 2 * 0.105
     low, middle, high = LANE
 
     # islands, left to right
-    s_out = inverter(cell, 0.20, UNIT)
+    s_out = inverter(cell, 0.12, UNIT)
     co_out = inverter(cell, s_out.n.right + gap, DOUBLE)
     carry, carry_low, carry_high = network(cell, co_out.n.right + gap, CARRY, ("right", "right"), NARROW_EDGES)
-    summ, sum_low, sum_high = network(cell, carry_high + wide, SUM, ("left", "right"), NARROW_EDGES)
-    carry_n, carry_n_low, carry_n_high = network(cell, sum_high + wide - OUTER + INNER + OUTER, CARRY_N,
+    summ, sum_low, sum_high = network(cell, carry_high + wraps + INNER, SUM, ("left", "right"), NARROW_EDGES)
+    carry_n, carry_n_low, carry_n_high = network(cell, sum_high + 0.50 + OUTER, CARRY_N,
                                                  ("left", "left"), NARROW_EDGES)
-    con_out = inverter(cell, carry_n.n.right + 0.50, DOUBLE)
-    rails = inverter(cell, con_out.n.right + 0.75, UNIT + UNIT + UNIT)
+    con_out = inverter(cell, carry_n.n.right + 0.45, DOUBLE)
+    rails = inverter(cell, con_out.n.right + 0.60, UNIT + UNIT + UNIT)
     propagate, prop_low, prop_high = network(cell, rails.n.right + 0.40, PROPAGATE, ("right", "right"))
 
     # gate bars: the sum selects reach the carry rails, the propagate selects reach the generate rails
     # and the pins beyond the propagate network's wraps
-    stub = prop_high + 0.60
+    stub = prop_high + 0.40
     for island, indices, below in ((summ, (0, 2), True), (summ, (1, 3), False), (carry, (0, 3), True),
                                    (carry_n, (0, 3), True), (propagate, (0, 2), True),
                                    (propagate, (1, 3), False)):
@@ -189,7 +189,7 @@ def build(drive):
     ci_n_x = carry.n.right + 0.22
     ci_x = carry_n.n.left - 0.45
     a_x = carry_n.n.right + 0.22
-    a_n_x = con_out.n.right + 0.375
+    a_n_x = con_out.n.right + 0.30
     cell.bar(BAR_LOW, ci_n_x, summ.gate(2))
     cell.bar(BAR_HIGH, summ.gate(1), ci_x)
     cell.bar(BAR_LOW, carry.gate(0), carry.gate(3))
