@@ -28,9 +28,18 @@
 * with carry pass devices of 1.00/1.50 um brought it to 74.7 ps. Wider
 * devices gained 1 to 3 ps (71.6 ps at 1.20/1.80 um and 2.6 sg13g2_inv_1),
 * because a larger inverter loads the previous carry as much more as it
-* drives harder. The generate branch (A pair) and the sum-select devices are
-* 0.30 um, the narrowest that takes a diffusion contact, and at 0.15 um
-* they would gain 3.5 ps a bit.
+* drives harder. The sum-select devices are 0.30 um, the narrowest that
+* takes a diffusion contact, and at 0.15 um they would gain 3.5 ps a bit.
+* The generate branch (A pair) is two fingers of 0.30 um, because in the
+* layout each carry multiplexer is a DPL network whose generate devices sit
+* under the same gates as the carry devices of the other row. The deck
+* does not sweep this width.
+*
+* Fingers. The layout keeps every island between raised row edges, so that
+* the gate bars of the propagate and sum networks pass under and over the
+* inverters; the inverters are therefore drawn as fingers of 0.37/0.56 um
+* (two for sg13g2_inv_1, four for the carry inverters), and the carry pass
+* devices as two fingers each.
 *
 .SUBCKT padl_fa_1 A A_N B B_N CI CI_N S S_N CO CO_N VDD VSS
 *.PININFO A:I A_N:I B:I B_N:I CI:I CI_N:I S:O S_N:O CO:O CO_N:O VDD:B VSS:B
