@@ -162,6 +162,258 @@ MACRO padl_bufinv_4
   END
 END padl_bufinv_4
 
+MACRO padl_fa_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN padl_fa_1 0 0 ;
+  SIZE 24.96 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 24.54 0.43 24.76 0.93 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 24.54 2.67 24.76 3.17 ;
+    END
+  END A_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 21.3 0.44 23.705 0.655 ;
+        RECT 23.705 0.44 23.865 2.63 ;
+        RECT 21.3 0.655 21.46 1.11 ;
+        RECT 23.34 0.655 23.5 1.11 ;
+        RECT 23.68 2.63 23.89 2.92 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 24.145 0.835 24.355 1.125 ;
+        RECT 24.17 1.125 24.33 3.34 ;
+        RECT 21.3 2.32 21.46 3.1 ;
+        RECT 23.34 2.32 23.5 3.1 ;
+        RECT 21.3 3.1 24.17 3.34 ;
+    END
+  END B_N
+  PIN CI
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.955 0.835 11.165 1.125 ;
+        RECT 10.98 1.125 11.14 3.1 ;
+        RECT 11.81 2.265 11.97 3.1 ;
+        RECT 13.85 2.265 14.01 3.34 ;
+        RECT 10.98 3.1 13.85 3.34 ;
+        RECT 11.21 3.34 11.37 3.36 ;
+    END
+  END CI
+  PIN CI_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.86 0.43 7.02 0.655 ;
+        RECT 4.45 0.44 6.86 0.655 ;
+        RECT 4.45 0.655 4.61 1.195 ;
+        RECT 6.49 0.655 6.65 1.195 ;
+        RECT 6.855 0.655 7.02 0.69 ;
+        RECT 6.855 0.69 7.015 2.63 ;
+        RECT 6.83 2.63 7.04 2.92 ;
+    END
+  END CI_N
+  PIN S
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.7 0.785 0.86 2.92 ;
+    END
+  END S
+  PIN S_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 18.05 0.785 18.21 2.92 ;
+    END
+  END S_N
+  PIN CO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.32 0.785 2.48 1.42 ;
+        RECT 3.34 0.785 3.5 2.92 ;
+        RECT 2.32 1.42 3.34 1.58 ;
+        RECT 2.32 1.58 2.48 2.92 ;
+    END
+  END CO
+  PIN CO_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 15.11 0.785 15.27 1.42 ;
+        RECT 16.13 0.785 16.29 2.92 ;
+        RECT 15.11 1.42 16.13 1.58 ;
+        RECT 15.11 1.58 15.27 2.92 ;
+    END
+  END CO_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.19 2.66 0.35 3.56 ;
+        RECT 1.21 2.66 1.37 3.56 ;
+        RECT 1.81 2.66 1.97 3.56 ;
+        RECT 2.83 2.66 2.99 3.56 ;
+        RECT 3.85 2.66 4.01 3.56 ;
+        RECT 14.6 2.66 14.76 3.56 ;
+        RECT 15.62 2.66 15.78 3.56 ;
+        RECT 16.64 2.66 16.8 3.56 ;
+        RECT 17.54 2.66 17.7 3.56 ;
+        RECT 18.56 2.66 18.72 3.56 ;
+        RECT 19.58 2.66 19.74 3.56 ;
+        RECT 20.6 2.66 20.76 3.56 ;
+        RECT 0 3.56 24.96 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 24.96 0.22 ;
+        RECT 0.19 0.22 0.35 1.045 ;
+        RECT 1.21 0.22 1.37 1.045 ;
+        RECT 1.81 0.22 1.97 1.045 ;
+        RECT 2.83 0.22 2.99 1.045 ;
+        RECT 3.85 0.22 4.01 1.045 ;
+        RECT 14.6 0.22 14.76 1.045 ;
+        RECT 15.62 0.22 15.78 1.045 ;
+        RECT 16.64 0.22 16.8 1.045 ;
+        RECT 17.54 0.22 17.7 1.045 ;
+        RECT 18.56 0.22 18.72 1.045 ;
+        RECT 19.58 0.22 19.74 1.045 ;
+        RECT 20.6 0.22 20.76 1.045 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 14.22 0.43 14.38 0.69 ;
+      RECT 7.71 0.44 10.115 0.655 ;
+      RECT 10.115 0.44 10.275 1.095 ;
+      RECT 11.445 0.44 14.22 0.655 ;
+      RECT 7.71 0.655 7.87 1.305 ;
+      RECT 8.075 0.655 8.235 1.095 ;
+      RECT 11.445 0.655 11.605 2.63 ;
+      RECT 11.81 0.655 11.97 1.095 ;
+      RECT 13.85 0.655 14.01 1.095 ;
+      RECT 19.07 0.785 19.23 1.305 ;
+      RECT 20.09 0.785 20.25 1.715 ;
+      RECT 4.96 0.835 5.12 1.85 ;
+      RECT 5.39 0.835 5.71 1.125 ;
+      RECT 5.98 0.835 6.14 2.92 ;
+      RECT 7.295 0.835 7.505 1.125 ;
+      RECT 8.585 0.835 8.745 2.125 ;
+      RECT 9.015 0.835 9.335 1.125 ;
+      RECT 9.605 0.835 9.765 2.125 ;
+      RECT 10.455 0.835 10.665 1.125 ;
+      RECT 12.32 0.835 12.48 1.375 ;
+      RECT 12.75 0.835 13.07 1.125 ;
+      RECT 13.34 0.835 13.5 1.62 ;
+      RECT 22.24 0.835 22.56 1.125 ;
+      RECT 21.81 0.85 21.97 2.92 ;
+      RECT 22.83 0.85 22.99 2.125 ;
+      RECT 7.32 1.125 7.48 3.34 ;
+      RECT 10.48 1.125 10.64 1.715 ;
+      RECT 12.83 1.125 12.99 1.195 ;
+      RECT 5.39 1.305 5.71 1.595 ;
+      RECT 7.685 1.305 7.895 1.595 ;
+      RECT 11.915 1.305 12.125 1.745 ;
+      RECT 19.045 1.305 19.255 1.595 ;
+      RECT 12.32 1.375 13.34 1.535 ;
+      RECT 12.32 1.535 12.48 2.92 ;
+      RECT 6.335 1.565 6.545 2.005 ;
+      RECT 14.73 1.57 14.89 1.83 ;
+      RECT 20.47 1.57 20.63 1.62 ;
+      RECT 7.71 1.595 7.87 2.63 ;
+      RECT 19.07 1.595 19.23 2.92 ;
+      RECT 13.34 1.62 14.73 1.78 ;
+      RECT 20.47 1.62 21.81 1.78 ;
+      RECT 10.455 1.715 10.665 2.005 ;
+      RECT 12.805 1.715 13.015 2.155 ;
+      RECT 20.065 1.715 20.275 2.005 ;
+      RECT 13.34 1.78 13.5 2.92 ;
+      RECT 20.47 1.78 20.63 1.83 ;
+      RECT 3.72 1.8 3.88 1.85 ;
+      RECT 3.72 1.85 5.98 2.01 ;
+      RECT 1.055 1.975 1.265 2.415 ;
+      RECT 17.645 1.975 17.855 2.415 ;
+      RECT 18.68 1.975 18.89 2.415 ;
+      RECT 10.48 2.005 10.64 3.34 ;
+      RECT 20.09 2.005 20.25 2.92 ;
+      RECT 3.72 2.01 3.88 2.06 ;
+      RECT 4.96 2.01 5.12 2.92 ;
+      RECT 8.56 2.125 8.77 2.415 ;
+      RECT 9.58 2.125 9.79 2.415 ;
+      RECT 22.805 2.125 23.015 2.415 ;
+      RECT 5.47 2.265 5.63 2.63 ;
+      RECT 22.32 2.32 22.48 2.63 ;
+      RECT 8.585 2.415 8.745 2.92 ;
+      RECT 9.605 2.415 9.765 2.92 ;
+      RECT 22.83 2.415 22.99 2.92 ;
+      RECT 5.39 2.63 5.71 2.92 ;
+      RECT 7.685 2.63 7.895 2.92 ;
+      RECT 9.015 2.63 9.335 2.92 ;
+      RECT 11.42 2.63 11.63 2.92 ;
+      RECT 12.75 2.63 13.07 2.92 ;
+      RECT 22.24 2.63 22.56 2.92 ;
+      RECT 4.45 2.66 4.61 3.1 ;
+      RECT 6.49 2.66 6.65 3.085 ;
+      RECT 8.075 2.66 8.235 3.1 ;
+      RECT 10.115 2.66 10.275 3.1 ;
+      RECT 17.065 2.935 17.275 3.375 ;
+      RECT 6.465 3.085 6.675 3.1 ;
+      RECT 4.45 3.1 7.32 3.34 ;
+      RECT 8.075 3.1 10.48 3.34 ;
+      RECT 6.465 3.34 6.675 3.375 ;
+    LAYER Metal2 ;
+      RECT 5.405 0.88 7.545 1.08 ;
+      RECT 9.03 0.88 10.705 1.08 ;
+      RECT 10.915 0.88 13.055 1.08 ;
+      RECT 22.255 0.88 24.395 1.08 ;
+      RECT 5.405 1.35 19.295 1.55 ;
+      RECT 6.295 1.76 20.315 1.96 ;
+      RECT 1.015 2.17 8.81 2.37 ;
+      RECT 9.54 2.17 17.895 2.37 ;
+      RECT 18.64 2.17 23.055 2.37 ;
+      RECT 5.405 2.675 7.08 2.875 ;
+      RECT 7.645 2.675 9.32 2.875 ;
+      RECT 11.38 2.675 13.055 2.875 ;
+      RECT 22.255 2.675 23.93 2.875 ;
+      RECT 6.425 3.13 17.315 3.33 ;
+  END
+END padl_fa_1
+
 MACRO padl_xor2_1
   CLASS CORE ;
   ORIGIN 0 0 ;

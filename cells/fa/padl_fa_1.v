@@ -21,4 +21,34 @@ module padl_fa_1 (A, A_N, B, B_N, CI, CI_N, S, S_N, CO, CO_N);
   assign S_N = legal ? !(A ^ B ^ CI) : 1'bx;
   assign CO = legal ? (A & B) | (CI & (A ^ B)) : 1'bx;
   assign CO_N = legal ? !((A & B) | (CI & (A ^ B))) : 1'bx;
+
+  // Written by python -m char.specify from lib/padl_typ_1p20V_25C.lib; do not edit.
+  // Each delay is the table entry at input slew index 1 (0.0966 ns)
+  // and load index 1 of the output's own load axis, counted from 0.
+  specify
+    (A => S) = (0.2973, 0.3380);
+    (A_N => S) = (0.2973, 0.3380);
+    (B => S) = (0.2909, 0.3319);
+    (B_N => S) = (0.2909, 0.3319);
+    (CI => S) = (0.1853, 0.2253);
+    (CI_N => S) = (0.1853, 0.2253);
+    (A => S_N) = (0.3287, 0.3752);
+    (A_N => S_N) = (0.3287, 0.3752);
+    (B => S_N) = (0.3208, 0.3679);
+    (B_N => S_N) = (0.3208, 0.3679);
+    (CI => S_N) = (0.1982, 0.2379);
+    (CI_N => S_N) = (0.1982, 0.2379);
+    (A => CO) = (0.2989, 0.3096);
+    (A_N => CO) = (0.2989, 0.3096);
+    (B => CO) = (0.2914, 0.3060);
+    (B_N => CO) = (0.2914, 0.3060);
+    (CI => CO) = (0.1368, 0.1308);
+    (CI_N => CO) = (0.1368, 0.1308);
+    (A => CO_N) = (0.3084, 0.3008);
+    (A_N => CO_N) = (0.3084, 0.3008);
+    (B => CO_N) = (0.3026, 0.2977);
+    (B_N => CO_N) = (0.3026, 0.2977);
+    (CI => CO_N) = (0.1365, 0.1317);
+    (CI_N => CO_N) = (0.1365, 0.1317);
+  endspecify
 endmodule
