@@ -62,14 +62,19 @@ module padl_showcase (clk, a, b, x, parity, ci, sum, co);
 
   // Adder splitters on the row's operand registers. Every pair of a full
   // adder is passed, and a splitter may drive one data pair, so the adder
-  // cannot share the row's splitters.
+  // cannot share the row's splitters. A kit buffer takes each operand to the
+  // adder's splitter: a register on two splitters misses their max_transition,
+  // and the flow cannot buffer a net whose loads are PADL pins (dont_touch).
+  wire [WIDTH-1:0] addend_a, addend_b;
   wire [WIDTH-1:0] addend_a_t, addend_a_c, addend_b_t, addend_b_c;
   wire [WIDTH:0] carry_t, carry_c;
 
   generate
     for (i = 0; i < WIDTH; i = i + 1) begin : operand
-      padl_bufinv_4 u_a (.A(a_q[i]), .X(addend_a_t[i]), .X_N(addend_a_c[i]));
-      padl_bufinv_4 u_b (.A(b_q[i]), .X(addend_b_t[i]), .X_N(addend_b_c[i]));
+      sg13g2_buf_2 u_da (.A(a_q[i]), .X(addend_a[i]));
+      sg13g2_buf_2 u_db (.A(b_q[i]), .X(addend_b[i]));
+      padl_bufinv_4 u_a (.A(addend_a[i]), .X(addend_a_t[i]), .X_N(addend_a_c[i]));
+      padl_bufinv_4 u_b (.A(addend_b[i]), .X(addend_b_t[i]), .X_N(addend_b_c[i]));
     end
   endgenerate
 
