@@ -5,7 +5,8 @@ Reviews of the PADL design found the faults in the table below before the parts
 that they concern were built. R1 to R12 come from the first review, S1 to S12
 from the reviews and trials that followed it, C1 to C4 from the second
 review, which found its cases by reading the design, S13 and S14 from the
-first routed showcase, and S15 to S20 from the third review. A fault is rated high when
+first routed showcase, S15 to S20 from the third review, and S21 to S23 from
+the full adder's layout, characterisation and showcase. A fault is rated high when
 it gives a wrong result or silently breaks a check, medium when it hits a limit
 or overruns a budget, and low when it is only an inconvenience. Where the test
 or run that keeps a fault fixed is not built yet, its row gives the step of the
@@ -259,8 +260,11 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - The carry-stage table now gives the full stage with and without wire.
        The ripple target is expected to stay in the pending list with its
        measured value.
-     - The carry-chain bench on extracted cells, with the chain's own loads, is
-       not built yet (step 6). Its pending row is ``plan:bench:carry_chain``.
+     - The carry chain of ``benches/chain.sp`` runs ten extracted
+       ``padl_fa_1`` in a ripple with 3 fF on each carry rail in every
+       ``signoff run``. A bit takes 78.1 ps at the typical corner against the
+       specification's 53 ps, pending as ``padl:spec:chain_carry_bit``; its
+       ratio to OpenSTA is 0.983 (typical) and 0.966 (slow).
    * - S6
      - The CCS forecast counted only the carry stages and left out the splitter
        and XOR ahead of the chain (130 to 190 ps) and the 17 select loads at
@@ -531,3 +535,43 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        ``padl:spec:chain_parity_ratio``. A PADL stage takes 0.54 to 0.66
        times a kit stage in ngspice. The path check and the second timing of
        the study are pending as ``plan:check:path`` and ``plan:review2:1``.
+   * - S21
+     - A DPL pass network changes the rail of its middle column between the
+       nMOS and pMOS rows, so each network needs one Metal2 crossover for each
+       data rail. In ``padl_xor2_1`` the crossovers run vertically at both
+       edges of the network and box in the middle band. The full adder has
+       four such networks in one row, and prop, prop_n, the carry rails and
+       the A rails must pass from network to network, which no order of
+       islands does with adjacent connections alone.
+     - high
+     - Each network closes its rails through Metal2 at the contact rows and a
+       Metal1 wrap beside the island, so that three Metal2 lanes cross the
+       middle band of every island, and a fourth runs over the top channels.
+       The gate bars of the propagate and sum networks pass under and over
+       the inverters, which are drawn in fingers between raised row edges.
+       The cell is 52 sites (94.35 um2).
+     - ``signoff run`` passes ``drc``, ``lvs``, ``lef``, ``abutment`` and
+       ``routed`` on ``padl_fa_1``. In the showcase the detailed router
+       finished in two optimisation iterations with no violation
+       (``make block``, ``NUM_CORES=4``).
+   * - S22
+     - ``padl_fa_1`` has three input pairs with four side states each, and
+       every state gets full tables, because its ``when`` arcs differ. It
+       took 172 runs and 1029 s of CPU for both corners, about 42 s a table
+       against the 16 s that the characterisation budget allows.
+     - medium
+     - None yet. The step control and the settling window of the decks must
+       shorten a run before ``padl_fa_2`` is added (step 13).
+     - Pending as ``char:fa_table_cost``. ``make runs`` prints the run count
+       and CPU time in every CI run.
+   * - S23
+     - In the showcase the adder shares the operand registers of the XOR
+       row, so each register drives two ``padl_bufinv_4`` (about 40 fF) and
+       misses their ``max_transition``. Timing-driven global placement then
+       stopped with RSZ-3006, because it cannot buffer a net whose loads are
+       ``dont_touch`` PADL pins.
+     - high
+     - A kit buffer (``sg13g2_buf_2``, which the flow may resize) takes each
+       operand register to the adder's splitter in the RTL.
+     - ``make block`` in every CI run, with the pair check and the function
+       check on the routed netlist.

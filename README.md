@@ -4,11 +4,12 @@ PADL is a cell library for IHP SG13G2 that adds dual-rail double pass-transistor
 
 ## Cells
 
-| Cell | Inputs | Outputs | Function | Width | Typical delay to X / X_N (rise, fall) | Data-pin fan-out limit |
+| Cell | Inputs | Outputs | Function | Width | Typical delay (rise, fall) | Data-pin fan-out limit |
 |---|---|---|---|---|---|---|
-| `padl_bufinv_1` | A | X, X_N | X = A, X_N = !A | 9 sites (4.32 um) | from A: 85.6, 87.1 ps / 87.6, 87.7 ps at 0.0045 pF | 0 (select pairs and kit inputs only) |
-| `padl_bufinv_4` | A | X, X_N | X = A, X_N = !A | 16 sites (7.68 um) | from A: 97.4, 100.9 ps / 92.7, 101.5 ps at 0.0209 pF | 1 |
-| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 10 sites (4.80 um) | from A: 141.8, 129.4 ps / 141.6, 129.5 ps at 0.0233 pF | |
+| `padl_bufinv_1` | A | X, X_N | X = A, X_N = !A | 9 sites (4.32 um) | from A: 85.6, 87.1 ps / 87.6, 87.7 ps to X / X_N at 0.0045 pF | 0 (select pairs and kit inputs only) |
+| `padl_bufinv_4` | A | X, X_N | X = A, X_N = !A | 16 sites (7.68 um) | from A: 97.4, 100.9 ps / 92.7, 101.5 ps to X / X_N at 0.0209 pF | 1 |
+| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 10 sites (4.80 um) | from A: 141.8, 129.4 ps / 141.6, 129.5 ps to X / X_N at 0.0233 pF | |
+| `padl_fa_1` | A, A_N, B, B_N, CI, CI_N | S, S_N, CO, CO_N | S = A ^ B ^ CI, CO = maj(A, B, CI) | 52 sites (24.96 um) | from CI: 136.8, 130.8 ps / 136.5, 131.7 ps to CO / CO_N at 0.0463 pF | |
 
 The widths are those of `lef/padl.lef`, written by `make` (`layout/lef.py`). The delays are the entries of `lib/padl_typ_1p20V_25C.lib` at an input slew of 0.0966 ns and the second load of each output's own load axis, written by `make` (`python -m char` and `python -m char.liberty`) and copied by `make views`. The data-pin fan-out limits are those of `flow/fanout.toml`, measured by `benches/shared_rail.sp` (see below). The remaining cells of the library are listed in `signoff/pending` until they are drawn.
 
@@ -49,8 +50,28 @@ Between PADL cells the same effect appears in chains. `benches/chain.sp` chains 
 | `padl_xor2_1` through B, the A pairs on `padl_bufinv_1` | 73.4 / 120.0 | 76.2 / 123.2 | 0.963 / 0.974 | 0.645 / 0.660 |
 | `padl_xor2_1` through A and B in turn, as in a parity tree | 73.0 / 118.8 | 65.9 / 105.9 | 1.108 / 1.122, not met | 0.642 / 0.653 |
 | `sg13g2_xor2_1` through A, B held low by `sg13g2_inv_1` | 113.7 / 181.8 | 139.5 / 217.3 | 0.815 / 0.837, printed only | |
+| `padl_fa_1` in a ripple through CI, a bit | 78.1 / 128.3 | 79.5 / 132.9 | 0.983 / 0.966 | 0.989 / 1.027 of the kit's ripple |
+| kit-only map of the 8-bit ripple RTL, a bit from `c0` to `s[7]` | 79.0 / 125.0 | 92.3 / 143.9 | 0.857 / 0.869, printed only | |
 
-Each cell gives the typical and then the slow figure, from `signoff sim signoff/padl.toml chain` at both corners on the extracted cells. A PADL stage takes about 0.65 times a stage of the kit's XOR in ngspice. Count on a select stage taking 31 to 33% longer than its table delay where its data pair comes from a unit-drive PADL output, and 11 to 12% longer on `padl_bufinv_4`. Stages through the B pair are within 4% of the table. OpenSTA times the kit's XOR 20 to 23% slower than ngspice, so a comparison of the two Liberty files favours PADL twice. The rows that miss are listed in `signoff/pending` with these values.
+The carry chain holds ten `padl_fa_1`, each CO pair on the next CI pair with 3 fF on each carry rail, and the A and B pairs of every bit on their own `padl_bufinv_4`, held so that every bit propagates. A carry edge enters at bit 0 through a `padl_bufinv_4`, and the delay a bit is taken over bits 3 to 8. Its spec rows hold the ratio to OpenSTA within 0.90 to 1.10 and the delay a bit at the typical corner to at most 53 ps, the rate of the kit-only build of the 32-bit ripple RTL (1.70 ns). The bit takes 78.1 ps, which misses the row, so it is listed in `signoff/pending`. The kit ripple is the one-equation-a-bit RTL of `benches/ripple8.v` mapped onto kit cells alone by `benches/ripple8.tcl` (Yosys and `abc` with ORFS's speed script and a 600 ps period). `benches/ripple.py` finds OpenSTA's worst path from `c0` at both corners and writes the whole mapped adder into `benches/chain.sp` between marked lines, every side input held by its real gate. Run `python benches/ripple.py` after a change to the RTL or the script, and a test fails while the deck is stale.
+
+Each cell gives the typical and then the slow figure, from `signoff run signoff/padl.toml` at both corners on the extracted cells. A PADL stage takes about 0.65 times a stage of the kit's XOR in ngspice. Count on a select stage taking 31 to 33% longer than its table delay where its data pair comes from a unit-drive PADL output, and 11 to 12% longer on `padl_bufinv_4`. Stages through the B pair are within 4% of the table. OpenSTA times the kit's XOR 20 to 23% slower than ngspice, so a comparison of the two Liberty files favours PADL twice. The rows that miss are listed in `signoff/pending` with these values.
+
+### `padl_fa_1`
+
+`padl_fa_1` is a double pass-transistor full adder with both rails of every input and output. It is built from three stages, each restored by inverters:
+
+| Stage | Pass network | Output |
+|---|---|---|
+| propagate | the network of `padl_xor2_1`, the A pair selecting and the B pair passed (0.50/0.90 um) | prop = A ^ B, prop_n |
+| carry | two transmission-gate multiplexers, CO = prop ? CI : A (carry branch 1.00/1.50 um, generate branch 0.60/0.60 um) | CO, CO_N through inverters of two `sg13g2_inv_1` |
+| sum | an inversion select, S = CI ? prop_n : prop, where the carry drives only the gates of 0.30 um devices and the local prop rails are passed | S, S_N through inverters of `sg13g2_inv_1` |
+
+The carry path from CI to CO is one transmission gate and one inverter. Its widths were chosen for a ripple in which each CO pair drives the next CI pair, so the CI pins load their driver with 16.7 fF (CI) and 16.3 fF (CI_N), against 10.5 and 11.2 fF for B and B_N and 19.3 and 21.5 fF for A and A_N, whose rails also reach the generate branch. `signoff/padl.toml` gives the legal inputs as `(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)`. The outputs have a `max_capacitance` of 0.303 pF (S, S_N) and 0.606 pF (CO, CO_N). The figures are those of `lib/padl_typ_1p20V_25C.lib`.
+
+Where the rails of a side pin are in different states, the arcs from A, B and CI to S and from A and B to CO differ by more than the tolerance of the `arcs` check, so the Liberty gives them `when` arcs beside the default arc. The arcs from CI to CO and CO_N are default arcs only.
+
+The layout (`cells/fa/layout.py`) draws each of the four DPL networks (propagate, sum and one per carry rail) as an island whose middle column changes rail between the nMOS and pMOS rows. Each rail is closed through a Metal2 crossover to a Metal1 wrap beside the island, so that the middle band stays free for three Metal2 lanes that carry prop, prop_n and the internal pass nodes from island to island. A fourth lane over the top channels takes A_N to the carry multiplexer of CO. The gate bars of the propagate and sum networks pass under and over the inverters, so every inverter is drawn in fingers of 0.37/0.56 um between raised row edges. The cell is 52 sites wide (94.35 um2).
 
 ## Building
 
@@ -86,7 +107,7 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 
 ## The showcase block
 
-`padl_showcase` (`rtl/padl_showcase.v`) shows the flow on a small registered datapath. Kit flip-flops register the 8-bit inputs `a` and `b`, a `padl_bufinv_1` splits every bit of `a` into the rail pair of a select input and a `padl_bufinv_4` every bit of `b` into the rail pair of a data input, a row of eight `padl_xor2_1` forms `x = a ^ b`, and a tree of seven `padl_xor2_1` forms the parity of the row. Both rails pass from cell to cell, and `x` and `parity` are registered again. Its constraints (`flow/padl_showcase/constraint.sdc`) give a 1.5 ns clock, so the register-to-register path through the PADL cells is the critical one.
+`padl_showcase` (`rtl/padl_showcase.v`) shows the flow on a small registered datapath. Kit flip-flops register the 8-bit inputs `a` and `b` and the carry in `ci`. A row of eight `padl_xor2_1` forms `x = a ^ b`, with a `padl_bufinv_1` on each bit of `a` (select pairs) and a `padl_bufinv_4` on each bit of `b` (data pairs), and a tree of seven `padl_xor2_1` forms the parity of the row. An 8-bit ripple adder of `padl_fa_1` forms `sum` and `co` from the same registers, with its own `padl_bufinv_4` on every operand bit and on the carry in, because every pair of the full adder is passed. Each CO pair goes straight to the next CI pair. A kit buffer (`sg13g2_buf_2`) takes each operand register to the adder's splitter, because a register on two `padl_bufinv_4` misses their `max_transition` and the flow cannot buffer a net whose loads are PADL pins. Both rails pass from cell to cell, and every output is registered again. Its constraints (`flow/padl_showcase/constraint.sdc`) give a 1.5 ns clock, so the register-to-register paths through the PADL cells are the critical ones.
 
 `make block` runs ORFS in `build/padl_showcase` with `NUM_CORES` (2 by default) and checks the result:
 
@@ -94,18 +115,18 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 |---|---|---|
 | place and route | ORFS with `flow/padl_showcase/config.mk` | the flow stops |
 | timing at both corners | `flow/report.tcl` in OpenROAD, once for each corner with that corner's Liberty and the routed parasitics | the script stops |
-| block report | `flow/blockreport.py`, which writes `build/padl_showcase/report.md` | OpenROAD holds no `padl_*` library cell, a critical path holds no PADL instance, a PADL pin has no arrival, a PADL instance or pair net is not `dont_touch`, or a slew at a PADL input is over its limit |
-| pair check | `flow/paircheck.py` on the final netlist, with `flow/fanout.toml` | an input pair is not driven by the X and X_N outputs of one PADL cell in that orientation, through equal chains of identical kit buffers, or a splitter drives more data pairs (`data_pins` in `cells/<function>/cell.toml`) than its data-pin fan-out limit, or a splitter has no limit |
-| function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b` or its parity, or is `x`, over 399 fixed and fixed-seed random vectors |
+| block report | `flow/blockreport.py`, which writes `build/padl_showcase/report.md` | OpenROAD holds no `padl_*` library cell, a critical path holds no PADL instance, a PADL pin has no arrival, a PADL instance or pair net is not `dont_touch`, a slew at a PADL input is over its limit, or a block with full adders has no path through one |
+| pair check | `flow/paircheck.py` on the final netlist, with `flow/fanout.toml` | an input pair is not driven by the X and X_N (or CO and CO_N) outputs of one PADL cell in that orientation, through equal chains of identical kit buffers, or a splitter drives more data pairs (`data_pins` in `cells/<function>/cell.toml`) than its data-pin fan-out limit, or a splitter has no limit |
+| function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b`, its parity or `a + b + ci`, or is `x`, over 455 vectors: fixed patterns, carries that ripple from every bit and out of the top with both carry-ins, and a fixed-seed random set |
 
-`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path at each corner with the cells on it, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The block is placed at a density of 0.50 (`flow/padl_showcase/config.mk`), because at 0.60 the detailed router left a Metal2 short at the A pins of one `padl_xor2_1`, whose own Metal2 boxes those pins in (`cell:padl_xor2_1:pin_access` in `signoff/pending`). A `.ci/run` of commit 4552092 on a clean clone (`make block` with `NUM_CORES=2`) gave:
+`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path and the worst path through a full adder at each corner with the cells on them, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The core is sized at a utilization of 35% and placed at a density of 0.50 (`flow/padl_showcase/config.mk`), because at 0.60 the detailed router left a Metal2 short at the A pins of one `padl_xor2_1`, whose own Metal2 boxes those pins in (`cell:padl_xor2_1:pin_access` in `signoff/pending`). A `make block` of the change that adds the adder (`NUM_CORES=4`) gave:
 
 | Corner | Critical path | Data arrival | Slack | Cell area | Slew violations |
 |---|---|---|---|---|---|
-| typical | `b_q[7]` through a `padl_bufinv_4`, a row XOR and three tree XORs to `parity` | 0.821 ns | 0.770 ns | 2284.3 um2 | none |
-| slow | the same | 1.302 ns | 0.327 ns | 2284.3 um2 | none |
+| typical | `b_q[0]` through a kit buffer, a `padl_bufinv_4` and eight `padl_fa_1` to `sum[7]` | 1.421 ns | 0.187 ns | 4456.2 um2 | none |
+| slow | the same | 2.319 ns | -0.654 ns | 4456.2 um2 | none |
 
-The path enters every XOR through its B pair, whose arcs the chain bench puts within 4% of ngspice. The largest arrival difference of a pair at the slow corner was 18.1 ps, at the A pair of a tree XOR. Detailed routing took 11 iterations and 191 s, and the block stage 333 s, over the 5 minutes that the budget gives the showcase, because the router works around the boxed-in A pins.
+The adder path enters bit 0 through its B pair and ripples through the carry pins. OpenSTA puts a bit at about 78 ps (typical) and 130 ps (slow), which the carry chain of the chain bench confirms in ngspice (see below). At the slow corner the path misses the 1.5 ns clock, which stays as it is so that the flow's repair works on the PADL paths. The largest arrival difference of a pair at the slow corner was 23.4 ps, at the B pair of a tree XOR. Detailed routing finished in two optimisation iterations with no violation, and the block took 2 min 46 s of wall time.
 
 ## Characterisation
 
