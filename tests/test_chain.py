@@ -12,18 +12,21 @@ import tomllib
 import pytest
 
 from benches import ripple
+from char import libread
 from tests.conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "chain"
 DECK = ROOT / "benches" / "chain.sp"
 LIMITS = ROOT / "benches" / "limits.sp"
-CELLS = CASES / "cells.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 RUN_LOG = CASES / "run_output.txt"
 STA_OUTPUT = CASES / "sta_output.txt"
 RIPPLE_STA_OUTPUT = CASES / "ripple_sta_output.txt"
 RIPPLE_NETLIST = CASES / "ripple8_kit.v"
 CASE_LIBERTY = CASES / "xor2_typ.lib"
-LIBERTY = CASES / "padl_typ_1p20V_25C.lib"
+CARRY_LIBERTY = CASES / "fa_typ.lib"
+LIBERTY = ROOT / "lib" / "padl_typ_1p20V_25C.lib"
 
 SPEC = importlib.util.spec_from_file_location("chain", ROOT / "benches" / "chain.py")
 chain = importlib.util.module_from_spec(SPEC)
@@ -33,6 +36,23 @@ PADL = [one for one in chain.CHAINS if one.session == "chain_padl"]
 KIT = next(one for one in chain.CHAINS if one.session == "chain_kit")
 CARRY = next(one for one in chain.CHAINS if one.name == "carry")
 RIPPLE = next(one for one in chain.CHAINS if one.session == "chain_ripple")
+
+
+@pytest.fixture(scope="module")
+def cells(tmp_path_factory):
+    """The cell netlist as signoff supplies it, the extracted PADL cells followed by the kit's cells."""
+    parts = []
+    for name in tomllib.loads((ROOT / "signoff" / "padl.toml").read_text())["library"]["cells"]:
+        netlist = EXTRACTED / f"{name}.spice"
+        assert netlist.is_file(), f"{netlist} is missing: run make extract first"
+        parts.append(netlist.read_text())
+
+    # The kit's own netlist stands in for the kit cells that signoff extracts, whose ports are the same.
+    parts.append((kit_root() / KIT_NETLIST).read_text())
+    path = tmp_path_factory.mktemp("chain") / "cells.spice"
+    path.write_text("\n".join(parts))
+    print(f"chain tests: cell netlist {path} from {EXTRACTED} and the kit")
+    return path
 
 
 def spans_log(path, stages, chains=chain.CHAINS):
@@ -50,25 +70,25 @@ def spans_log(path, stages, chains=chain.CHAINS):
     return path
 
 
-def session(chains=PADL, liberty=LIBERTY, top="chain_padl"):
+def session(cells, chains=PADL, liberty=LIBERTY, top="chain_padl"):
     """An OpenSTA session of the deck over some chains, its script written but not run."""
     deck = chain.read_deck(DECK)
     sources = chain.deck_sources(deck)
     nodes = chain.check_measures(deck, chain.CHAINS)
-    one = chain.Timing(deck, chain.subcircuit_ports(CELLS), sources, chains, liberty, top, nodes)
+    one = chain.Timing(deck, chain.subcircuit_ports(cells), sources, chains, liberty, top, nodes)
     one.text = one.script(f"{top}.v")
     return one
 
 
-def kit_session():
-    return session([KIT], kit_liberty_path(), "chain_kit")
+def kit_session(cells):
+    return session(cells, [KIT], kit_liberty_path(), "chain_kit")
 
 
-def ripple_session():
-    return session([RIPPLE], kit_liberty_path(), "chain_ripple")
+def ripple_session(cells):
+    return session(cells, [RIPPLE], kit_liberty_path(), "chain_ripple")
 
 
-def run(capsys, *extra, run_log=RUN_LOG, cells=CELLS, liberty=LIBERTY, kit_liberty=None, work=None, limits=LIMITS, deck=DECK):
+def run(capsys, *extra, cells, run_log=RUN_LOG, liberty=LIBERTY, kit_liberty=None, work=None, limits=LIMITS, deck=DECK):
     """Exit status, printed figures and progress of the post script."""
     kit_liberty = kit_liberty or kit_liberty_path()
     arguments = ["--run-log", str(run_log), "--cells", str(cells), "--corner", "typ_1p20V_25C", "--liberty", str(liberty),
@@ -84,10 +104,14 @@ def run(capsys, *extra, run_log=RUN_LOG, cells=CELLS, liberty=LIBERTY, kit_liber
     return status, figures, printed.err
 
 
-def kit_liberty_path():
+def kit_root():
     root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT must name the kit, whose Liberty the kit chain is timed with"
-    return chain.Path(root) / chain.KIT_LIBERTY.format(corner="typ_1p20V_25C")
+    assert root, "PDK_ROOT must name the kit, whose cells and Liberty the kit chains use"
+    return chain.Path(root)
+
+
+def kit_liberty_path():
+    return kit_root() / chain.KIT_LIBERTY.format(corner="typ_1p20V_25C")
 
 
 def assert_fails(capsys, says, **arguments):
@@ -149,12 +173,12 @@ def test_deck_with_a_broken_loop_fails(tmp_path, old, new, says):
         chain.read_deck(deck)
 
 
-def test_windows_follow_the_sources():
-    padl = [(round(window.start * 1e12), window.edge, dict(window.levels)["side"]) for window in session().windows]
+def test_windows_follow_the_sources(cells):
+    padl = [(round(window.start * 1e12), window.edge, dict(window.levels)["side"]) for window in session(cells).windows]
     assert padl == [(100, "rise", 0), (2000, "fall", 0), (3900, None, 1), (5800, "rise", 1), (7700, "fall", 1)]
-    assert [(round(window.start * 1e12), window.edge) for window in ripple_session().windows] == \
+    assert [(round(window.start * 1e12), window.edge) for window in ripple_session(cells).windows] == \
         [(100, "rise"), (2000, "fall"), (3900, None), (5800, "rise"), (7700, "fall")]
-    kit = kit_session().windows
+    kit = kit_session(cells).windows
     assert [(round(window.start * 1e12), window.edge, window.levels) for window in kit] == \
         [(100, "rise", (("high", 1),)), (1900, "fall", (("high", 1),))]
     assert chain.case_window(kit, None, "fall").start == pytest.approx(1.9e-9)
@@ -173,10 +197,10 @@ def test_expressions():
             chain.evaluate(text, scope)
 
 
-def test_netlist_is_the_decks():
+def test_netlist_is_the_decks(cells):
     deck = chain.read_deck(DECK)
     sources = chain.deck_sources(deck)
-    built = chain.design(deck, chain.subcircuit_ports(CELLS), sources, PADL, "chain_padl")
+    built = chain.design(deck, chain.subcircuit_ports(cells), sources, PADL, "chain_padl")
     assert "padl_xor2_1 xsu3 (.A(su2), .A_N(su2n), .B(su3b), .B_N(su3bn), .X(su3), .X_N(su3n));" in built.verilog
     assert "padl_xor2_1 xda3 (.A(das), .A_N(dasn), .B(da2), .B_N(da2n), .X(da3), .X_N(da3n));" in built.verilog
     assert "padl_bufinv_4 xsb3b (.A(side), .X(sb3b), .X_N(sb3bn));" in built.verilog
@@ -191,7 +215,7 @@ def test_netlist_is_the_decks():
     assert "vdd" not in built.verilog.replace("VDD", "")
 
     # the kit ripple, every a and b on its own kit cell from the side level
-    built = chain.design(deck, chain.subcircuit_ports(CELLS), sources, [RIPPLE], "chain_ripple")
+    built = chain.design(deck, chain.subcircuit_ports(cells), sources, [RIPPLE], "chain_ripple")
     assert built.inputs == ["chain_in", "side"]
     assert sorted(built.loads) == sorted([f"kr_s{bit}" for bit in range(8)] + ["kr_c8"])
     assert "sg13g2_buf_1 xkr_c0 (.X(kr_c0), .A(chain_in));" in built.verilog
@@ -199,72 +223,72 @@ def test_netlist_is_the_decks():
     assert len(built.instances) == 63 + 17
 
 
-def test_deck_with_its_own_cell_fails(tmp_path, capsys):
+def test_deck_with_its_own_cell_fails(tmp_path, capsys, cells):
     deck = tmp_path / "chain.sp"
     text = DECK.read_text()
     deck.write_text(text.replace("* chain 1:", ".subckt padl_bufinv_4 A X X_N VDD VSS\nXunit A X X_N VDD VSS padl_bufinv_1\n"
                                  ".ends\n\n* chain 1:", 1))
     assert deck.read_text() != text
-    assert_fails(capsys, "defines its own subcircuit padl_bufinv_4", deck=deck, work=tmp_path)
+    assert_fails(capsys, "defines its own subcircuit padl_bufinv_4", deck=deck, work=tmp_path, cells=cells)
 
 
 # ngspice spans
 
-def test_ngspice_output_reads():
+def test_ngspice_output_reads(cells):
     spans = chain.read_spans(RUN_LOG, chain.CHAINS)
     assert len(spans) == 5 * 4 + 2 + 4
-    delays = chain.stage_delays({key: value for key, value in spans.items() if key[0] in PADL}, session().windows)
+    delays = chain.stage_delays({key: value for key, value in spans.items() if key[0] in PADL}, session(cells).windows)
     assert all(50e-12 < value < 100e-12 for value in delays.values())
-    ripple = chain.stage_delays({key: value for key, value in spans.items() if key[0] == RIPPLE}, ripple_session().windows)
+    ripple = chain.stage_delays({key: value for key, value in spans.items() if key[0] == RIPPLE}, ripple_session(cells).windows)
     assert all(60e-12 < value < 100e-12 for value in ripple.values())
     assert spans[RIPPLE, 1, "fall"][0] / ripple[RIPPLE, 1, "fall"] == pytest.approx(8)
     assert spans[CARRY, 0, "rise"][0] / delays[CARRY, 0, "rise"] == pytest.approx(6)
 
 
 @pytest.mark.parametrize("one, side, edge, stage", [(PADL[0], 0, "rise", 500.0), (CARRY, 0, "fall", 300.0), (CARRY, 1, "rise", 270.0)])
-def test_span_outside_its_window_fails(tmp_path, one, side, edge, stage):
+def test_span_outside_its_window_fails(tmp_path, one, side, edge, stage, cells):
     log = spans_log(tmp_path / "run.log", {(one, side, edge): stage})
     spans = chain.read_spans(log, PADL)
     with pytest.raises(chain.BenchError, match=f"{one.measure(side, edge)} runs .* outside the window"):
-        chain.stage_delays(spans, session().windows)
+        chain.stage_delays(spans, session(cells).windows)
 
 
-def test_ripple_span_outside_its_window_fails(tmp_path):
+def test_ripple_span_outside_its_window_fails(tmp_path, cells):
     log = spans_log(tmp_path / "run.log", {(RIPPLE, 1, "rise"): 250.0})
     with pytest.raises(chain.BenchError, match="kr_s1_rise runs .* outside the window"):
-        chain.stage_delays(chain.read_spans(log, [RIPPLE]), ripple_session().windows)
+        chain.stage_delays(chain.read_spans(log, [RIPPLE]), ripple_session(cells).windows)
 
 
 @pytest.mark.parametrize("name, value, says", [("su_s0_fall", "0", "not a delay"), ("su_s0_fall", "-1e-10", "not a delay"),
                                                ("su_s0_fall", "nan", "not a delay"), ("kt_rise", "x", "cannot read"),
                                                ("fc_s1_rise", "0", "not a delay"), ("kr_s0_fall", "x", "cannot read")])
-def test_span_that_is_no_delay_fails(tmp_path, capsys, name, value, says):
+def test_span_that_is_no_delay_fails(tmp_path, capsys, name, value, says, cells):
     log = spans_log(tmp_path / "run.log", {})
     lines = [line if not line.startswith(name) else f"{name} = {value} targ= 1e-9 trig= 2e-10"
              for line in log.read_text().splitlines()]
     log.write_text("\n".join(lines) + "\n")
-    assert_fails(capsys, says, run_log=log)
+    assert_fails(capsys, says, run_log=log, cells=cells)
 
 
-def test_missing_run_log_fails(tmp_path, capsys):
-    assert_fails(capsys, "is missing", run_log=tmp_path / "run.log")
+def test_missing_run_log_fails(tmp_path, capsys, cells):
+    assert_fails(capsys, "is missing", run_log=tmp_path / "run.log", cells=cells)
 
 
-def test_garbled_run_log_fails(capsys):
-    assert_fails(capsys, "da_s1_rise", run_log=CASES / "garbled_output.txt")
+def test_garbled_run_log_fails(capsys, cells):
+    assert_fails(capsys, "da_s1_rise", run_log=CASES / "garbled_output.txt", cells=cells)
 
 
 @pytest.mark.parametrize("name", ["pa_s1_fall", "fc_s0_rise", "kr_s1_fall"])
-def test_missing_span_fails(tmp_path, capsys, name):
+def test_missing_span_fails(tmp_path, capsys, name, cells):
     log = spans_log(tmp_path / "run.log", {})
     log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith(name)))
-    assert_fails(capsys, f"no value printed for {name}", run_log=log)
+    assert_fails(capsys, f"no value printed for {name}", run_log=log, cells=cells)
 
 
-def test_span_printed_twice_fails(tmp_path, capsys):
+def test_span_printed_twice_fails(tmp_path, capsys, cells):
     log = spans_log(tmp_path / "run.log", {})
     log.write_text(log.read_text() + "kt_fall = 2e-10 targ= 2.4e-09 trig= 2.2e-09\n")
-    assert_fails(capsys, "twice", run_log=log)
+    assert_fails(capsys, "twice", run_log=log, cells=cells)
 
 
 # OpenSTA
@@ -275,7 +299,8 @@ def test_sta_output_reads():
     point = paths["su_s0_rise"]["xsu4/X_N"]
     assert point.edge == "rise" and point.cap > 0 and point.slew > 0 and point.delay > 0
     assert list(paths["da_s1_fall"])[:3] == ["chain_in", "xda0/A", "xda0/X_N"]
-    assert list(paths["fc_s0_fall"])[-3:] == ["xfc10/CI_N", "xfc10/CO_N", "fc10n"]
+    assert list(paths["fc_s0_fall"])[-3:] == ["xfc10/CI", "xfc10/CO_N", "fc10n"]
+    assert list(paths["fc_s0_rise"])[2:4] == ["xfc0/X_N", "xfc1/CI_N"]
     ripple = chain.read_paths(RIPPLE_STA_OUTPUT.read_text())
     assert set(ripple) == {RIPPLE.measure(side, edge) for side in (0, 1) for edge in chain.EDGES}
     assert list(ripple["kr_s1_fall"])[-3:] == ["xkr_g096/A", "xkr_g096/Y", "kr_s7"]
@@ -296,8 +321,8 @@ def test_sta_without_a_path_fails():
         chain.read_paths(text[:cut] + "chain case su_s1_fall\nNo paths found.\n")
 
 
-def test_sta_path_off_the_chain_fails():
-    one = session()
+def test_sta_path_off_the_chain_fails(cells):
+    one = session(cells)
     one.paths = chain.read_paths(STA_OUTPUT.read_text())
     for pin in ("xda6/X", "xda6/X_N"):
         one.paths["da_s1_rise"].pop(pin, None)
@@ -314,8 +339,8 @@ def test_sta_path_off_the_chain_fails():
         one.delays()
 
 
-def test_sta_of_the_ripple():
-    one = ripple_session()
+def test_sta_of_the_ripple(cells):
+    one = ripple_session(cells)
     one.paths = chain.read_paths(RIPPLE_STA_OUTPUT.read_text())
     delays = one.delays()
     path = one.paths["kr_s1_fall"]
@@ -324,16 +349,16 @@ def test_sta_of_the_ripple():
 
 
 @pytest.mark.parametrize("pin", ["xkr_c0/X", "kr_s7"])
-def test_ripple_path_off_its_span_fails(pin):
-    one = ripple_session()
+def test_ripple_path_off_its_span_fails(pin, cells):
+    one = ripple_session(cells)
     one.paths = chain.read_paths(RIPPLE_STA_OUTPUT.read_text())
     one.paths["kr_s0_rise"].pop(pin)
     with pytest.raises(chain.BenchError, match="does not run from kr_c0 to kr_s7"):
         one.delays()
 
 
-def test_sta_script_matches_the_deck():
-    lines = session().text.splitlines()
+def test_sta_script_matches_the_deck(cells):
+    lines = session(cells).text.splitlines()
     assert "set_input_transition 0.0966 [get_ports chain_in]" in lines
     assert "set_load 0.01 [get_ports su8n]" in lines
     assert lines.count("set_case_analysis 0 [get_ports side]") == 2
@@ -342,19 +367,19 @@ def test_sta_script_matches_the_deck():
     assert report.startswith("report_checks -unconstrained -rise_from [get_ports chain_in] -to [get_ports {da8 da8n}]")
     report = lines[lines.index('puts "chain case fc_s0_fall"') + 1]
     assert report.startswith("report_checks -unconstrained -fall_from [get_ports chain_in] -to [get_ports {fc10 fc10n}]")
-    ripple = ripple_session().text.splitlines()
+    ripple = ripple_session(cells).text.splitlines()
     assert "set_load 0.01 [get_ports kr_c8]" in ripple
     assert ripple.count("set_case_analysis 1 [get_ports side]") == 2
     report = ripple[ripple.index('puts "chain case kr_s1_rise"') + 1]
     assert report.startswith("report_checks -unconstrained -rise_from [get_ports chain_in] -to [get_ports {kr_s7}]")
-    kit = kit_session().text.splitlines()
+    kit = kit_session(cells).text.splitlines()
     assert "set_case_analysis 1 [get_ports high]" in kit
     assert "report_checks -unconstrained -fall_from [get_ports kit_in] -to [get_ports {kt8}] " \
         "-format full -fields {slew cap input_pins} -digits 6" in kit
 
 
-def test_missing_sta_fails(tmp_path, capsys):
-    status, figures, errors = run(capsys, "--sta", "no_such_sta", work=tmp_path)
+def test_missing_sta_fails(tmp_path, capsys, cells):
+    status, figures, errors = run(capsys, "--sta", "no_such_sta", work=tmp_path, cells=cells)
     assert status != 0 and figures == {}
     assert errors.strip().splitlines()[-1] == "chain: OpenSTA (no_such_sta) is not on the PATH"
 
@@ -366,16 +391,16 @@ def fake_sta(folder, body):
     return str(program)
 
 
-def test_sta_that_stops_fails(tmp_path, capsys):
+def test_sta_that_stops_fails(tmp_path, capsys, cells):
     program = fake_sta(tmp_path, "echo 'Error: link failed' >&2; exit 3")
-    status, figures, errors = run(capsys, "--sta", program, work=tmp_path)
+    status, figures, errors = run(capsys, "--sta", program, work=tmp_path, cells=cells)
     assert status != 0 and figures == {}
     assert "OpenSTA ended with status 3" in errors and "link failed" in errors
 
 
-def test_sta_that_warns_fails(tmp_path, capsys):
+def test_sta_that_warns_fails(tmp_path, capsys, cells):
     program = fake_sta(tmp_path, "echo 'Warning: padl_xor2_1 not found' >&2")
-    status, figures, errors = run(capsys, "--sta", program, work=tmp_path)
+    status, figures, errors = run(capsys, "--sta", program, work=tmp_path, cells=cells)
     assert status != 0 and figures == {}
     assert "OpenSTA printed on stderr" in errors
 
@@ -388,49 +413,51 @@ def without_cell(text, cell, follower):
 
 @pytest.mark.parametrize("cell, follower, instance", [("padl_bufinv_4", "padl_fa_1", "xsb1b"), ("padl_bufinv_1", "padl_bufinv_4", "xsu0"),
                                                       ("padl_fa_1", "padl_xor2_1", "xfc1")])
-def test_liberty_without_a_cell_fails(tmp_path, capsys, cell, follower, instance):
+def test_liberty_without_a_cell_fails(tmp_path, capsys, cell, follower, instance, cells):
     liberty = tmp_path / "padl_typ_1p20V_25C.lib"
     liberty.write_text(without_cell(LIBERTY.read_text(), cell, follower))
-    assert_fails(capsys, f"has no cell {cell}, which {instance} is an instance of", liberty=liberty, work=tmp_path)
+    assert_fails(capsys, f"has no cell {cell}, which {instance} is an instance of", liberty=liberty, work=tmp_path, cells=cells)
 
 
-def test_missing_liberty_fails(tmp_path, capsys):
-    assert_fails(capsys, "is missing", liberty=tmp_path / "padl_typ_1p20V_25C.lib", work=tmp_path)
+def test_missing_liberty_fails(tmp_path, capsys, cells):
+    assert_fails(capsys, "is missing", liberty=tmp_path / "padl_typ_1p20V_25C.lib", work=tmp_path, cells=cells)
 
 
-def test_garbled_liberty_fails(tmp_path, capsys):
+def test_garbled_liberty_fails(tmp_path, capsys, cells):
     liberty = tmp_path / "padl_typ_1p20V_25C.lib"
     liberty.write_text(LIBERTY.read_text().replace('time_unit : "1ns";', 'time_unit : "1 furlong";'))
-    assert_fails(capsys, "time_unit", liberty=liberty, work=tmp_path)
+    assert_fails(capsys, "time_unit", liberty=liberty, work=tmp_path, cells=cells)
 
 
 def test_missing_cell_netlist_fails(tmp_path, capsys):
     assert_fails(capsys, "is missing", cells=tmp_path / "cells.spice", work=tmp_path)
 
 
-def test_cell_netlist_without_bufinv4_fails(tmp_path, capsys):
-    text = CELLS.read_text()
+def test_cell_netlist_without_bufinv4_fails(tmp_path, capsys, cells):
+    text = cells.read_text()
     start, end = text.index(".subckt padl_bufinv_4 "), text.index(".ends padl_bufinv_4")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(text[:start] + text[end + len(".ends padl_bufinv_4"):])
-    assert_fails(capsys, "xsb1b is an instance of padl_bufinv_4, which the cell netlist does not define", cells=cells, work=tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text[:start] + text[end + len(".ends padl_bufinv_4"):])
+    assert_fails(capsys, "xsb1b is an instance of padl_bufinv_4, which the cell netlist does not define", cells=netlist, work=tmp_path)
 
 
-def test_cell_netlist_without_the_full_adder_fails(tmp_path, capsys):
-    text = CELLS.read_text()
+def test_cell_netlist_without_the_full_adder_fails(tmp_path, capsys, cells):
+    text = cells.read_text()
     start, end = text.index(".subckt padl_fa_1 "), text.index(".ends padl_fa_1")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(text[:start] + text[end + len(".ends padl_fa_1"):])
-    assert_fails(capsys, "xfc1 is an instance of padl_fa_1, which the cell netlist does not define", cells=cells, work=tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text[:start] + text[end + len(".ends padl_fa_1"):])
+    assert_fails(capsys, "xfc1 is an instance of padl_fa_1, which the cell netlist does not define", cells=netlist, work=tmp_path)
 
 
-def test_cell_netlist_with_other_ports_fails(tmp_path, capsys):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(CELLS.read_text().replace(".subckt padl_bufinv_4 A X X_N VDD VSS", ".subckt padl_bufinv_4 A X VDD VSS"))
-    assert_fails(capsys, "xsb1b has 5 nodes, but padl_bufinv_4 has the ports A X VDD VSS", cells=cells, work=tmp_path)
+def test_cell_netlist_with_other_ports_fails(tmp_path, capsys, cells):
+    netlist = tmp_path / "cells.spice"
+    text = cells.read_text()
+    netlist.write_text(text.replace(".subckt padl_bufinv_4 A X X_N VDD VSS", ".subckt padl_bufinv_4 A X VDD VSS"))
+    assert netlist.read_text() != text
+    assert_fails(capsys, "xsb1b has 5 nodes, but padl_bufinv_4 has the ports A X VDD VSS", cells=netlist, work=tmp_path)
 
 
-# Liberty table, checked by hand at one stage
+# Liberty tables, checked by hand at one stage and one bit
 
 def test_hand_check_of_one_stage():
     # Stage 4 of chain 1, side level 0, rising input: OpenSTA's worst path runs through xsu4 from A_N to
@@ -452,11 +479,40 @@ def test_hand_check_of_one_stage():
     assert looked_up * 1e9 == pytest.approx(by_hand, rel=1e-9)
 
 
-def test_hand_check_live(tmp_path):
-    # The same comparison at every middle stage of a fresh OpenSTA run of the deck with the committed Liberty.
-    timing = session()
+def test_hand_check_of_one_carry_bit():
+    # Bit 4 of the carry ripple, side level 0, rising input: OpenSTA's worst path runs through xfc4 from CI
+    # to CO rising, at the slew at xfc4/CI and the load at xfc4/CO that the path reports.
+    path = chain.read_paths(STA_OUTPUT.read_text())["fc_s0_rise"]
+    slew, load, delay = path["xfc4/CI"].slew, path["xfc4/CO"].cap, path["xfc4/CO"].delay
+    assert (slew, load, delay) == (0.056178, 0.019650, 0.079534)
+
+    # Bilinear between the slews 0.0186 and 0.0966 ns and the loads 0.001 and 0.0463244 pF of cell_rise,
+    # whose corners are 0.0365541 0.102979 / 0.0680783 0.136827: tx = 0.037578 / 0.078 = 0.48177 and
+    # ty = 0.01865 / 0.0453244 = 0.41148, so the weights 0.30499, 0.21324, 0.28353 and 0.19824 give
+    # 0.011149 + 0.021959 + 0.019302 + 0.027124 = 0.079534 ns.
+    tx = (0.056178 - 0.0186) / (0.0966 - 0.0186)
+    ty = (0.019650 - 0.001) / (0.0463244 - 0.001)
+    by_hand = (1 - tx) * (1 - ty) * 0.0365541 + (1 - tx) * ty * 0.102979 + tx * (1 - ty) * 0.0680783 + tx * ty * 0.136827
+    assert by_hand == pytest.approx(delay, abs=1e-6)
+
+    looked_up = chain.table_delay(CARRY_LIBERTY, "padl_fa_1", "CO", "CI", "rise", slew * 1e-9, load * 1e-12)
+    assert looked_up * 1e9 == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_carry_arcs_have_no_side_states():
+    # The table checks read the arc without a when condition, which is the one OpenSTA takes from CI only
+    # while the committed Liberty gives the carry outputs no side-state arcs of the carry input.
+    cell = libread.read(LIBERTY).one("cell", "padl_fa_1")
+    for output in ("CO", "CO_N"):
+        arcs = [arc for arc in cell.one("pin", output).all("timing") if arc.attributes.get("related_pin") in ("CI", "CI_N")]
+        assert len(arcs) == 2 and not any("when" in arc.attributes for arc in arcs), output
+
+
+def test_hand_check_live(tmp_path, cells):
+    # The same comparison at every middle stage and bit of a fresh OpenSTA run of the deck with the committed Liberty.
+    timing = session(cells)
     timing.run("sta", tmp_path)
-    cells = {name: cell for name, cell, _ in timing.design.instances}
+    kinds = {name: cell for name, cell, _ in timing.design.instances}
     for name, path in timing.paths.items():
         one = next(one for one in PADL if name.startswith(f"{one.prefix}_"))
         for stage in range(one.first, one.last + 1):
@@ -464,7 +520,7 @@ def test_hand_check_live(tmp_path):
             assert len(pins) == 2, (name, pins)
             related, output = (pin.split("/")[1] for pin in pins)
             point = path[pins[1]]
-            table = chain.table_delay(LIBERTY, cells[f"x{one.prefix}{stage}"], output, related, point.edge,
+            table = chain.table_delay(LIBERTY, kinds[f"x{one.prefix}{stage}"], output, related, point.edge,
                                       path[pins[0]].slew * 1e-9, point.cap * 1e-12)
             assert table * 1e9 == pytest.approx(point.delay, abs=2e-6), (name, stage)
 
@@ -474,6 +530,18 @@ def test_table_without_the_arc_fails():
         chain.table_delay(CASE_LIBERTY, "padl_xor2_1", "X_N", "A", "rise", 30e-12, 4e-15)
     with pytest.raises(chain.BenchError, match="groups pin X"):
         chain.table_delay(CASE_LIBERTY, "padl_xor2_1", "X", "A_N", "rise", 30e-12, 4e-15)
+    with pytest.raises(chain.BenchError, match="0 timing arcs from CI_N "):
+        chain.table_delay(CARRY_LIBERTY, "padl_fa_1", "CO", "CI_N", "rise", 56e-12, 20e-15)
+
+
+def test_table_with_two_default_arcs_fails(tmp_path):
+    text = CARRY_LIBERTY.read_text()
+    start = text.index("      timing () {")
+    end = text.index("\n    }\n  }\n}")
+    liberty = tmp_path / "fa_typ.lib"
+    liberty.write_text(text[:end] + "\n" + text[start:end] + text[end:])
+    with pytest.raises(chain.BenchError, match="has 2 timing arcs from CI without a when condition"):
+        chain.table_delay(liberty, "padl_fa_1", "CO", "CI", "rise", 56e-12, 20e-15)
 
 
 # figures
@@ -497,10 +565,10 @@ def test_limits_are_the_spec_rows():
     assert not any(row["figure"].startswith("chain.kit_") for row in rows.values())
 
 
-def test_missing_limit_fails(tmp_path, capsys):
+def test_missing_limit_fails(tmp_path, capsys, cells):
     limits = tmp_path / "limits.sp"
     limits.write_text(".param data_ratio_max=1.10\n.param sta_ratio_max=1.10\n")
-    assert_fails(capsys, "sta_ratio_min", limits=limits)
+    assert_fails(capsys, "sta_ratio_min", limits=limits, cells=cells)
 
 
 def delays(values, one=PADL[0], ripple=None):
@@ -615,8 +683,8 @@ def test_slower_kit_edge_is_picked(slower):
 
 # as signoff runs it
 
-def test_case_run(tmp_path, capsys):
-    status, figures, errors = run(capsys, work=tmp_path)
+def test_case_run(tmp_path, capsys, cells):
+    status, figures, errors = run(capsys, work=tmp_path, cells=cells)
     assert status == 0, errors
     assert "timed select_bufinv1, select_bufinv4, data, parity, carry" in errors and "timed kit_ripple" in errors
     names = {f"{one.name}_{figure}" for one in PADL if one != CARRY for figure in ("ngspice_ps", "sta_ps", "ratio", "over_kit")}
@@ -628,9 +696,9 @@ def test_case_run(tmp_path, capsys):
     assert 60 < figures["carry_bit"] < 100 and 60 < figures["kit_ripple_bit"] < 100
 
 
-def test_signoff_environment(tmp_path):
+def test_signoff_environment(tmp_path, cells):
     shutil.copy(RUN_LOG, tmp_path / "run.log")
-    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="typ_1p20V_25C", SIGNOFF_NETLIST=str(CELLS))
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="typ_1p20V_25C", SIGNOFF_NETLIST=str(cells))
     script = ROOT / "benches" / "chain.py"
     done = subprocess.run([sys.executable, str(script), "--liberty", str(LIBERTY)], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
