@@ -313,7 +313,7 @@ def test_splitters_from_liberty():
 def test_data_pins_from_cell_files():
     found = paircheck.read_data_pins(paircheck.read_cells([PADL, BUFINV_4]))
     progress(f"data pins: {found}")
-    assert found == {"padl_bufinv_1": set(), "padl_bufinv_4": set(), "padl_xor2_1": {"B"}}
+    assert found == {"padl_bufinv_1": set(), "padl_bufinv_4": set(), "padl_fa_1": {"A", "B", "CI"}, "padl_xor2_1": {"B"}}
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -331,6 +331,12 @@ def test_garbled_data_pins_fail(tmp_path, old, new, says):
     """A cell with an input pair needs data_pins naming only its input pairs, once each."""
     text = (ROOT / "cells" / "xor2" / "cell.toml").read_text()
     (tmp_path / "xor2").mkdir()
+
+    # copy the other cells' files unchanged
+    for source in (ROOT / "cells").glob("*/cell.toml"):
+        if source.parent.name != "xor2":
+            (tmp_path / source.parent.name).mkdir()
+            (tmp_path / source.parent.name / "cell.toml").write_text(source.read_text())
     if old is not None:
         assert text.count(old) == 1
         (tmp_path / "xor2" / "cell.toml").write_text(text.replace(old, new))
