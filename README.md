@@ -41,7 +41,7 @@ A data pair on a real driver droops while the select pair switches, and the sele
 
 The figures come from `signoff run signoff/padl.toml --only spec`, which runs the bench on the extracted cells.
 
-Between PADL cells the same effect appears in chains. `benches/chain.sp` chains eight extracted cells, each on the previous stage's output pair, and takes the delay of a stage over stages 3 to 6, the slowest of both input edges and both side levels. `benches/chain.py` times the same netlist in OpenSTA, with only the corner's own Liberty read (the project's for the PADL chains, the kit's for the kit chain), and prints the ratio of ngspice to OpenSTA and the PADL stage over the kit stage. The spec rows hold each PADL ratio within 0.90 to 1.10 (`sta_ratio_min` and `sta_ratio_max` in `benches/limits.sp`) and each PADL stage at 0.70 times a kit stage or less. The list of chains is fixed:
+Between PADL cells the same effect appears in chains. `benches/chain.sp` chains eight extracted XORs, each on the previous stage's output pair, and takes the delay of a stage over stages 3 to 6, the slowest of both input edges and both side levels. `benches/chain.py` times the same netlist in OpenSTA, with only the corner's own Liberty read (the project's for the PADL chains, the kit's for the kit chain), and prints the ratio of ngspice to OpenSTA and the PADL stage over the kit stage. The spec rows hold each PADL ratio within 0.90 to 1.10 (`sta_ratio_min` and `sta_ratio_max` in `benches/limits.sp`) and each PADL XOR stage at 0.70 times a kit XOR stage or less. The list of chains is fixed:
 
 | Chain | Stage, ngspice (ps) | Stage, OpenSTA (ps) | Ratio | Over kit |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ Each cell gives the typical and then the slow figure, from `signoff run signoff/
 
 The carry path from CI to CO is one transmission gate and one inverter. Its widths were chosen for a ripple in which each CO pair drives the next CI pair, so the CI pins load their driver with 16.7 fF (CI) and 16.3 fF (CI_N), against 10.5 and 11.2 fF for B and B_N and 19.3 and 21.5 fF for A and A_N, whose rails also reach the generate branch. `signoff/padl.toml` gives the legal inputs as `(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)`. The outputs have a `max_capacitance` of 0.303 pF (S, S_N) and 0.606 pF (CO, CO_N). The figures are those of `lib/padl_typ_1p20V_25C.lib`.
 
-Where the rails of a side pin are in different states, the arcs from A, B and CI to S and from A and B to CO differ by more than the tolerance of the `arcs` check, so the Liberty gives them `when` arcs beside the default arc. The arcs from CI to CO and CO_N are default arcs only.
+The arcs from A, B and CI to S and from A and B to CO change with the state of the other inputs by more than the tolerance of the `arcs` check, so the Liberty gives each state a `when` arc beside the default arc. The arcs from CI to CO and CO_N are default arcs only.
 
 The layout (`cells/fa/layout.py`) draws each of the four DPL networks (propagate, sum and one per carry rail) as an island whose middle column changes rail between the nMOS and pMOS rows. Each rail is closed through a Metal2 crossover to a Metal1 wrap beside the island, so that the middle band stays free for three Metal2 lanes that carry prop, prop_n and the internal pass nodes from island to island. A fourth lane over the top channels takes A_N to the carry multiplexer of CO. The gate bars of the propagate and sum networks pass under and over the inverters, so every inverter is drawn in fingers of 0.37/0.56 um between raised row edges. The cell is 52 sites wide (94.35 um2).
 
