@@ -5,8 +5,8 @@ Reviews of the PADL design found the faults in the table below before the parts
 that they concern were built. R1 to R12 come from the first review, S1 to S12
 from the reviews and trials that followed it, C1 to C4 from the second
 review, which found its cases by reading the design, S13 and S14 from the
-first routed showcase, S15 to S20 from the third review, and S21 to S23 from
-the full adder's layout, characterisation and showcase. A fault is rated high when
+first routed showcase, S15 to S20 from the third review, and S21 to S24 from
+the full adder's layout, characterisation, showcase and carry chain. A fault is rated high when
 it gives a wrong result or silently breaks a check, medium when it hits a limit
 or overruns a budget, and low when it is only an inconvenience. Where the test
 or run that keeps a fault fixed is not built yet, its row gives the step of the
@@ -575,3 +575,19 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        operand register to the adder's splitter in the RTL.
      - ``make block`` in every CI run, with the pair check and the function
        check on the routed netlist.
+   * - S24
+     - On its own, ``padl_fa_1`` takes 52 to 65 ps from CI to CO against 112 to
+       139 ps for ``sg13g2_xor2_1``, ``sg13g2_xor2_1`` and ``sg13g2_mux2_1``
+       (``cells/fa/compare.sp``, typical, 10 fF loads). In a ripple, where
+       each CO pair drives the next CI pair (16.7 fF), a bit takes 78.1 ps
+       (typical) and 128.3 ps (slow), while the kit-only map of the same
+       8-bit ripple RTL takes 79.0 and 125.0 ps a bit from ``c0`` to
+       ``s[7]``, because ``abc`` restructures the carry. A ripple adder of
+       full adders then gains nothing over the kit's own build.
+     - high
+     - None in this cell. The ripple study (step 8) measures both builds of
+       the 32-bit adder, and its target stays pending while it misses. The
+       CCS adder (step 9) takes the carry through multiplexers instead.
+     - ``benches/chain.sp`` prints ``carry_over_kit_ripple`` (0.989 typical,
+       1.027 slow) in every ``signoff run``. The study's row is pending as
+       ``plan:study:adder32_ripple:path``.

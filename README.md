@@ -71,7 +71,7 @@ The carry path from CI to CO is one transmission gate and one inverter. Its widt
 
 The arcs from A, B and CI to S and from A and B to CO change with the state of the other inputs by more than the tolerance of the `arcs` check, so the Liberty gives each state a `when` arc beside the default arc. The arcs from CI to CO and CO_N are default arcs only.
 
-The layout (`cells/fa/layout.py`, with `layout/dpl.py`) draws each of the four DPL networks (propagate, sum and one per carry rail) as an island whose middle column changes rail between the nMOS and pMOS rows. Each rail is closed through a Metal2 crossover to a Metal1 wrap beside the island, so that the middle band stays free for three Metal2 lanes that carry prop, prop_n and the internal pass nodes from island to island. A fourth lane over the top channels takes A_N to the carry multiplexer of CO. The gate bars of the propagate and sum networks pass under and over the inverters, so every inverter is drawn in fingers of 0.37/0.56 um between raised row edges. The cell is 52 sites wide (94.35 um2).
+The layout (`cells/fa/layout.py`, with `layout/dpl.py`) draws each of the four DPL networks (propagate, sum and one per carry rail) as an island whose middle column changes rail between the nMOS and pMOS rows. Each rail is closed through a Metal2 crossover to a Metal1 wrap beside the island, so that the middle band stays free for three Metal2 lanes that carry prop, prop_n and the internal pass nodes from island to island. A fourth lane over the top channels takes A_N to the carry multiplexer of CO. The gate bars of the propagate and sum networks pass under and over the inverters, so every inverter is drawn in fingers of 0.37/0.56 um between raised row edges. The cell is 52 sites wide (94.35 um2), twice the 47.17 um2 of `sg13g2_xor2_1`, `sg13g2_xor2_1` and `sg13g2_mux2_1`, the nearest composition of kit cells. `cells/fa/compare.sp` compares the two on their `signoff extract` netlists in ngspice (its header says how to run it).
 
 ## Building
 
