@@ -552,8 +552,8 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        The cell is 52 sites (94.35 um2).
      - ``signoff run`` passes ``drc``, ``lvs``, ``lef``, ``abutment`` and
        ``routed`` on ``padl_fa_1``. In the showcase the detailed router
-       finished in two optimisation iterations with no violation
-       (``make block``, ``NUM_CORES=4``).
+       finished in two optimisation iterations with no violation (clean-clone
+       ``.ci/run`` of commit c4815c4, ``NUM_CORES=2``).
    * - S22
      - ``padl_fa_1`` has three input pairs with four side states each, and
        every state gets full tables, because its ``when`` arcs differ. It

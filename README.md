@@ -119,14 +119,14 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 | pair check | `flow/paircheck.py` on the final netlist, with `flow/fanout.toml` | an input pair is not driven by the X and X_N (or CO and CO_N) outputs of one PADL cell in that orientation, through equal chains of identical kit buffers, or a splitter drives more data pairs (`data_pins` in `cells/<function>/cell.toml`) than its data-pin fan-out limit, or a splitter has no limit |
 | function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b`, its parity or `a + b + ci`, or is `x`, over 455 vectors: fixed patterns, carries that ripple from every bit and out of the top with both carry-ins, and a fixed-seed random set |
 
-`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path and the worst path through a full adder at each corner with the cells on them, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The core is sized at a utilization of 35% and placed at a density of 0.50 (`flow/padl_showcase/config.mk`), because at 0.60 the detailed router left a Metal2 short at the A pins of one `padl_xor2_1`, whose own Metal2 boxes those pins in (`cell:padl_xor2_1:pin_access` in `signoff/pending`). A `make block` of the change that adds the adder (`NUM_CORES=4`) gave:
+`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path and the worst path through a full adder at each corner with the cells on them, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The core is sized at a utilization of 35% and placed at a density of 0.50 (`flow/padl_showcase/config.mk`), because at 0.60 the detailed router left a Metal2 short at the A pins of one `padl_xor2_1`, whose own Metal2 boxes those pins in (`cell:padl_xor2_1:pin_access` in `signoff/pending`). The clean-clone `.ci/run` of commit c4815c4 (`make block` with `NUM_CORES=2`) gave:
 
 | Corner | Critical path | Data arrival | Slack | Cell area | Slew violations |
 |---|---|---|---|---|---|
 | typical | `b_q[0]` through a kit buffer, a `padl_bufinv_4` and eight `padl_fa_1` to `sum[7]` | 1.421 ns | 0.187 ns | 4456.2 um2 | none |
 | slow | the same | 2.319 ns | -0.654 ns | 4456.2 um2 | none |
 
-The adder path enters bit 0 through its B pair and ripples through the carry pins. OpenSTA puts a bit at about 78 ps (typical) and 130 ps (slow), which the carry chain of the chain bench confirms in ngspice (see below). At the slow corner the path misses the 1.5 ns clock, which stays as it is so that the flow's repair works on the PADL paths. The largest arrival difference of a pair at the slow corner was 23.4 ps, at the B pair of a tree XOR. Detailed routing finished in two optimisation iterations with no violation, and the block took 2 min 46 s of wall time.
+The adder path enters bit 0 through its B pair and ripples through the carry pins. OpenSTA puts a bit at about 78 ps (typical) and 130 ps (slow), which the carry chain of the chain bench confirms in ngspice (see below). At the slow corner the path misses the 1.5 ns clock, which stays as it is so that the flow's repair works on the PADL paths. The largest arrival difference of a pair at the slow corner was 23.4 ps, at the B pair of a tree XOR. Detailed routing finished in two optimisation iterations and 145 s with no violation, and the block stage took 257 s.
 
 ## Characterisation
 
