@@ -140,7 +140,7 @@ The Liberty files `lib/padl_typ_1p20V_25C.lib` (`mos_tt`, 1.20 V, 25 C) and `lib
 | run count and CPU time | `make runs` |
 | comparison of the characteriser with the kit's Liberty | `make kitcheck` |
 
-Tables have the kit's seven input slews (0.0186 to 2.5074 ns) and seven loads from 0.001 pF to the output's own `max_capacitance`, spaced as the kit spaces 0.001 to 0.3 pF. Delays are taken at 50% and slews from 20% to 80%, with a straight input ramp. Both rails of an input pair switch in the same transient. Each ngspice run holds the seven loads of one slew as separate copies of the cell, runs on one thread in its own folder under `build/char/`, and the runs are spread over `JOBS` jobs (2 by default). Every side state of an input is first simulated at the shortest and the longest slew. Where two states differ in delay or transition by more than the tolerance of `signoff`'s `arcs` check (5% or 2 ps, whichever is larger) at either corner point of the grid, at either corner, each of them gets full tables and an arc of its own with a `when` condition that names the true pins of the other inputs, as in the kit's Liberty. Beside them, the default arc without `when` takes the slowest delay and the longest transition of the states at every point, so that a tool that reads only the default arc never sees an edge sharper than the cell gives. States that agree share the default arc, which is simulated in full only for the slowest state. `padl_bufinv_1` and `padl_bufinv_4` have no side state, and the two states of `padl_xor2_1` agree within about 1 ps, so their arcs are default arcs. `padl_fa_1` has `when` arcs from A and B to every output and from CI to S and S_N. A table deck settles within 9 ns after each edge, or 30 ns for each pF of its heaviest load where that is shorter, because an output at its own `max_capacitance` has a transition of at most 1.2 ns at the typical corner.
+Tables have the kit's seven input slews (0.0186 to 2.5074 ns) and seven loads from 0.001 pF to the output's own `max_capacitance`, spaced as the kit spaces 0.001 to 0.3 pF. Delays are taken at 50% and slews from 20% to 80%, with a straight input ramp. Both rails of an input pair switch in the same transient. Each ngspice run holds the seven loads of one slew as separate copies of the cell, runs on one thread in its own folder under `build/char/`, and the runs are spread over `JOBS` jobs (2 by default). Every side state of an input is first simulated at the shortest and the longest slew. Where two states differ in delay or transition by more than the tolerance of `signoff`'s `arcs` check (5% or 2 ps, whichever is larger) at either corner point of the grid, at either corner, each of them gets full tables and an arc of its own with a `when` condition that names the true pins of the other inputs, as in the kit's Liberty. Beside them, the default arc without `when` takes the slowest delay and the longest transition of the states at every point, so that a tool that reads only the default arc never sees an edge sharper than the cell gives. States that agree share the default arc, which is simulated in full only for the slowest state. `padl_bufinv_1` and `padl_bufinv_4` have no side state, and the two states of `padl_xor2_1` agree within about 1 ps, so their arcs are default arcs. `padl_fa_1` has `when` arcs from A and B to every output and from CI to S and S_N. After each edge, a table deck waits the input ramp, 0.5 ns and the shorter of 9 ns and 30 ns for each pF of its heaviest load, because an output at its own `max_capacitance` has a transition of at most 1.2 ns at the typical corner. A deck whose outputs have not settled by then fails.
 
 The `max_capacitance` of an output is the load at which its slower output transition, at the shortest input slew and the typical corner, reaches 1.2 ns, which is what `sg13g2_inv_1` gives at its own 0.3 pF. A splitter's outputs are limited further by the rail-skew limit. Input capacitance is the charge over swing of the pin's source in every legal state, and the largest value is written. Leakage is given for every legal input vector, and internal energy is the energy drawn from the supply on an edge, less leakage and the charge of the rising loads, shared among the outputs that switch.
 
