@@ -1,6 +1,6 @@
 # PADL cell library
 
-CELLS := padl_bufinv_1 padl_bufinv_4 padl_xor2_1 padl_fa_1
+CELLS := padl_bufinv_1 padl_bufinv_4 padl_xor2_1 padl_fa_1 padl_ccs_1
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 SPLITTERS := padl_bufinv_1 padl_bufinv_4
 KIT_CHECK := sg13g2_inv_1 sg13g2_xor2_1

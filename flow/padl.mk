@@ -1,6 +1,6 @@
 # PADL cells in an ORFS design on ihp-sg13g2
 
-PADL_CELLS ?= padl_bufinv_1 padl_bufinv_4 padl_xor2_1 padl_fa_1
+PADL_CELLS ?= padl_bufinv_1 padl_bufinv_4 padl_xor2_1 padl_fa_1 padl_ccs_1
 PADL_VIEWS ?= $(PADL_ROOT)/build
 
 export ADDITIONAL_LEFS += $(PADL_VIEWS)/lef/padl.lef

@@ -162,6 +162,149 @@ MACRO padl_bufinv_4
   END
 END padl_bufinv_4
 
+MACRO padl_ccs_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN padl_ccs_1 0 0 ;
+  SIZE 10.56 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN S
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.08 0.43 5.3 1.6 ;
+    END
+  END S
+  PIN S_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.08 2 5.3 3.17 ;
+    END
+  END S_N
+  PIN A0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.505 0.835 5.715 1.125 ;
+        RECT 5.53 1.125 5.69 3.1 ;
+        RECT 6.36 2.265 6.52 3.1 ;
+        RECT 8.4 2.265 8.56 3.34 ;
+        RECT 5.53 3.1 8.4 3.34 ;
+    END
+  END A0
+  PIN A0_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.665 0.835 4.875 1.125 ;
+        RECT 4.69 1.125 4.85 3.34 ;
+        RECT 1.82 2.265 1.98 3.1 ;
+        RECT 3.86 2.265 4.02 3.1 ;
+        RECT 1.82 3.1 4.69 3.34 ;
+    END
+  END A0_N
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.995 0.44 8.4 0.655 ;
+        RECT 8.4 0.44 8.56 1.195 ;
+        RECT 5.995 0.655 6.155 2.63 ;
+        RECT 6.36 0.655 6.52 1.195 ;
+        RECT 5.97 2.63 6.18 2.92 ;
+    END
+  END A1
+  PIN A1_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.82 0.44 4.225 0.655 ;
+        RECT 4.225 0.44 4.385 2.63 ;
+        RECT 1.82 0.655 1.98 1.195 ;
+        RECT 3.86 0.655 4.02 1.195 ;
+        RECT 4.2 2.63 4.41 2.92 ;
+    END
+  END A1_N
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.71 0.67 0.87 3.095 ;
+    END
+  END X
+  PIN X_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 9.51 0.67 9.67 3.095 ;
+    END
+  END X_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.2 2.155 0.36 3.56 ;
+        RECT 1.22 2.155 1.38 3.56 ;
+        RECT 9 2.155 9.16 3.56 ;
+        RECT 10.02 2.155 10.18 3.56 ;
+        RECT 0 3.56 10.56 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 10.56 0.22 ;
+        RECT 0.2 0.22 0.36 1.27 ;
+        RECT 1.22 0.22 1.38 1.27 ;
+        RECT 9 0.22 9.16 1.27 ;
+        RECT 10.02 0.22 10.18 1.27 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 2.76 0.835 3.08 1.125 ;
+      RECT 7.3 0.835 7.62 1.125 ;
+      RECT 2.33 0.935 2.49 1.62 ;
+      RECT 3.35 0.935 3.51 2.865 ;
+      RECT 6.87 0.935 7.03 1.62 ;
+      RECT 7.89 0.935 8.05 1.62 ;
+      RECT 2.84 1.125 3 1.195 ;
+      RECT 7.38 1.125 7.54 1.195 ;
+      RECT 1.09 1.57 1.25 1.62 ;
+      RECT 9.13 1.57 9.29 1.83 ;
+      RECT 1.09 1.62 3.35 1.78 ;
+      RECT 6.87 1.62 9.13 1.78 ;
+      RECT 1.09 1.78 1.25 1.83 ;
+      RECT 2.33 1.78 2.49 2.865 ;
+      RECT 6.87 1.78 7.03 2.865 ;
+      RECT 7.89 1.78 8.05 2.865 ;
+      RECT 2.84 2.265 3 2.63 ;
+      RECT 7.38 2.265 7.54 2.63 ;
+      RECT 2.76 2.63 3.08 2.92 ;
+      RECT 7.3 2.63 7.62 2.92 ;
+    LAYER Metal2 ;
+      RECT 2.775 0.88 4.915 1.08 ;
+      RECT 5.465 0.88 7.605 1.08 ;
+      RECT 2.775 2.675 4.45 2.875 ;
+      RECT 5.93 2.675 7.605 2.875 ;
+  END
+END padl_ccs_1
+
 MACRO padl_fa_1
   CLASS CORE ;
   ORIGIN 0 0 ;
