@@ -561,7 +561,7 @@ MACRO padl_xor2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN padl_xor2_1 0 0 ;
-  SIZE 4.8 BY 3.78 ;
+  SIZE 5.76 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -569,9 +569,7 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.405 1.82 2.565 2.08 ;
-        RECT 2.07 1.84 2.405 2.06 ;
-        RECT 2.565 1.84 2.57 2.06 ;
+        RECT 3.65 0.43 4.29 1.42 ;
     END
   END A
   PIN A_N
@@ -579,9 +577,7 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.075 1.32 2.235 1.58 ;
-        RECT 2.07 1.34 2.075 1.56 ;
-        RECT 2.235 1.34 2.57 1.56 ;
+        RECT 3.65 1.94 4.29 3.17 ;
     END
   END A_N
   PIN B
@@ -617,7 +613,7 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.25 0.67 4.47 3.095 ;
+        RECT 5.15 0.67 5.37 3.095 ;
     END
   END X_N
   PIN VDD
@@ -627,8 +623,8 @@ MACRO padl_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.71 2.155 0.87 3.56 ;
-        RECT 3.77 2.155 3.93 3.56 ;
-        RECT 0 3.56 4.8 4 ;
+        RECT 4.67 2.155 4.83 3.56 ;
+        RECT 0 3.56 5.76 4 ;
     END
   END VDD
   PIN VSS
@@ -637,9 +633,9 @@ MACRO padl_xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0 -0.22 5.76 0.22 ;
         RECT 0.71 0.22 0.87 1.27 ;
-        RECT 3.77 0.22 3.93 1.27 ;
+        RECT 4.67 0.22 4.83 1.27 ;
     END
   END VSS
   OBS
@@ -648,9 +644,9 @@ MACRO padl_xor2_1
       RECT 1.73 0.85 1.89 2.92 ;
       RECT 2.75 0.85 2.91 1.6 ;
       RECT 0.58 1.55 0.74 1.6 ;
-      RECT 3.9 1.55 4.06 1.81 ;
+      RECT 4.8 1.55 4.96 1.81 ;
       RECT 0.58 1.6 1.73 1.76 ;
-      RECT 2.75 1.6 3.9 1.76 ;
+      RECT 2.75 1.6 4.8 1.76 ;
       RECT 0.58 1.76 0.74 1.81 ;
       RECT 2.75 1.76 2.91 2.92 ;
       RECT 2.24 2.32 2.4 2.475 ;

@@ -6,11 +6,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from layout.cell import PIN, STRAP, CellDrawing, main  # noqa: E402
+from layout.cell import PIN, STRAP, main  # noqa: E402
+from layout.dpl import LaneCell  # noqa: E402
 from layout.devices import GATE_LENGTH  # noqa: E402
 from tech.rules import um  # noqa: E402
 
-SITES = 10
+SITES = 12
 
 # Device widths in um, as in padl_xor2_1.cdl
 WIDTHS = {
@@ -18,7 +19,7 @@ WIDTHS = {
 }
 
 # Left Activ edges of the X inverter, the pass network and the X_N inverter
-LEFT = {"x": 0.13, "pass": 1.15, "xn": 3.70}
+LEFT = {"x": 0.13, "pass": 1.15, "xn": 4.60}
 
 # Row edges: the inverters as in padl_bufinv_1; the pass network is pulled in from the
 # rails to make room for the B channel and the A poly bar below it, and the B_N channel
@@ -26,12 +27,17 @@ LEFT = {"x": 0.13, "pass": 1.15, "xn": 3.70}
 INVERTER_EDGES = (0.60, 3.185)
 PASS_EDGES = (0.73, 3.07)
 
-# Middle-band tracks: the pass nodes to the inverter gates, and the A_N and A pins. The
-# pins share their Metal2 tracks, so they lie 0.50 apart, as far as Cnt.e and Gat.d allow
-# from the Activ, and a router can stack a Via1 on each with M2.b between the landings.
+# Middle-band track of the pass nodes to the inverter gates
 TRACK = 1.68
-A_N_TRACK = 1.45
-A_TRACK = 1.95
+
+# The A and A_N pins share one column beside the pass network, clear of its Metal2 by M2.b and a
+# Metal2 half width, so that a router reaches A from below and A_N from above on Metal2 alone.
+# They are wide enough that a Via1 on a Metal2 track fits on them wherever the cell is placed
+# (track pitch 0.42 um), and end M1.b short of the pass_xn track that crosses the column.
+PIN_OFFSET = 0.42
+PIN_WIDTH = 0.64
+A_TOP = TRACK - STRAP - 0.18
+A_N_BOTTOM = TRACK + STRAP + 0.18
 
 # Channels above and below the pass network, M1.e from the rails and M1.b from the contacts
 B_CHANNEL = (0.44, 0.655)
@@ -39,16 +45,13 @@ B_N_CHANNEL = (3.10, 3.34)
 A_BAR = (0.22, 0.35)
 A_N_BAR = (3.43, 3.56)
 
-# Gate contacts stand off their gate, away from the neighbouring pass-node column
-STANDOFF = 0.09
-
 # Half width of a Via1 landing on Metal1, kept by the columns that lead to it
 LANDING = 0.105
 
 
 def build(drive):
     size = WIDTHS[drive]
-    cell = CellDrawing(f"padl_xor2_{drive}", SITES)
+    cell = LaneCell(f"padl_xor2_{drive}", SITES)
 
     # Pass columns B | A | pass_x | A_N | B_N | A | pass_xn | A_N | B on the nMOS side; the
     # pMOS side holds B_N, pass_x, B, pass_xn, B_N under the same gates
@@ -102,20 +105,20 @@ def build(drive):
     cell.wire(centre - reach, low - half, right + half, low + half, "Metal2")
     cell.wire(right - half, low - half, right + half, high + reach, "Metal2")
 
-    # A: poly bar under the nMOS joins gates 0 and 2; A_N: poly bar over the pMOS joins 1 and 3
+    # A: poly bar under the nMOS joins gates 0 and 2; A_N: poly bar over the pMOS joins 1 and 3. Both
+    # bars run on to the pin column beside the network.
+    column = right + PIN_OFFSET
     for first, bar, leg in ((0, A_BAR, (A_BAR[0], PASS_EDGES[0])), (1, A_N_BAR, (PASS_EDGES[1], A_N_BAR[1]))):
-        cell.wire(network.gate(first) - GATE_LENGTH / 2, bar[0], network.gate(first + 2) + GATE_LENGTH / 2, bar[1],
-                  "GatPoly")
+        cell.wire(network.gate(first) - GATE_LENGTH / 2, bar[0], column, bar[1], "GatPoly")
         for index in (first, first + 2):
             x = network.gate(index)
             cell.wire(x - GATE_LENGTH / 2, leg[0], x + GATE_LENGTH / 2, leg[1], "GatPoly")
 
-    # A and A_N pins between the pass-node columns, on staggered tracks
-    x0, x1 = network.column(1) + STRAP + um("M1.b"), network.column(3) - STRAP - um("M1.b")
-    cell.gate_contact(network.gate(1), A_N_TRACK, STANDOFF)
-    cell.pin("A_N", x0, A_N_TRACK - PIN, x1, A_N_TRACK + PIN)
-    cell.gate_contact(network.gate(2), A_TRACK, -STANDOFF)
-    cell.pin("A", x0, A_TRACK - PIN, x1, A_TRACK + PIN)
+    # A and A_N pins on contacts to the bars
+    y = cell.bar_contact(column, True)
+    cell.pin("A", column - PIN, y - 0.13, column - PIN + PIN_WIDTH, A_TOP)
+    y = cell.bar_contact(column, False)
+    cell.pin("A_N", column - PIN, A_N_BOTTOM, column - PIN + PIN_WIDTH, y + 0.13)
 
     return cell.finish()
 
