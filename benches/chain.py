@@ -35,7 +35,8 @@ class Chain:
     """A chain of the deck: its figure name, the prefix of its instances and nodes, and whether it is the kit's.
 
     Stage 0 is the splitter or buffer from the input, and the span runs over stages first to last. A chain is
-    timed in one OpenSTA session with the other chains of its session, and compared with the chain against.
+    timed in one OpenSTA session with the other chains of its session, and compared with the chain against,
+    if any. A chain whose side pins are all held at one level, sided False, is measured at no side level.
     """
 
     name: str
@@ -46,12 +47,12 @@ class Chain:
     outputs: tuple = OUTPUTS
     per_bit: bool = False
     session: str = "chain_padl"
-    against: str = "kit"
+    against: str | None = "kit"
+    sided: bool = True
 
     @property
     def sides(self):
-        # The kit chain's B pins are held low at either side level.
-        return (None,) if self.session == "chain_kit" else (0, 1)
+        return (0, 1) if self.sided else (None,)
 
     @property
     def entry(self):
@@ -130,7 +131,10 @@ CHAINS = (
     Chain("data", "da"),
     Chain("parity", "pa"),
     Chain("carry", "fc", first=3, last=8, outputs=("CO", "CO_N"), per_bit=True, against="kit_ripple"),
-    Chain("kit", "kt", kit=True, session="chain_kit"),
+    Chain("ccs_data", "cd", against="ccs_select"),
+    Chain("ccs_select", "cs", session="chain_select", against=None, sided=False),
+    Chain("ccs_select_fanout5", "cf", session="chain_select", against=None, sided=False),
+    Chain("kit", "kt", kit=True, session="chain_kit", sided=False),
     Ripple("kit_ripple", "kr", kit=True, per_bit=True, session="chain_ripple"),
 )
 
@@ -681,7 +685,7 @@ def ratio_limits(limits):
 
 
 def figures(simulated, timed, chains):
-    """Slowest stage or bit of each chain in ngspice and in OpenSTA, their ratio, and each PADL chain over its kit chain."""
+    """Slowest stage or bit of each chain in ngspice and in OpenSTA, their ratio, and each PADL chain over its chain against."""
     printed = {}
     slowest = {chain: max(value for key, value in simulated.items() if key[0] == chain) for chain in chains}
     named = {chain.name: chain for chain in chains}
@@ -690,7 +694,7 @@ def figures(simulated, timed, chains):
         printed[chain.figure("ngspice")] = slowest[chain] * 1e12
         printed[chain.figure("sta")] = table * 1e12
         printed[f"{chain.name}_ratio"] = slowest[chain] / table
-        if not chain.kit:
+        if not chain.kit and chain.against is not None:
             if chain.against not in named:
                 raise BenchError(f"chain {chain.name} is compared with {chain.against}, which was not measured")
             printed[f"{chain.name}_over_{chain.against}"] = slowest[chain] / slowest[named[chain.against]]

@@ -4,15 +4,18 @@ PADL chain bench
 .param slew=96.6p ramp={slew/0.6} load=10f wire=3f
 
 * Input edges of the PADL chains and the kit ripple, rise and fall at side level 0, then at side
-* level 1, and of the kit chain. At the slow corner each edge has passed the last stage of every
-* chain before the next edge starts.
+* level 1, of the kit chain, and of the carry-select chains with the carry on the select pair, which
+* have no side level. At the slow corner each edge has passed the last stage of every chain before
+* the next edge starts.
 .param rise0=100p fall0=2.0n flip=3.9n rise1=5.8n fall1=7.7n kit_rise=100p kit_fall=1.9n
+.param select_rise=100p select_fall=4.8n
 
-* supply, input edges, side level and kit B holder input
+* supply, input edges, side level and the high level of held inputs
 VDD vdd 0 {vdd}
 VIN chain_in 0 PWL(0 0 {rise0} 0 {rise0+ramp} {vdd} {fall0} {vdd} {fall0+ramp} 0
 + {rise1} 0 {rise1+ramp} {vdd} {fall1} {vdd} {fall1+ramp} 0)
 VKIT kit_in 0 PWL(0 0 {kit_rise} 0 {kit_rise+ramp} {vdd} {kit_fall} {vdd} {kit_fall+ramp} 0)
+VSELECT select_in 0 PWL(0 0 {select_rise} 0 {select_rise+ramp} {vdd} {select_fall} {vdd} {select_fall+ramp} 0)
 VSIDE side 0 PWL(0 0 {flip} 0 {flip+ramp} {vdd})
 VHIGH high 0 {vdd}
 
@@ -160,6 +163,227 @@ CFC10N fc10n 0 {load}
 CFC10S fc10s 0 {load}
 CFC10SN fc10sn 0 {load}
 
+* chain 7: padl_ccs_1 with the carry on its A1 pairs (C_j = P_j ? C_{j-1} : G_j) from a padl_bufinv_4.
+* Each S pair (P_j) is held high by its own padl_bufinv_1, so every stage propagates, and each A0 pair
+* (G_j) is on its own padl_bufinv_4 at the side level. Each carry rail carries 3 fF of wire, and the
+* last X pair carries the end load.
+XCD0 chain_in cd0 cd0n vdd 0 padl_bufinv_4
+XCD1 cd1p cd1pn cd1g cd1gn cd0 cd0n cd1 cd1n vdd 0 padl_ccs_1
+XCD1P high cd1p cd1pn vdd 0 padl_bufinv_1
+XCD1G side cd1g cd1gn vdd 0 padl_bufinv_4
+CCD1 cd1 0 {wire}
+CCD1N cd1n 0 {wire}
+XCD2 cd2p cd2pn cd2g cd2gn cd1 cd1n cd2 cd2n vdd 0 padl_ccs_1
+XCD2P high cd2p cd2pn vdd 0 padl_bufinv_1
+XCD2G side cd2g cd2gn vdd 0 padl_bufinv_4
+CCD2 cd2 0 {wire}
+CCD2N cd2n 0 {wire}
+XCD3 cd3p cd3pn cd3g cd3gn cd2 cd2n cd3 cd3n vdd 0 padl_ccs_1
+XCD3P high cd3p cd3pn vdd 0 padl_bufinv_1
+XCD3G side cd3g cd3gn vdd 0 padl_bufinv_4
+CCD3 cd3 0 {wire}
+CCD3N cd3n 0 {wire}
+XCD4 cd4p cd4pn cd4g cd4gn cd3 cd3n cd4 cd4n vdd 0 padl_ccs_1
+XCD4P high cd4p cd4pn vdd 0 padl_bufinv_1
+XCD4G side cd4g cd4gn vdd 0 padl_bufinv_4
+CCD4 cd4 0 {wire}
+CCD4N cd4n 0 {wire}
+XCD5 cd5p cd5pn cd5g cd5gn cd4 cd4n cd5 cd5n vdd 0 padl_ccs_1
+XCD5P high cd5p cd5pn vdd 0 padl_bufinv_1
+XCD5G side cd5g cd5gn vdd 0 padl_bufinv_4
+CCD5 cd5 0 {wire}
+CCD5N cd5n 0 {wire}
+XCD6 cd6p cd6pn cd6g cd6gn cd5 cd5n cd6 cd6n vdd 0 padl_ccs_1
+XCD6P high cd6p cd6pn vdd 0 padl_bufinv_1
+XCD6G side cd6g cd6gn vdd 0 padl_bufinv_4
+CCD6 cd6 0 {wire}
+CCD6N cd6n 0 {wire}
+XCD7 cd7p cd7pn cd7g cd7gn cd6 cd6n cd7 cd7n vdd 0 padl_ccs_1
+XCD7P high cd7p cd7pn vdd 0 padl_bufinv_1
+XCD7G side cd7g cd7gn vdd 0 padl_bufinv_4
+CCD7 cd7 0 {wire}
+CCD7N cd7n 0 {wire}
+XCD8 cd8p cd8pn cd8g cd8gn cd7 cd7n cd8 cd8n vdd 0 padl_ccs_1
+XCD8P high cd8p cd8pn vdd 0 padl_bufinv_1
+XCD8G side cd8g cd8gn vdd 0 padl_bufinv_4
+CCD8 cd8 0 {load}
+CCD8N cd8n 0 {load}
+
+* chain 8: padl_ccs_1 with the carry on its S pairs, the paper's form, from a padl_bufinv_1. Each A0
+* pair (X_j Y_j) is held low and each A1 pair (X_j + Y_j) high, each on its own padl_bufinv_4, so
+* every stage propagates. Each carry rail carries 3 fF of wire, and the last X pair the end load.
+XCS0 select_in cs0 cs0n vdd 0 padl_bufinv_1
+XCS1 cs0 cs0n cs1g cs1gn cs1t cs1tn cs1 cs1n vdd 0 padl_ccs_1
+XCS1G high cs1gn cs1g vdd 0 padl_bufinv_4
+XCS1T high cs1t cs1tn vdd 0 padl_bufinv_4
+CCS1 cs1 0 {wire}
+CCS1N cs1n 0 {wire}
+XCS2 cs1 cs1n cs2g cs2gn cs2t cs2tn cs2 cs2n vdd 0 padl_ccs_1
+XCS2G high cs2gn cs2g vdd 0 padl_bufinv_4
+XCS2T high cs2t cs2tn vdd 0 padl_bufinv_4
+CCS2 cs2 0 {wire}
+CCS2N cs2n 0 {wire}
+XCS3 cs2 cs2n cs3g cs3gn cs3t cs3tn cs3 cs3n vdd 0 padl_ccs_1
+XCS3G high cs3gn cs3g vdd 0 padl_bufinv_4
+XCS3T high cs3t cs3tn vdd 0 padl_bufinv_4
+CCS3 cs3 0 {wire}
+CCS3N cs3n 0 {wire}
+XCS4 cs3 cs3n cs4g cs4gn cs4t cs4tn cs4 cs4n vdd 0 padl_ccs_1
+XCS4G high cs4gn cs4g vdd 0 padl_bufinv_4
+XCS4T high cs4t cs4tn vdd 0 padl_bufinv_4
+CCS4 cs4 0 {wire}
+CCS4N cs4n 0 {wire}
+XCS5 cs4 cs4n cs5g cs5gn cs5t cs5tn cs5 cs5n vdd 0 padl_ccs_1
+XCS5G high cs5gn cs5g vdd 0 padl_bufinv_4
+XCS5T high cs5t cs5tn vdd 0 padl_bufinv_4
+CCS5 cs5 0 {wire}
+CCS5N cs5n 0 {wire}
+XCS6 cs5 cs5n cs6g cs6gn cs6t cs6tn cs6 cs6n vdd 0 padl_ccs_1
+XCS6G high cs6gn cs6g vdd 0 padl_bufinv_4
+XCS6T high cs6t cs6tn vdd 0 padl_bufinv_4
+CCS6 cs6 0 {wire}
+CCS6N cs6n 0 {wire}
+XCS7 cs6 cs6n cs7g cs7gn cs7t cs7tn cs7 cs7n vdd 0 padl_ccs_1
+XCS7G high cs7gn cs7g vdd 0 padl_bufinv_4
+XCS7T high cs7t cs7tn vdd 0 padl_bufinv_4
+CCS7 cs7 0 {wire}
+CCS7N cs7n 0 {wire}
+XCS8 cs7 cs7n cs8g cs8gn cs8t cs8tn cs8 cs8n vdd 0 padl_ccs_1
+XCS8G high cs8gn cs8g vdd 0 padl_bufinv_4
+XCS8T high cs8t cs8tn vdd 0 padl_bufinv_4
+CCS8 cs8 0 {load}
+CCS8N cs8n 0 {load}
+
+* chain 9: chain 8 at a fan-out of five, as in a group select. The X pair of each stage but the last
+* also drives the S pairs of four more padl_ccs_1, held like the chain's stages with each data pair
+* on its own padl_bufinv_4, and their X pairs are open. This chain holds 109 of the deck's cells and
+* takes about half of its CPU time.
+XCF0 select_in cf0 cf0n vdd 0 padl_bufinv_1
+XCF1 cf0 cf0n cf1g cf1gn cf1t cf1tn cf1 cf1n vdd 0 padl_ccs_1
+XCF1G high cf1gn cf1g vdd 0 padl_bufinv_4
+XCF1T high cf1t cf1tn vdd 0 padl_bufinv_4
+XCF1L1 cf1 cf1n cf1l1g cf1l1gn cf1l1t cf1l1tn cf1l1 cf1l1n vdd 0 padl_ccs_1
+XCF1L1G high cf1l1gn cf1l1g vdd 0 padl_bufinv_4
+XCF1L1T high cf1l1t cf1l1tn vdd 0 padl_bufinv_4
+XCF1L2 cf1 cf1n cf1l2g cf1l2gn cf1l2t cf1l2tn cf1l2 cf1l2n vdd 0 padl_ccs_1
+XCF1L2G high cf1l2gn cf1l2g vdd 0 padl_bufinv_4
+XCF1L2T high cf1l2t cf1l2tn vdd 0 padl_bufinv_4
+XCF1L3 cf1 cf1n cf1l3g cf1l3gn cf1l3t cf1l3tn cf1l3 cf1l3n vdd 0 padl_ccs_1
+XCF1L3G high cf1l3gn cf1l3g vdd 0 padl_bufinv_4
+XCF1L3T high cf1l3t cf1l3tn vdd 0 padl_bufinv_4
+XCF1L4 cf1 cf1n cf1l4g cf1l4gn cf1l4t cf1l4tn cf1l4 cf1l4n vdd 0 padl_ccs_1
+XCF1L4G high cf1l4gn cf1l4g vdd 0 padl_bufinv_4
+XCF1L4T high cf1l4t cf1l4tn vdd 0 padl_bufinv_4
+CCF1 cf1 0 {wire}
+CCF1N cf1n 0 {wire}
+XCF2 cf1 cf1n cf2g cf2gn cf2t cf2tn cf2 cf2n vdd 0 padl_ccs_1
+XCF2G high cf2gn cf2g vdd 0 padl_bufinv_4
+XCF2T high cf2t cf2tn vdd 0 padl_bufinv_4
+XCF2L1 cf2 cf2n cf2l1g cf2l1gn cf2l1t cf2l1tn cf2l1 cf2l1n vdd 0 padl_ccs_1
+XCF2L1G high cf2l1gn cf2l1g vdd 0 padl_bufinv_4
+XCF2L1T high cf2l1t cf2l1tn vdd 0 padl_bufinv_4
+XCF2L2 cf2 cf2n cf2l2g cf2l2gn cf2l2t cf2l2tn cf2l2 cf2l2n vdd 0 padl_ccs_1
+XCF2L2G high cf2l2gn cf2l2g vdd 0 padl_bufinv_4
+XCF2L2T high cf2l2t cf2l2tn vdd 0 padl_bufinv_4
+XCF2L3 cf2 cf2n cf2l3g cf2l3gn cf2l3t cf2l3tn cf2l3 cf2l3n vdd 0 padl_ccs_1
+XCF2L3G high cf2l3gn cf2l3g vdd 0 padl_bufinv_4
+XCF2L3T high cf2l3t cf2l3tn vdd 0 padl_bufinv_4
+XCF2L4 cf2 cf2n cf2l4g cf2l4gn cf2l4t cf2l4tn cf2l4 cf2l4n vdd 0 padl_ccs_1
+XCF2L4G high cf2l4gn cf2l4g vdd 0 padl_bufinv_4
+XCF2L4T high cf2l4t cf2l4tn vdd 0 padl_bufinv_4
+CCF2 cf2 0 {wire}
+CCF2N cf2n 0 {wire}
+XCF3 cf2 cf2n cf3g cf3gn cf3t cf3tn cf3 cf3n vdd 0 padl_ccs_1
+XCF3G high cf3gn cf3g vdd 0 padl_bufinv_4
+XCF3T high cf3t cf3tn vdd 0 padl_bufinv_4
+XCF3L1 cf3 cf3n cf3l1g cf3l1gn cf3l1t cf3l1tn cf3l1 cf3l1n vdd 0 padl_ccs_1
+XCF3L1G high cf3l1gn cf3l1g vdd 0 padl_bufinv_4
+XCF3L1T high cf3l1t cf3l1tn vdd 0 padl_bufinv_4
+XCF3L2 cf3 cf3n cf3l2g cf3l2gn cf3l2t cf3l2tn cf3l2 cf3l2n vdd 0 padl_ccs_1
+XCF3L2G high cf3l2gn cf3l2g vdd 0 padl_bufinv_4
+XCF3L2T high cf3l2t cf3l2tn vdd 0 padl_bufinv_4
+XCF3L3 cf3 cf3n cf3l3g cf3l3gn cf3l3t cf3l3tn cf3l3 cf3l3n vdd 0 padl_ccs_1
+XCF3L3G high cf3l3gn cf3l3g vdd 0 padl_bufinv_4
+XCF3L3T high cf3l3t cf3l3tn vdd 0 padl_bufinv_4
+XCF3L4 cf3 cf3n cf3l4g cf3l4gn cf3l4t cf3l4tn cf3l4 cf3l4n vdd 0 padl_ccs_1
+XCF3L4G high cf3l4gn cf3l4g vdd 0 padl_bufinv_4
+XCF3L4T high cf3l4t cf3l4tn vdd 0 padl_bufinv_4
+CCF3 cf3 0 {wire}
+CCF3N cf3n 0 {wire}
+XCF4 cf3 cf3n cf4g cf4gn cf4t cf4tn cf4 cf4n vdd 0 padl_ccs_1
+XCF4G high cf4gn cf4g vdd 0 padl_bufinv_4
+XCF4T high cf4t cf4tn vdd 0 padl_bufinv_4
+XCF4L1 cf4 cf4n cf4l1g cf4l1gn cf4l1t cf4l1tn cf4l1 cf4l1n vdd 0 padl_ccs_1
+XCF4L1G high cf4l1gn cf4l1g vdd 0 padl_bufinv_4
+XCF4L1T high cf4l1t cf4l1tn vdd 0 padl_bufinv_4
+XCF4L2 cf4 cf4n cf4l2g cf4l2gn cf4l2t cf4l2tn cf4l2 cf4l2n vdd 0 padl_ccs_1
+XCF4L2G high cf4l2gn cf4l2g vdd 0 padl_bufinv_4
+XCF4L2T high cf4l2t cf4l2tn vdd 0 padl_bufinv_4
+XCF4L3 cf4 cf4n cf4l3g cf4l3gn cf4l3t cf4l3tn cf4l3 cf4l3n vdd 0 padl_ccs_1
+XCF4L3G high cf4l3gn cf4l3g vdd 0 padl_bufinv_4
+XCF4L3T high cf4l3t cf4l3tn vdd 0 padl_bufinv_4
+XCF4L4 cf4 cf4n cf4l4g cf4l4gn cf4l4t cf4l4tn cf4l4 cf4l4n vdd 0 padl_ccs_1
+XCF4L4G high cf4l4gn cf4l4g vdd 0 padl_bufinv_4
+XCF4L4T high cf4l4t cf4l4tn vdd 0 padl_bufinv_4
+CCF4 cf4 0 {wire}
+CCF4N cf4n 0 {wire}
+XCF5 cf4 cf4n cf5g cf5gn cf5t cf5tn cf5 cf5n vdd 0 padl_ccs_1
+XCF5G high cf5gn cf5g vdd 0 padl_bufinv_4
+XCF5T high cf5t cf5tn vdd 0 padl_bufinv_4
+XCF5L1 cf5 cf5n cf5l1g cf5l1gn cf5l1t cf5l1tn cf5l1 cf5l1n vdd 0 padl_ccs_1
+XCF5L1G high cf5l1gn cf5l1g vdd 0 padl_bufinv_4
+XCF5L1T high cf5l1t cf5l1tn vdd 0 padl_bufinv_4
+XCF5L2 cf5 cf5n cf5l2g cf5l2gn cf5l2t cf5l2tn cf5l2 cf5l2n vdd 0 padl_ccs_1
+XCF5L2G high cf5l2gn cf5l2g vdd 0 padl_bufinv_4
+XCF5L2T high cf5l2t cf5l2tn vdd 0 padl_bufinv_4
+XCF5L3 cf5 cf5n cf5l3g cf5l3gn cf5l3t cf5l3tn cf5l3 cf5l3n vdd 0 padl_ccs_1
+XCF5L3G high cf5l3gn cf5l3g vdd 0 padl_bufinv_4
+XCF5L3T high cf5l3t cf5l3tn vdd 0 padl_bufinv_4
+XCF5L4 cf5 cf5n cf5l4g cf5l4gn cf5l4t cf5l4tn cf5l4 cf5l4n vdd 0 padl_ccs_1
+XCF5L4G high cf5l4gn cf5l4g vdd 0 padl_bufinv_4
+XCF5L4T high cf5l4t cf5l4tn vdd 0 padl_bufinv_4
+CCF5 cf5 0 {wire}
+CCF5N cf5n 0 {wire}
+XCF6 cf5 cf5n cf6g cf6gn cf6t cf6tn cf6 cf6n vdd 0 padl_ccs_1
+XCF6G high cf6gn cf6g vdd 0 padl_bufinv_4
+XCF6T high cf6t cf6tn vdd 0 padl_bufinv_4
+XCF6L1 cf6 cf6n cf6l1g cf6l1gn cf6l1t cf6l1tn cf6l1 cf6l1n vdd 0 padl_ccs_1
+XCF6L1G high cf6l1gn cf6l1g vdd 0 padl_bufinv_4
+XCF6L1T high cf6l1t cf6l1tn vdd 0 padl_bufinv_4
+XCF6L2 cf6 cf6n cf6l2g cf6l2gn cf6l2t cf6l2tn cf6l2 cf6l2n vdd 0 padl_ccs_1
+XCF6L2G high cf6l2gn cf6l2g vdd 0 padl_bufinv_4
+XCF6L2T high cf6l2t cf6l2tn vdd 0 padl_bufinv_4
+XCF6L3 cf6 cf6n cf6l3g cf6l3gn cf6l3t cf6l3tn cf6l3 cf6l3n vdd 0 padl_ccs_1
+XCF6L3G high cf6l3gn cf6l3g vdd 0 padl_bufinv_4
+XCF6L3T high cf6l3t cf6l3tn vdd 0 padl_bufinv_4
+XCF6L4 cf6 cf6n cf6l4g cf6l4gn cf6l4t cf6l4tn cf6l4 cf6l4n vdd 0 padl_ccs_1
+XCF6L4G high cf6l4gn cf6l4g vdd 0 padl_bufinv_4
+XCF6L4T high cf6l4t cf6l4tn vdd 0 padl_bufinv_4
+CCF6 cf6 0 {wire}
+CCF6N cf6n 0 {wire}
+XCF7 cf6 cf6n cf7g cf7gn cf7t cf7tn cf7 cf7n vdd 0 padl_ccs_1
+XCF7G high cf7gn cf7g vdd 0 padl_bufinv_4
+XCF7T high cf7t cf7tn vdd 0 padl_bufinv_4
+XCF7L1 cf7 cf7n cf7l1g cf7l1gn cf7l1t cf7l1tn cf7l1 cf7l1n vdd 0 padl_ccs_1
+XCF7L1G high cf7l1gn cf7l1g vdd 0 padl_bufinv_4
+XCF7L1T high cf7l1t cf7l1tn vdd 0 padl_bufinv_4
+XCF7L2 cf7 cf7n cf7l2g cf7l2gn cf7l2t cf7l2tn cf7l2 cf7l2n vdd 0 padl_ccs_1
+XCF7L2G high cf7l2gn cf7l2g vdd 0 padl_bufinv_4
+XCF7L2T high cf7l2t cf7l2tn vdd 0 padl_bufinv_4
+XCF7L3 cf7 cf7n cf7l3g cf7l3gn cf7l3t cf7l3tn cf7l3 cf7l3n vdd 0 padl_ccs_1
+XCF7L3G high cf7l3gn cf7l3g vdd 0 padl_bufinv_4
+XCF7L3T high cf7l3t cf7l3tn vdd 0 padl_bufinv_4
+XCF7L4 cf7 cf7n cf7l4g cf7l4gn cf7l4t cf7l4tn cf7l4 cf7l4n vdd 0 padl_ccs_1
+XCF7L4G high cf7l4gn cf7l4g vdd 0 padl_bufinv_4
+XCF7L4T high cf7l4t cf7l4tn vdd 0 padl_bufinv_4
+CCF7 cf7 0 {wire}
+CCF7N cf7n 0 {wire}
+XCF8 cf7 cf7n cf8g cf8gn cf8t cf8tn cf8 cf8n vdd 0 padl_ccs_1
+XCF8G high cf8gn cf8g vdd 0 padl_bufinv_4
+XCF8T high cf8t cf8tn vdd 0 padl_bufinv_4
+CCF8 cf8 0 {load}
+CCF8N cf8n 0 {load}
+
 * begin of the kit ripple, written by benches/ripple.py
 * The eight-bit ripple RTL (benches/ripple8.v) mapped onto kit cells by benches/ripple8.tcl, each
 * gate with the number that Yosys gave it. Every a is on its own sg13g2_buf_1 and every b on its own
@@ -269,11 +493,17 @@ tran 1p 9.6n 0 10p
 let half = v(vdd)[0]/2
 
 * span stages 3 to 6, from the output of stage 2 to that of stage 6, after each input edge
-foreach chain su sb da pa
+foreach chain su sb da pa cd
   meas tran {$chain}_s0_rise trig v({$chain}2) val=$&half td=100p rise=1 targ v({$chain}6) val=$&half td=100p rise=1
   meas tran {$chain}_s0_fall trig v({$chain}2) val=$&half td=2.0n fall=1 targ v({$chain}6) val=$&half td=2.0n fall=1
   meas tran {$chain}_s1_rise trig v({$chain}2) val=$&half td=5.8n rise=1 targ v({$chain}6) val=$&half td=5.8n rise=1
   meas tran {$chain}_s1_fall trig v({$chain}2) val=$&half td=7.7n fall=1 targ v({$chain}6) val=$&half td=7.7n fall=1
+end
+
+* span stages 3 to 6 of the chains with the carry on the select pair, after each input edge
+foreach chain cs cf
+  meas tran {$chain}_rise trig v({$chain}2) val=$&half td=100p rise=1 targ v({$chain}6) val=$&half td=100p rise=1
+  meas tran {$chain}_fall trig v({$chain}2) val=$&half td=4.8n fall=1 targ v({$chain}6) val=$&half td=4.8n fall=1
 end
 
 * span bits 3 to 8 of the carry ripple, from the carry out of bit 2 to that of bit 8

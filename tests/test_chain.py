@@ -23,19 +23,30 @@ KIT_NETLIST = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 RUN_LOG = CASES / "run_output.txt"
 STA_OUTPUT = CASES / "sta_output.txt"
 RIPPLE_STA_OUTPUT = CASES / "ripple_sta_output.txt"
+SELECT_STA_OUTPUT = CASES / "select_sta_output.txt"
 RIPPLE_NETLIST = CASES / "ripple8_kit.v"
 CASE_LIBERTY = CASES / "xor2_typ.lib"
 CARRY_LIBERTY = CASES / "fa_typ.lib"
-LIBERTY = ROOT / "lib" / "padl_typ_1p20V_25C.lib"
+CCS_LIBERTY = CASES / "ccs_typ.lib"
+LIBERTY = ROOT / "build" / "lib" / "padl_typ_1p20V_25C.lib"
 
 SPEC = importlib.util.spec_from_file_location("chain", ROOT / "benches" / "chain.py")
 chain = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(chain)
 
 PADL = [one for one in chain.CHAINS if one.session == "chain_padl"]
+SELECT = [one for one in chain.CHAINS if one.session == "chain_select"]
 KIT = next(one for one in chain.CHAINS if one.session == "chain_kit")
 CARRY = next(one for one in chain.CHAINS if one.name == "carry")
 RIPPLE = next(one for one in chain.CHAINS if one.session == "chain_ripple")
+CCS_DATA = next(one for one in chain.CHAINS if one.name == "ccs_data")
+CCS_SELECT = next(one for one in chain.CHAINS if one.name == "ccs_select")
+CCS_FANOUT = next(one for one in chain.CHAINS if one.name == "ccs_select_fanout5")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def built_liberty():
+    assert LIBERTY.is_file(), f"{LIBERTY} is missing: run make library first"
 
 
 @pytest.fixture(scope="module")
@@ -59,12 +70,13 @@ def spans_log(path, stages, chains=chain.CHAINS):
     """A run log whose spans are stages or bits of the given delay in ps, each inside its window of the deck."""
     starts = {(0, "rise"): 0.1e-9, (0, "fall"): 2.0e-9, (1, "rise"): 5.8e-9, (1, "fall"): 7.7e-9,
               (None, "rise"): 0.1e-9, (None, "fall"): 1.9e-9}
+    select_starts = {"rise": 0.1e-9, "fall": 4.8e-9}
     lines = ["", "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", ""]
     for one in chains:
         for side in one.sides:
             for edge in chain.EDGES:
                 span = one.count * stages.get((one, side, edge), stages.get(one, 70.0)) * 1e-12
-                trig = starts[side, edge] + 0.3e-9
+                trig = (select_starts[edge] if one.session == "chain_select" else starts[side, edge]) + 0.3e-9
                 lines.append(f"{one.measure(side, edge):<20}=  {span:.6e} targ=  {trig + span:.6e} trig=  {trig:.6e}")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -86,6 +98,10 @@ def kit_session(cells):
 
 def ripple_session(cells):
     return session(cells, [RIPPLE], kit_liberty_path(), "chain_ripple")
+
+
+def select_session(cells, liberty=LIBERTY):
+    return session(cells, SELECT, liberty, "chain_select")
 
 
 def run(capsys, *extra, cells, run_log=RUN_LOG, liberty=LIBERTY, kit_liberty=None, work=None, limits=LIMITS, deck=DECK):
@@ -127,9 +143,12 @@ def assert_fails(capsys, says, **arguments):
 def test_deck_spans_the_middle_stages():
     deck = chain.read_deck(DECK)
     nodes = chain.check_measures(deck, chain.CHAINS)
-    assert len(deck.measures) == 4 * 4 + 4 + 4 + 2
+    assert len(deck.measures) == 5 * 4 + 2 * 2 + 4 + 4 + 2
     assert nodes[PADL[0]] == ("su2", "su6") and nodes[KIT] == ("kt2", "kt6")
     assert nodes[CARRY] == ("fc2", "fc8")
+    assert (nodes[CCS_DATA], nodes[CCS_SELECT], nodes[CCS_FANOUT]) == (("cd2", "cd6"), ("cs2", "cs6"), ("cf2", "cf6"))
+    assert sorted(line.split()[2] for line in deck.measures if line.split()[2].startswith(("cs_", "cf_"))) == \
+        ["cf_fall", "cf_rise", "cs_fall", "cs_rise"]
     assert nodes[RIPPLE] == ("kr_c0", "kr_s7")
 
 
@@ -149,22 +168,27 @@ def measures_changed(old, new, count=1):
     ("targ v(kr_s7) val=$&half td=2.0n", "targ v(kr_c8) val=$&half td=2.0n", 1, "end on 2 nodes, not one"),
     ("meas tran kt_fall", "meas tran kt_fell", 1, "measure kt_fell belongs to no chain"),
     ("meas tran su_s0_rise trig v(su2)", "meas tran su_s0_rise trig v(su2 )", 1, "cannot read"),
+    ("targ v(cd6) val=$&half td=5.8n", "targ v(cd5) val=$&half td=5.8n", 1, "does not span ccs_data from cd2 to cd6"),
+    ("trig v(cf2) val=$&half td=4.8n", "trig v(cf1l1) val=$&half td=4.8n", 1, "does not span ccs_select_fanout5 from cf2 to cf6"),
+    ("meas tran cs_rise", "meas tran cs_s0_rise", 1, "measure cs_s0_rise belongs to no chain"),
 ])
 def test_deck_with_another_span_fails(old, new, count, says):
     with pytest.raises(chain.BenchError, match=re.escape(says)):
         chain.check_measures(measures_changed(old, new, count), chain.CHAINS)
 
 
-def test_deck_without_a_chain_fails():
+@pytest.mark.parametrize("prefix, name", [("fc", "carry"), ("cd", "ccs_data"), ("cf", "ccs_select_fanout5")])
+def test_deck_without_a_chain_fails(prefix, name):
     deck = chain.read_deck(DECK)
-    deck.measures = [line for line in deck.measures if not line.startswith("meas tran fc_")]
-    with pytest.raises(chain.BenchError, match="no measure of chain carry"):
+    deck.measures = [line for line in deck.measures if not line.startswith(f"meas tran {prefix}_")]
+    with pytest.raises(chain.BenchError, match=f"no measure of chain {name}$"):
         chain.check_measures(deck, chain.CHAINS)
 
 
-@pytest.mark.parametrize("old, new, says", [("\nend\n", "\n", "foreach chain has no end"),
-                                            ("foreach chain su sb da pa\n", "", "end without foreach"),
-                                            ("foreach chain su sb da pa", "foreach chain", "cannot read")])
+@pytest.mark.parametrize("old, new, says", [("td=4.8n fall=1\nend\n", "td=4.8n fall=1\n", "foreach chain has no end"),
+                                            ("\nend\n", "\n", "cannot read 'foreach chain cs cf'"),
+                                            ("foreach chain su sb da pa cd\n", "", "end without foreach"),
+                                            ("foreach chain su sb da pa cd", "foreach chain", "cannot read")])
 def test_deck_with_a_broken_loop_fails(tmp_path, old, new, says):
     deck = tmp_path / "chain.sp"
     deck.write_text(DECK.read_text().replace(old, new, 1))
@@ -182,6 +206,10 @@ def test_windows_follow_the_sources(cells):
     assert [(round(window.start * 1e12), window.edge, window.levels) for window in kit] == \
         [(100, "rise", (("high", 1),)), (1900, "fall", (("high", 1),))]
     assert chain.case_window(kit, None, "fall").start == pytest.approx(1.9e-9)
+    select = select_session(cells).windows
+    assert [(round(window.start * 1e12), window.edge, window.levels) for window in select] == \
+        [(100, "rise", (("high", 1),)), (4800, "fall", (("high", 1),))]
+    assert chain.case_window(select, None, "fall").start == pytest.approx(4.8e-9)
     with pytest.raises(chain.BenchError, match="0 input edges"):
         chain.case_window(kit, 1, "rise")
 
@@ -208,11 +236,35 @@ def test_netlist_is_the_decks(cells):
         ".CO(fc3), .CO_N(fc3n));" in built.verilog
     assert "padl_bufinv_4 xfc3a (.A(side), .X(fc3a), .X_N(fc3an));" in built.verilog
     assert "padl_bufinv_4 xfc3b (.A(side), .X(fc3bn), .X_N(fc3b));" in built.verilog
-    assert built.inputs == ["chain_in", "side"]
-    ends = ("da8", "da8n", "pa8", "pa8n", "sb8", "sb8n", "su8", "su8n", "fc10", "fc10n", "fc10s", "fc10sn")
+    assert "padl_ccs_1 xcd3 (.S(cd3p), .S_N(cd3pn), .A0(cd3g), .A0_N(cd3gn), .A1(cd2), .A1_N(cd2n), .X(cd3), .X_N(cd3n));" \
+        in built.verilog
+    assert "padl_bufinv_1 xcd3p (.A(high), .X(cd3p), .X_N(cd3pn));" in built.verilog
+    assert "padl_bufinv_4 xcd3g (.A(side), .X(cd3g), .X_N(cd3gn));" in built.verilog
+    assert built.inputs == ["chain_in", "high", "side"]
+    ends = ("da8", "da8n", "pa8", "pa8n", "sb8", "sb8n", "su8", "su8n", "fc10", "fc10n", "fc10s", "fc10sn", "cd8", "cd8n")
     wires = [f"fc{bit}{rail}" for bit in range(1, 10) for rail in ("", "n")]
+    wires += [f"cd{stage}{rail}" for stage in range(1, 8) for rail in ("", "n")]
     assert built.loads == {node: pytest.approx(10e-15) for node in ends} | {node: pytest.approx(3e-15) for node in wires}
     assert "vdd" not in built.verilog.replace("VDD", "")
+
+    # the carry on the select pairs, every A0 pair held low and every A1 pair high on its own padl_bufinv_4
+    built = chain.design(deck, chain.subcircuit_ports(cells), sources, SELECT, "chain_select")
+    assert built.inputs == ["high", "select_in"]
+    assert "padl_ccs_1 xcs3 (.S(cs2), .S_N(cs2n), .A0(cs3g), .A0_N(cs3gn), .A1(cs3t), .A1_N(cs3tn), .X(cs3), .X_N(cs3n));" \
+        in built.verilog
+    assert "padl_bufinv_4 xcs3g (.A(high), .X(cs3gn), .X_N(cs3g));" in built.verilog
+    assert "padl_bufinv_4 xcs3t (.A(high), .X(cs3t), .X_N(cs3tn));" in built.verilog
+    for load in range(1, 5):
+        assert f"padl_ccs_1 xcf3l{load} (.S(cf3), .S_N(cf3n), .A0(cf3l{load}g), .A0_N(cf3l{load}gn), .A1(cf3l{load}t), " \
+            f".A1_N(cf3l{load}tn), .X(cf3l{load}), .X_N(cf3l{load}n));" in built.verilog
+        assert f"padl_bufinv_4 xcf3l{load}g (.A(high), .X(cf3l{load}gn), .X_N(cf3l{load}g));" in built.verilog
+    assert not any(name.startswith("xcf8l") for name, _, _ in built.instances)
+    kinds = [cell for _, cell, _ in built.instances]
+    counts = (kinds.count("padl_ccs_1"), kinds.count("padl_bufinv_4"), kinds.count("padl_bufinv_1"))
+    assert counts == (8 + 8 + 7 * 4, 2 * (8 + 8 + 7 * 4), 2)
+    wires = [f"{prefix}{stage}{rail}" for prefix in ("cs", "cf") for stage in range(1, 8) for rail in ("", "n")]
+    ends = ("cs8", "cs8n", "cf8", "cf8n")
+    assert built.loads == {node: pytest.approx(10e-15) for node in ends} | {node: pytest.approx(3e-15) for node in wires}
 
     # the kit ripple, every a and b on its own kit cell from the side level
     built = chain.design(deck, chain.subcircuit_ports(cells), sources, [RIPPLE], "chain_ripple")
@@ -236,9 +288,13 @@ def test_deck_with_its_own_cell_fails(tmp_path, capsys, cells):
 
 def test_ngspice_output_reads(cells):
     spans = chain.read_spans(RUN_LOG, chain.CHAINS)
-    assert len(spans) == 5 * 4 + 2 + 4
+    assert len(spans) == 6 * 4 + 2 * 2 + 2 + 4
     delays = chain.stage_delays({key: value for key, value in spans.items() if key[0] in PADL}, session(cells).windows)
     assert all(50e-12 < value < 100e-12 for value in delays.values())
+    select = chain.stage_delays({key: value for key, value in spans.items() if key[0] in SELECT}, select_session(cells).windows)
+    assert set(select) == {(one, None, edge) for one in SELECT for edge in chain.EDGES}
+    assert all(50e-12 < select[CCS_SELECT, None, edge] < 100e-12 < select[CCS_FANOUT, None, edge] < 200e-12 for edge in chain.EDGES)
+    assert spans[CCS_FANOUT, None, "fall"][0] / select[CCS_FANOUT, None, "fall"] == pytest.approx(4)
     ripple = chain.stage_delays({key: value for key, value in spans.items() if key[0] == RIPPLE}, ripple_session(cells).windows)
     assert all(60e-12 < value < 100e-12 for value in ripple.values())
     assert spans[RIPPLE, 1, "fall"][0] / ripple[RIPPLE, 1, "fall"] == pytest.approx(8)
@@ -253,6 +309,16 @@ def test_span_outside_its_window_fails(tmp_path, one, side, edge, stage, cells):
         chain.stage_delays(spans, session(cells).windows)
 
 
+@pytest.mark.parametrize("one, edge, stage", [(CCS_SELECT, "rise", 1150.0), (CCS_FANOUT, "rise", 1200.0)])
+def test_select_span_outside_its_window_fails(tmp_path, one, edge, stage, cells):
+    # The window of a rising select edge ends at the falling edge, 4.8 ns, and the span starts at 0.4 ns.
+    log = spans_log(tmp_path / "run.log", {(one, None, edge): stage})
+    with pytest.raises(chain.BenchError, match=f"{one.measure(None, edge)} runs .* outside the window"):
+        chain.stage_delays(chain.read_spans(log, SELECT), select_session(cells).windows)
+    log = spans_log(tmp_path / "run.log", {(one, None, edge): 1050.0})
+    assert chain.stage_delays(chain.read_spans(log, SELECT), select_session(cells).windows)[one, None, edge] == pytest.approx(1050e-12)
+
+
 def test_ripple_span_outside_its_window_fails(tmp_path, cells):
     log = spans_log(tmp_path / "run.log", {(RIPPLE, 1, "rise"): 250.0})
     with pytest.raises(chain.BenchError, match="kr_s1_rise runs .* outside the window"):
@@ -261,7 +327,9 @@ def test_ripple_span_outside_its_window_fails(tmp_path, cells):
 
 @pytest.mark.parametrize("name, value, says", [("su_s0_fall", "0", "not a delay"), ("su_s0_fall", "-1e-10", "not a delay"),
                                                ("su_s0_fall", "nan", "not a delay"), ("kt_rise", "x", "cannot read"),
-                                               ("fc_s1_rise", "0", "not a delay"), ("kr_s0_fall", "x", "cannot read")])
+                                               ("fc_s1_rise", "0", "not a delay"), ("kr_s0_fall", "x", "cannot read"),
+                                               ("cd_s1_fall", "-6e-11", "not a delay"), ("cs_fall", "0", "not a delay"),
+                                               ("cf_rise", "x", "cannot read")])
 def test_span_that_is_no_delay_fails(tmp_path, capsys, name, value, says, cells):
     log = spans_log(tmp_path / "run.log", {})
     lines = [line if not line.startswith(name) else f"{name} = {value} targ= 1e-9 trig= 2e-10"
@@ -278,11 +346,18 @@ def test_garbled_run_log_fails(capsys, cells):
     assert_fails(capsys, "da_s1_rise", run_log=CASES / "garbled_output.txt", cells=cells)
 
 
-@pytest.mark.parametrize("name", ["pa_s1_fall", "fc_s0_rise", "kr_s1_fall"])
+@pytest.mark.parametrize("name", ["pa_s1_fall", "fc_s0_rise", "kr_s1_fall", "cd_s0_fall", "cs_rise", "cf_fall"])
 def test_missing_span_fails(tmp_path, capsys, name, cells):
     log = spans_log(tmp_path / "run.log", {})
     log.write_text("".join(line + "\n" for line in log.read_text().splitlines() if not line.startswith(name)))
     assert_fails(capsys, f"no value printed for {name}", run_log=log, cells=cells)
+
+
+def test_select_span_at_a_side_level_is_not_read(tmp_path, capsys, cells):
+    # A chain without a side level reads cs_rise only; the same value printed as at side level 0 does not stand in for it.
+    log = spans_log(tmp_path / "run.log", {})
+    log.write_text(log.read_text().replace("cs_rise ", "cs_s0_rise ", 1))
+    assert_fails(capsys, "no value printed for cs_rise", run_log=log, cells=cells)
 
 
 def test_span_printed_twice_fails(tmp_path, capsys, cells):
@@ -301,9 +376,14 @@ def test_sta_output_reads():
     assert list(paths["da_s1_fall"])[:3] == ["chain_in", "xda0/A", "xda0/X_N"]
     assert list(paths["fc_s0_fall"])[-3:] == ["xfc10/CI", "xfc10/CO_N", "fc10n"]
     assert list(paths["fc_s0_rise"])[2:4] == ["xfc0/X_N", "xfc1/CI_N"]
+    assert list(paths["cd_s1_rise"])[2:6] == ["xcd0/X_N", "xcd1/A1_N", "xcd1/X", "xcd2/A1"]
     ripple = chain.read_paths(RIPPLE_STA_OUTPUT.read_text())
     assert set(ripple) == {RIPPLE.measure(side, edge) for side in (0, 1) for edge in chain.EDGES}
     assert list(ripple["kr_s1_fall"])[-3:] == ["xkr_g096/A", "xkr_g096/Y", "kr_s7"]
+    select = chain.read_paths(SELECT_STA_OUTPUT.read_text())
+    assert set(select) == {one.measure(None, edge) for one in SELECT for edge in chain.EDGES}
+    assert list(select["cs_rise"])[:5] == ["select_in", "xcs0/A", "xcs0/X_N", "xcs1/S_N", "xcs1/X"]
+    assert not any(re.match(r"xc[sf]\d+l", pin) for path in select.values() for pin in path)
 
 
 @pytest.mark.parametrize("old, new, says", [("Path Type: max", "Warning: unknown cell", "cannot read OpenSTA's line"),
@@ -336,6 +416,32 @@ def test_sta_path_off_the_chain_fails(cells):
     for pin in ("xfc7/CO", "xfc7/CO_N"):
         one.paths["fc_s1_fall"].pop(pin, None)
     with pytest.raises(chain.BenchError, match="passes 0 outputs of xfc7"):
+        one.delays()
+
+
+@pytest.mark.parametrize("name, instance, pins, says", [
+    ("cs_rise", "xcs4", ("xcs4/X", "xcs4/X_N"), "passes 0 outputs of xcs4"),
+    ("cf_fall", "xcf2", ("xcf2/X", "xcf2/X_N"), "passes 0 outputs of xcf2"),
+])
+def test_select_path_off_the_chain_fails(name, instance, pins, says, cells):
+    one = select_session(cells)
+    one.paths = chain.read_paths(SELECT_STA_OUTPUT.read_text())
+    assert len(one.delays()) == 4
+    for pin in pins:
+        one.paths[name].pop(pin, None)
+    with pytest.raises(chain.BenchError, match=says):
+        one.delays()
+    one.paths = chain.read_paths(SELECT_STA_OUTPUT.read_text())
+    one.paths[name][f"{instance}/X"] = one.paths[name][f"{instance}/X_N"] = chain.Point("rise", 0.01, 0.03, 0.06, 0.3)
+    with pytest.raises(chain.BenchError, match=f"passes 2 outputs of {instance}"):
+        one.delays()
+
+
+def test_select_sta_without_a_case_fails(cells):
+    one = select_session(cells)
+    text = SELECT_STA_OUTPUT.read_text()
+    one.paths = chain.read_paths(text[:text.index("chain case cf_fall")])
+    with pytest.raises(chain.BenchError, match="OpenSTA reported no path for cf_fall"):
         one.delays()
 
 
@@ -411,8 +517,8 @@ def without_cell(text, cell, follower):
     return text[:start] + text[end:]
 
 
-@pytest.mark.parametrize("cell, follower, instance", [("padl_bufinv_4", "padl_fa_1", "xsb1b"), ("padl_bufinv_1", "padl_bufinv_4", "xsu0"),
-                                                      ("padl_fa_1", "padl_xor2_1", "xfc1")])
+@pytest.mark.parametrize("cell, follower, instance", [("padl_bufinv_4", "padl_ccs_1", "xsb1b"), ("padl_bufinv_1", "padl_bufinv_4", "xsu0"),
+                                                      ("padl_fa_1", "padl_xor2_1", "xfc1"), ("padl_ccs_1", "padl_fa_1", "xcd1")])
 def test_liberty_without_a_cell_fails(tmp_path, capsys, cell, follower, instance, cells):
     liberty = tmp_path / "padl_typ_1p20V_25C.lib"
     liberty.write_text(without_cell(LIBERTY.read_text(), cell, follower))
@@ -441,12 +547,21 @@ def test_cell_netlist_without_bufinv4_fails(tmp_path, capsys, cells):
     assert_fails(capsys, "xsb1b is an instance of padl_bufinv_4, which the cell netlist does not define", cells=netlist, work=tmp_path)
 
 
-def test_cell_netlist_without_the_full_adder_fails(tmp_path, capsys, cells):
+@pytest.mark.parametrize("cell, instance", [("padl_fa_1", "xfc1"), ("padl_ccs_1", "xcd1")])
+def test_cell_netlist_without_a_chain_cell_fails(tmp_path, capsys, cells, cell, instance):
     text = cells.read_text()
-    start, end = text.index(".subckt padl_fa_1 "), text.index(".ends padl_fa_1")
+    start, end = text.index(f".subckt {cell} "), text.index(f".ends {cell}")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(text[:start] + text[end + len(".ends padl_fa_1"):])
-    assert_fails(capsys, "xfc1 is an instance of padl_fa_1, which the cell netlist does not define", cells=netlist, work=tmp_path)
+    netlist.write_text(text[:start] + text[end + len(f".ends {cell}"):])
+    assert_fails(capsys, f"{instance} is an instance of {cell}, which the cell netlist does not define", cells=netlist, work=tmp_path)
+
+
+def test_select_session_without_the_ccs_cell_fails(tmp_path, cells):
+    # The select chains have their own session, which must fail alike on a Liberty without padl_ccs_1.
+    liberty = tmp_path / "padl_typ_1p20V_25C.lib"
+    liberty.write_text(without_cell(LIBERTY.read_text(), "padl_ccs_1", "padl_fa_1"))
+    with pytest.raises(chain.BenchError, match="has no cell padl_ccs_1, which xcs1 is an instance of"):
+        select_session(cells, liberty)
 
 
 def test_cell_netlist_with_other_ports_fails(tmp_path, capsys, cells):
@@ -499,6 +614,35 @@ def test_hand_check_of_one_carry_bit():
     assert looked_up * 1e9 == pytest.approx(by_hand, rel=1e-9)
 
 
+def test_hand_check_of_one_select_stage():
+    # Stage 4 of the chain through the S pairs, rising input: OpenSTA's worst path runs through xcs4 from S to
+    # X rising, at the slew at xcs4/S and the load at xcs4/X that the path reports.
+    path = chain.read_paths(SELECT_STA_OUTPUT.read_text())["cs_rise"]
+    slew, load, delay = path["xcs4/S"].slew, path["xcs4/X"].cap, path["xcs4/X"].delay
+    assert (slew, load, delay) == (0.030470, 0.009955, 0.055663)
+
+    # Bilinear between the slews 0.0186 and 0.0966 ns and the loads 0.001 and 0.0455753 pF of cell_rise,
+    # whose corners are 0.0375231 0.102535 / 0.0708145 0.136265: tx = 0.01187 / 0.078 = 0.15218 and
+    # ty = 0.008955 / 0.0445753 = 0.20090, so the weights 0.67750, 0.17032, 0.12161 and 0.03057 give
+    # 0.025422 + 0.017464 + 0.008612 + 0.004166 = 0.055663 ns.
+    tx = (0.030470 - 0.0186) / (0.0966 - 0.0186)
+    ty = (0.009955 - 0.001) / (0.0455753 - 0.001)
+    by_hand = (1 - tx) * (1 - ty) * 0.0375231 + (1 - tx) * ty * 0.102535 + tx * (1 - ty) * 0.0708145 + tx * ty * 0.136265
+    assert by_hand == pytest.approx(delay, abs=1e-6)
+
+    looked_up = chain.table_delay(CCS_LIBERTY, "padl_ccs_1", "X", "S", "rise", slew * 1e-9, load * 1e-12)
+    assert looked_up * 1e9 == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_ccs_arcs_have_no_side_states():
+    # The table checks read the arc without a when condition, which is the one OpenSTA takes while the
+    # Liberty gives padl_ccs_1 no when arcs.
+    cell = libread.read(LIBERTY).one("cell", "padl_ccs_1")
+    for output in ("X", "X_N"):
+        arcs = cell.one("pin", output).all("timing")
+        assert len(arcs) == 6 and not any("when" in arc.attributes for arc in arcs), output
+
+
 def test_carry_arcs_have_no_side_states():
     # The table checks read the arc without a when condition, which is the one OpenSTA takes from CI only
     # while the committed Liberty gives the carry outputs no side-state arcs of the carry input.
@@ -508,13 +652,16 @@ def test_carry_arcs_have_no_side_states():
         assert len(arcs) == 2 and not any("when" in arc.attributes for arc in arcs), output
 
 
-def test_hand_check_live(tmp_path, cells):
-    # The same comparison at every middle stage and bit of a fresh OpenSTA run of the deck with the committed Liberty.
-    timing = session(cells)
+@pytest.mark.parametrize("select", [False, True])
+def test_hand_check_live(tmp_path, cells, select):
+    # The same comparison at every middle stage and bit of a fresh OpenSTA run of the deck with the built Liberty.
+    timing = select_session(cells) if select else session(cells)
+    chains = SELECT if select else PADL
     timing.run("sta", tmp_path)
+    print(f"chain tests: hand check of {len(timing.paths)} paths of {timing.design.top}")
     kinds = {name: cell for name, cell, _ in timing.design.instances}
     for name, path in timing.paths.items():
-        one = next(one for one in PADL if name.startswith(f"{one.prefix}_"))
+        one = next(one for one in chains if name.startswith(f"{one.prefix}_"))
         for stage in range(one.first, one.last + 1):
             pins = [pin for pin in path if pin.startswith(f"x{one.prefix}{stage}/")]
             assert len(pins) == 2, (name, pins)
@@ -532,6 +679,8 @@ def test_table_without_the_arc_fails():
         chain.table_delay(CASE_LIBERTY, "padl_xor2_1", "X", "A_N", "rise", 30e-12, 4e-15)
     with pytest.raises(chain.BenchError, match="0 timing arcs from CI_N "):
         chain.table_delay(CARRY_LIBERTY, "padl_fa_1", "CO", "CI_N", "rise", 56e-12, 20e-15)
+    with pytest.raises(chain.BenchError, match="0 timing arcs from S_N "):
+        chain.table_delay(CCS_LIBERTY, "padl_ccs_1", "X", "S_N", "rise", 30e-12, 10e-15)
 
 
 def test_table_with_two_default_arcs_fails(tmp_path):
@@ -554,12 +703,14 @@ def test_limits_are_the_spec_rows():
     low, high = chain.ratio_limits(LIMITS)
     assert (low, high) == (0.90, 1.10)
     rows = spec_rows()
-    for one in PADL:
+    for one in PADL + SELECT:
         ratio = rows[f"chain_{one.name}_ratio"]
         assert ratio["figure"] == f"chain.{one.name}_ratio"
         assert (ratio["min"], ratio["max"]) == (low, high)
+        assert "corners" not in ratio
         if one.against == "kit":
             assert rows[f"chain_{one.name}_over_kit"]["figure"] == f"chain.{one.name}_over_kit"
+    assert not any(row["figure"].startswith("chain.ccs_") and not row["figure"].endswith("_ratio") for row in rows.values())
     assert rows["chain_carry_bit"]["figure"] == f"chain.{CARRY.figure('ngspice')}"
     assert rows["chain_carry_bit"]["corners"] == ["typ_1p20V_25C"]
     assert not any(row["figure"].startswith("chain.kit_") for row in rows.values())
@@ -601,6 +752,59 @@ def test_carry_ratio_either_side_of_a_limit(ratio, passes):
     printed = chain.figures(simulated, timed, [CARRY, KIT, RIPPLE])
     assert printed["carry_ratio"] == pytest.approx(ratio)
     assert (row["min"] <= printed["carry_ratio"] <= row["max"]) == passes
+
+
+def select_delays(select, fanout, data=(60.0, 60.0, 60.0, 60.0)):
+    """Delays in seconds of the three carry-select chains, from ps values: the select chains rise and fall,
+    the data chain in the order s0 rise, s0 fall, s1 rise, s1 fall."""
+    found = {(CCS_DATA, side, edge): value * 1e-12 for (side, edge), value in
+             zip([(side, edge) for side in (0, 1) for edge in chain.EDGES], data)}
+    for one, values in ((CCS_SELECT, select), (CCS_FANOUT, fanout)):
+        found |= {(one, None, edge): value * 1e-12 for edge, value in zip(chain.EDGES, values)}
+    return found
+
+
+CCS = [CCS_DATA, CCS_SELECT, CCS_FANOUT]
+
+
+@pytest.mark.parametrize("name", ["ccs_data", "ccs_select", "ccs_select_fanout5"])
+@pytest.mark.parametrize("ratio, passes", [(1.101, False), (1.099, True), (0.899, False), (0.901, True)])
+def test_ccs_ratio_either_side_of_a_limit(name, ratio, passes):
+    row = spec_rows()[f"chain_{name}_ratio"]
+    timed = select_delays((70.0, 69.0), (120.0, 119.0), (65.0, 64.0, 64.5, 63.0))
+    simulated = {key: value * (ratio if key[0].name == name else 1.0) for key, value in timed.items()}
+    printed = chain.figures(simulated, timed, CCS)
+    assert printed[f"{name}_ratio"] == pytest.approx(ratio)
+    assert (row["min"] <= printed[f"{name}_ratio"] <= row["max"]) == passes
+
+
+@pytest.mark.parametrize("data, select, over", [((64.0, 65.0, 64.5, 63.0), (68.0, 67.0), 65.0 / 68.0),
+                                                ((65.0, 64.0, 63.0, 64.5), (67.0, 68.0), 65.0 / 68.0),
+                                                ((70.0, 71.0, 72.0, 69.0), (66.0, 65.0), 72.0 / 66.0),
+                                                ((69.0, 72.0, 71.0, 70.0), (65.0, 66.0), 72.0 / 66.0)])
+def test_data_form_over_select_form(data, select, over):
+    # The slowest data stage over the slowest select stage, whichever edge and side level is slowest and whichever form wins.
+    printed = chain.figures(select_delays(select, (120.0, 121.0), data), select_delays((60.0, 60.0), (60.0, 60.0)), CCS)
+    assert printed["ccs_data_over_ccs_select"] == pytest.approx(over)
+    assert printed["ccs_data_ngspice_ps"] == pytest.approx(max(data))
+    assert printed["ccs_select_ngspice_ps"] == pytest.approx(max(select))
+    assert printed["ccs_select_fanout5_ngspice_ps"] == pytest.approx(121.0)
+    assert not any(name.startswith(("ccs_select_over", "ccs_select_fanout5_over")) for name in printed)
+
+
+@pytest.mark.parametrize("first, second", [(120.0, 125.0), (125.0, 120.0)])
+def test_slower_select_edge_is_picked(first, second):
+    printed = chain.figures(select_delays((60.0, 60.0), (first, second)), select_delays((60.0, 60.0), (second, first)), CCS)
+    assert printed["ccs_select_fanout5_ngspice_ps"] == pytest.approx(125.0)
+    assert printed["ccs_select_fanout5_sta_ps"] == pytest.approx(125.0)
+    assert printed["ccs_select_fanout5_ratio"] == pytest.approx(1.0)
+
+
+def test_data_form_without_the_select_form_fails():
+    found = select_delays((60.0, 60.0), (60.0, 60.0))
+    found = {key: value for key, value in found.items() if key[0] != CCS_SELECT}
+    with pytest.raises(chain.BenchError, match="compared with ccs_select, which was not measured"):
+        chain.figures(found, found, [CCS_DATA, CCS_FANOUT])
 
 
 @pytest.mark.parametrize("bit, passes", [(53.1, False), (52.9, True)])
@@ -686,14 +890,17 @@ def test_slower_kit_edge_is_picked(slower):
 def test_case_run(tmp_path, capsys, cells):
     status, figures, errors = run(capsys, work=tmp_path, cells=cells)
     assert status == 0, errors
-    assert "timed select_bufinv1, select_bufinv4, data, parity, carry" in errors and "timed kit_ripple" in errors
-    names = {f"{one.name}_{figure}" for one in PADL if one != CARRY for figure in ("ngspice_ps", "sta_ps", "ratio", "over_kit")}
-    names |= {"carry_bit", "carry_sta_bit", "carry_ratio", "carry_over_kit_ripple"}
+    assert "timed select_bufinv1, select_bufinv4, data, parity, carry, ccs_data" in errors and "timed kit_ripple" in errors
+    assert "timed ccs_select, ccs_select_fanout5" in errors
+    names = {f"{one.name}_{figure}" for one in PADL if one.against == "kit" for figure in ("ngspice_ps", "sta_ps", "ratio", "over_kit")}
+    names |= {"carry_bit", "carry_sta_bit", "carry_ratio", "carry_over_kit_ripple", "ccs_data_over_ccs_select"}
+    names |= {f"{one.name}_{figure}" for one in CCS for figure in ("ngspice_ps", "sta_ps", "ratio")}
     assert set(figures) == names | {"kit_ngspice_ps", "kit_sta_ps", "kit_ratio", "kit_ripple_bit", "kit_ripple_sta_bit", "kit_ripple_ratio"}
     assert all(math.isfinite(value) and value > 0 for value in figures.values())
     assert (tmp_path / "chain_padl.v").is_file() and (tmp_path / "chain_kit.log").is_file()
-    assert (tmp_path / "chain_ripple.log").is_file()
+    assert (tmp_path / "chain_ripple.log").is_file() and (tmp_path / "chain_select.log").is_file()
     assert 60 < figures["carry_bit"] < 100 and 60 < figures["kit_ripple_bit"] < 100
+    assert 60 < figures["ccs_data_ngspice_ps"] < figures["ccs_select_ngspice_ps"] < 100 < figures["ccs_select_fanout5_ngspice_ps"] < 200
 
 
 def test_signoff_environment(tmp_path, cells):
