@@ -24,6 +24,9 @@ CROSS_LOW = 0.98
 # landing further
 INNER, OUTER = 0.215, 0.68
 
+# Half width of a Metal1 landing that holds a Via1 (V1.a and V1.c)
+ACCESS = 0.105
+
 
 class LaneCell(CellDrawing):
     """A cell of islands joined by Metal2 lanes across the middle band and by gate bars."""
@@ -127,6 +130,10 @@ def network(cell, left, fingers, wraps, edges=EDGES):
     cell.lane(y_low, column[2], high)
     cell.wire(low - STRAP, CHANNEL_LOW[0], low + STRAP, CROSS_HIGH + 0.145)
     cell.wire(high - STRAP, y_low - 0.145, high + STRAP, CHANNEL_HIGH[1])
+
+    # Widen the high wrap to a Via1 landing at the crossover level, where the Metal2 above it is free. A
+    # high channel under a Metal2 lane is then still reachable by a router.
+    cell.wire(high - ACCESS, CROSS_HIGH - 0.145, high + ACCESS, CROSS_HIGH + 0.145)
     return island, low, high
 
 

@@ -191,9 +191,11 @@ MACRO padl_ccs_1
     PORT
       LAYER Metal1 ;
         RECT 5.505 0.835 5.715 1.125 ;
-        RECT 5.53 1.125 5.69 3.1 ;
+        RECT 5.53 1.125 5.69 2.63 ;
         RECT 6.36 2.265 6.52 3.1 ;
         RECT 8.4 2.265 8.56 3.34 ;
+        RECT 5.505 2.63 5.715 2.92 ;
+        RECT 5.53 2.92 5.69 3.1 ;
         RECT 5.53 3.1 8.4 3.34 ;
     END
   END A0
@@ -203,9 +205,11 @@ MACRO padl_ccs_1
     PORT
       LAYER Metal1 ;
         RECT 4.665 0.835 4.875 1.125 ;
-        RECT 4.69 1.125 4.85 3.34 ;
+        RECT 4.69 1.125 4.85 2.63 ;
         RECT 1.82 2.265 1.98 3.1 ;
         RECT 3.86 2.265 4.02 3.1 ;
+        RECT 4.665 2.63 4.875 2.92 ;
+        RECT 4.69 2.92 4.85 3.34 ;
         RECT 1.82 3.1 4.69 3.34 ;
     END
   END A0_N
@@ -346,9 +350,11 @@ MACRO padl_fa_1
     PORT
       LAYER Metal1 ;
         RECT 24.145 0.835 24.355 1.125 ;
-        RECT 24.17 1.125 24.33 3.34 ;
+        RECT 24.17 1.125 24.33 2.63 ;
         RECT 21.3 2.32 21.46 3.1 ;
         RECT 23.34 2.32 23.5 3.1 ;
+        RECT 24.145 2.63 24.355 2.92 ;
+        RECT 24.17 2.92 24.33 3.34 ;
         RECT 21.3 3.1 24.17 3.34 ;
     END
   END B_N
@@ -358,9 +364,11 @@ MACRO padl_fa_1
     PORT
       LAYER Metal1 ;
         RECT 10.955 0.835 11.165 1.125 ;
-        RECT 10.98 1.125 11.14 3.1 ;
+        RECT 10.98 1.125 11.14 2.63 ;
         RECT 11.81 2.265 11.97 3.1 ;
         RECT 13.85 2.265 14.01 3.34 ;
+        RECT 10.955 2.63 11.165 2.92 ;
+        RECT 10.98 2.92 11.14 3.1 ;
         RECT 10.98 3.1 13.85 3.34 ;
         RECT 11.21 3.34 11.37 3.36 ;
     END
@@ -486,7 +494,7 @@ MACRO padl_fa_1
       RECT 22.24 0.835 22.56 1.125 ;
       RECT 21.81 0.85 21.97 2.92 ;
       RECT 22.83 0.85 22.99 2.125 ;
-      RECT 7.32 1.125 7.48 3.34 ;
+      RECT 7.32 1.125 7.48 2.63 ;
       RECT 10.48 1.125 10.64 1.715 ;
       RECT 12.83 1.125 12.99 1.195 ;
       RECT 5.39 1.305 5.71 1.595 ;
@@ -512,7 +520,7 @@ MACRO padl_fa_1
       RECT 1.055 1.975 1.265 2.415 ;
       RECT 17.645 1.975 17.855 2.415 ;
       RECT 18.68 1.975 18.89 2.415 ;
-      RECT 10.48 2.005 10.64 3.34 ;
+      RECT 10.48 2.005 10.64 2.63 ;
       RECT 20.09 2.005 20.25 2.92 ;
       RECT 3.72 2.01 3.88 2.06 ;
       RECT 4.96 2.01 5.12 2.92 ;
@@ -525,8 +533,10 @@ MACRO padl_fa_1
       RECT 9.605 2.415 9.765 2.92 ;
       RECT 22.83 2.415 22.99 2.92 ;
       RECT 5.39 2.63 5.71 2.92 ;
+      RECT 7.295 2.63 7.505 2.92 ;
       RECT 7.685 2.63 7.895 2.92 ;
       RECT 9.015 2.63 9.335 2.92 ;
+      RECT 10.455 2.63 10.665 2.92 ;
       RECT 11.42 2.63 11.63 2.92 ;
       RECT 12.75 2.63 13.07 2.92 ;
       RECT 22.24 2.63 22.56 2.92 ;
@@ -534,6 +544,8 @@ MACRO padl_fa_1
       RECT 6.49 2.66 6.65 3.085 ;
       RECT 8.075 2.66 8.235 3.1 ;
       RECT 10.115 2.66 10.275 3.1 ;
+      RECT 7.32 2.92 7.48 3.34 ;
+      RECT 10.48 2.92 10.64 3.34 ;
       RECT 17.065 2.935 17.275 3.375 ;
       RECT 6.465 3.085 6.675 3.1 ;
       RECT 4.45 3.1 7.32 3.34 ;
