@@ -1,7 +1,8 @@
 // PADL showcase block
 
-module padl_showcase (clk, a, b, x, parity, ci, sum, co);
+module padl_showcase (clk, a, b, x, parity, ci, sum, co, gco);
   localparam WIDTH = 8;
+  localparam GROUP = 4;
 
   input clk;
   input [WIDTH-1:0] a;
@@ -11,6 +12,7 @@ module padl_showcase (clk, a, b, x, parity, ci, sum, co);
   input ci;
   output reg [WIDTH-1:0] sum;
   output reg co;
+  output reg gco;
 
   // input registers
   reg [WIDTH-1:0] a_q;
@@ -78,7 +80,12 @@ module padl_showcase (clk, a, b, x, parity, ci, sum, co);
     end
   endgenerate
 
-  padl_bufinv_4 u_ci (.A(ci_q), .X(carry_t[0]), .X_N(carry_c[0]));
+  // Take the carry in to the adder's splitter through a kit buffer, as the
+  // operands, because the register also drives the carry group's select.
+  wire carry_in;
+
+  sg13g2_buf_2 u_dci (.A(ci_q), .X(carry_in));
+  padl_bufinv_4 u_ci (.A(carry_in), .X(carry_t[0]), .X_N(carry_c[0]));
 
   // Ripple adder. Carry k enters bit k, and both rails of each CO pair go
   // straight to the next CI pair.
@@ -94,11 +101,53 @@ module padl_showcase (clk, a, b, x, parity, ci, sum, co);
     end
   endgenerate
 
+  // Carry group of the low nibble. C_j(k) is the carry out of bit j for a
+  // carry of k into bit 0, C_j(k) = P_j ? C_{j-1}(k) : G_j with P_j from the
+  // row, so that each conditional carry runs through data pairs only.
+  wire [GROUP-1:0] g;
+  wire [GROUP-1:1] g0_t, g0_c, g1_t, g1_c;
+  wire [GROUP-1:0] carry0_t, carry0_c, carry1_t, carry1_c;
+  wire either;
+
+  // Form C_0(0) = G_0 and C_0(1) = a_0 | b_0 without a multiplexer. The kit
+  // gates take the adder's buffered operands, so the registers keep their load.
+  sg13g2_and2_2 u_and0 (.A(addend_a[0]), .B(addend_b[0]), .X(g[0]));
+  sg13g2_or2_2 u_or0 (.A(addend_a[0]), .B(addend_b[0]), .X(either));
+  padl_bufinv_4 u_carry0 (.A(g[0]), .X(carry0_t[0]), .X_N(carry0_c[0]));
+  padl_bufinv_4 u_carry1 (.A(either), .X(carry1_t[0]), .X_N(carry1_c[0]));
+
+  // Take each G_j to a splitter in each chain. The kit gates have drive 2,
+  // because a gate of drive 1 on two padl_bufinv_4 misses their max_transition.
+  generate
+    for (i = 1; i < GROUP; i = i + 1) begin : group
+      sg13g2_and2_2 u_and (.A(addend_a[i]), .B(addend_b[i]), .X(g[i]));
+      padl_bufinv_4 u_g0 (.A(g[i]), .X(g0_t[i]), .X_N(g0_c[i]));
+      padl_bufinv_4 u_g1 (.A(g[i]), .X(g1_t[i]), .X_N(g1_c[i]));
+      padl_ccs_1 u_c0 (.S(x_t[i]), .S_N(x_c[i]), .A0(g0_t[i]), .A0_N(g0_c[i]),
+                       .A1(carry0_t[i-1]), .A1_N(carry0_c[i-1]),
+                       .X(carry0_t[i]), .X_N(carry0_c[i]));
+      padl_ccs_1 u_c1 (.S(x_t[i]), .S_N(x_c[i]), .A0(g1_t[i]), .A0_N(g1_c[i]),
+                       .A1(carry1_t[i-1]), .A1_N(carry1_c[i-1]),
+                       .X(carry1_t[i]), .X_N(carry1_c[i]));
+    end
+  endgenerate
+
+  // group select
+  wire select, select_t, select_c, group_t, group_c;
+
+  sg13g2_buf_2 u_dselect (.A(ci_q), .X(select));
+  padl_bufinv_1 u_select (.A(select), .X(select_t), .X_N(select_c));
+  padl_ccs_1 u_gco (.S(select_t), .S_N(select_c),
+                    .A0(carry0_t[GROUP-1]), .A0_N(carry0_c[GROUP-1]),
+                    .A1(carry1_t[GROUP-1]), .A1_N(carry1_c[GROUP-1]),
+                    .X(group_t), .X_N(group_c));
+
   // output registers
   always @(posedge clk) begin
     x <= x_t;
     parity <= node_t[1];
     sum <= sum_t;
     co <= carry_t[WIDTH];
+    gco <= group_t;
   end
 endmodule

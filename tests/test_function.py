@@ -19,9 +19,11 @@ KIT = (Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set")) / "ihp-sg13g2" / 
 MISMATCH = re.compile(r"mismatch vector (\d+) a=(\w+) b=(\w+) expected x=(\w+) parity=(\w) got x=(\w+) parity=(\w)")
 ADDER_MISMATCH = re.compile(r"mismatch vector (\d+) a=(\w+) b=(\w+) ci=(\w) expected sum=(\w+) co=(\w) "
                             r"got sum=(\w+) co=(\w)")
-VECTORS = 455
+GROUP_MISMATCH = re.compile(r"mismatch vector (\d+) a=(\w+) b=(\w+) ci=(\w) expected gco=(\w) got gco=(\w)")
+PATTERNS = (MISMATCH, ADDER_MISMATCH, GROUP_MISMATCH)
+VECTORS = 495
 
-# The routed fixture is the showcase from before its adder, so it has no ci, sum and co ports.
+# The routed fixture is the showcase from before its adder, so it has no ci, sum, co and gco ports.
 WITHOUT_ADDER = ("--define", "WITHOUT_ADDER")
 
 SPEC = importlib.util.spec_from_file_location("function", ROOT / "flow" / "function.py")
@@ -52,16 +54,15 @@ def edit(tmp_path, old, new):
 
 def assert_mismatches(capsys, tmp_path, netlist, *options, pattern=MISMATCH):
     """The testbench runs the netlist to its end and reports mismatches; the mismatch lines of one kind,
-    and no line of the other kind."""
+    and no line of the other kinds."""
     status, lines, errors = run(capsys, tmp_path, netlist, *options)
     assert errors == ""
     assert status == 1
     assert any(re.fullmatch(rf"FUNCTION FAIL mismatches=[1-9]\d* of {VECTORS}", line) for line in lines), lines
     assert lines[-1] == f"function: {netlist} fails"
     shown = [match for line in lines if (match := pattern.fullmatch(line))]
-    other = ADDER_MISMATCH if pattern is MISMATCH else MISMATCH
     assert 1 <= len(shown) <= 5
-    assert not any(other.fullmatch(line) for line in lines)
+    assert not any(other.fullmatch(line) for other in PATTERNS if other is not pattern for line in lines)
     return shown
 
 
@@ -163,6 +164,37 @@ def test_illegal_carry_pair_gives_x(capsys, tmp_path):
 def test_adder_faults_fail(capsys, tmp_path, old, new, says):
     shown = assert_mismatches(capsys, tmp_path, broken_rtl(tmp_path, old, new), pattern=ADDER_MISMATCH)
     progress(f"{says}: {shown[0].group(0)}")
+
+
+# A fault in the carry group shows only in gco, never in the ripple's sum and co.
+@pytest.mark.parametrize("old, new, says", [
+    ("gco <= group_t;", "gco <= carry1_t[GROUP-1];", "group carry taken for a carry-in of 1"),
+    ("sg13g2_or2_2 u_or0", "sg13g2_and2_2 u_or0", "C_0(1) formed as a_0 & b_0"),
+    (".A1(carry0_t[i-1]), .A1_N(carry0_c[i-1]),",
+     ".A1(i == 2 ? g0_t[i] : carry0_t[i-1]), .A1_N(i == 2 ? g0_c[i] : carry0_c[i-1]),",
+     "the carry-in-0 chain broken at bit 2"),
+    ("padl_ccs_1 u_c1 (.S(x_t[i]), .S_N(x_c[i]),",
+     "padl_ccs_1 u_c1 (.S(i == 3 ? x_c[i] : x_t[i]), .S_N(i == 3 ? x_t[i] : x_c[i]),",
+     "select rails exchanged at bit 3 of the carry-in-1 chain"),
+    ("padl_ccs_1 u_gco (.S(select_t), .S_N(select_c),", "padl_ccs_1 u_gco (.S(select_c), .S_N(select_t),",
+     "group select rails exchanged")])
+def test_group_faults_fail(capsys, tmp_path, old, new, says):
+    shown = assert_mismatches(capsys, tmp_path, broken_rtl(tmp_path, old, new), pattern=GROUP_MISMATCH)
+    progress(f"{says}: {shown[0].group(0)}")
+
+    # The wrong carry is legal, so it shows as the complement of the right one, never as x.
+    for match in shown:
+        assert {match.group(5), match.group(6)} == {"0", "1"}
+        a, b, ci = int(match.group(2), 16), int(match.group(3), 16), int(match.group(4))
+        assert int(match.group(5)) == ((a & 15) + (b & 15) + ci) >> 4
+
+
+def test_illegal_group_pair_gives_x(capsys, tmp_path):
+    netlist = broken_rtl(tmp_path, "padl_ccs_1 u_gco (.S(select_t), .S_N(select_c),",
+                         "padl_ccs_1 u_gco (.S(select_t), .S_N(select_t),")
+    shown = assert_mismatches(capsys, tmp_path, netlist, pattern=GROUP_MISMATCH)
+    progress(f"S_N tied to the S rail at the group select: {shown[0].group(0)}")
+    assert all(match.group(6) == "x" for match in shown)
 
 
 def test_routed_fixture_needs_the_define(capsys, tmp_path):

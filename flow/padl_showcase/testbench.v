@@ -4,6 +4,7 @@
 
 module padl_showcase_testbench;
   localparam WIDTH = 8;
+  localparam GROUP = 4;
   localparam PERIOD = 20;
   localparam RANDOM_COUNT = 200;
   localparam VECTOR_LIMIT = 512;
@@ -32,10 +33,11 @@ module padl_showcase_testbench;
   wire parity;
   wire [WIDTH-1:0] sum;
   wire co;
+  wire gco;
 
   padl_showcase dut (.clk(clk), .a(a), .b(b), .x(x), .parity(parity)
 `ifndef WITHOUT_ADDER
-                     , .ci(ci), .sum(sum), .co(co)
+                     , .ci(ci), .sum(sum), .co(co), .gco(gco)
 `endif
                      );
 
@@ -73,7 +75,8 @@ module padl_showcase_testbench;
 
   integer i, j, n, seed, carry_seed, mismatches;
   reg [WIDTH-1:0] pattern, expected_x, expected_sum, applied_a, applied_b;
-  reg expected_parity, expected_co, applied_ci, wrong_x, wrong_sum;
+  reg [GROUP-1:0] nibble, expected_nibble;
+  reg expected_parity, expected_co, expected_gco, applied_ci, wrong_x, wrong_sum, wrong_gco;
 
   initial begin
     // fixed patterns
@@ -138,6 +141,26 @@ module padl_showcase_testbench;
     add(~pattern, pattern, 1'b0);
     add(~pattern, pattern, 1'b1);
 
+    // Carry group of the low nibble with both carry-ins: a generate at bit i
+    // with propagates above it, a generate at bit i alone, a kill at bit i
+    // among propagates on either operand, and propagates through all four bits.
+    for (i = 0; i < GROUP; i = i + 1) begin
+      pattern = {{WIDTH-1{1'b0}}, 1'b1} << i;
+      nibble = {GROUP{1'b1}} ^ pattern[GROUP-1:0];
+      for (j = 0; j < 2; j = j + 1) begin
+        add({{WIDTH-GROUP{1'b0}}, {GROUP{1'b1}} << i}, pattern, j[0]);
+        add(pattern, pattern, j[0]);
+        add({{WIDTH-GROUP{1'b0}}, nibble}, {WIDTH{1'b0}}, j[0]);
+        add({WIDTH{1'b0}}, {{WIDTH-GROUP{1'b0}}, nibble}, j[0]);
+      end
+    end
+    for (j = 0; j < 2; j = j + 1) begin
+      add({{WIDTH-GROUP{1'b0}}, {GROUP/2{2'b01}}}, {{WIDTH-GROUP{1'b0}}, {GROUP/2{2'b10}}}, j[0]);
+      add({{WIDTH-GROUP{1'b0}}, {GROUP/2{2'b10}}}, {{WIDTH-GROUP{1'b0}}, {GROUP/2{2'b01}}}, j[0]);
+      add({{WIDTH-GROUP{1'b0}}, {GROUP{1'b1}}}, {WIDTH{1'b0}}, j[0]);
+      add({WIDTH{1'b0}}, {{WIDTH-GROUP{1'b0}}, {GROUP{1'b1}}}, j[0]);
+    end
+
     // Fixed-seed random vectors. The carry-ins come from a seed of their
     // own, so that the operands are those of the showcase before its adder.
     seed = 7919;
@@ -162,9 +185,11 @@ module padl_showcase_testbench;
         expected_x = applied_a ^ applied_b;
         expected_parity = ^expected_x;
         {expected_co, expected_sum} = applied_a + applied_b + applied_ci;
+        {expected_gco, expected_nibble} = applied_a[GROUP-1:0] + applied_b[GROUP-1:0] + applied_ci;
         wrong_x = x !== expected_x || parity !== expected_parity;
         wrong_sum = ADDER && (sum !== expected_sum || co !== expected_co);
-        if (wrong_x || wrong_sum) begin
+        wrong_gco = ADDER && gco !== expected_gco;
+        if (wrong_x || wrong_sum || wrong_gco) begin
           mismatches = mismatches + 1;
           if (wrong_x && mismatches <= SHOWN)
             $display("mismatch vector %0d a=%h b=%h expected x=%b parity=%b got x=%b parity=%b",
@@ -172,6 +197,9 @@ module padl_showcase_testbench;
           if (wrong_sum && mismatches <= SHOWN)
             $display("mismatch vector %0d a=%h b=%h ci=%b expected sum=%b co=%b got sum=%b co=%b",
                      n - LATENCY, applied_a, applied_b, applied_ci, expected_sum, expected_co, sum, co);
+          if (wrong_gco && mismatches <= SHOWN)
+            $display("mismatch vector %0d a=%h b=%h ci=%b expected gco=%b got gco=%b",
+                     n - LATENCY, applied_a, applied_b, applied_ci, expected_gco, gco);
         end
       end
       if (n < count) begin
