@@ -9,7 +9,14 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-SECTIONS = ["run", "libcells", "path", "adder", "slew", "area", "padl_pins", "end"]
+SECTIONS = ["run", "libcells", "path", "adder", "group", "slew", "area", "padl_pins", "end"]
+
+# Sections of a worst path through the outputs of one kind of cell: the cell name prefix, the kind
+# in the singular and plural, and the heading in the written report
+THROUGH = {
+    "adder": ("padl_fa_", "full adder", "full adders", "Adder path"),
+    "group": ("padl_ccs_", "carry-select multiplexer", "carry-select multiplexers", "CCS group path"),
+}
 SLEW_ROW = re.compile(r"(\S+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+) \(VIOLATED\)")
 
 
@@ -106,10 +113,12 @@ def read_corner(path):
     if len(checks) != 1:
         raise ReportError(f"{source}: expected one critical path, found {len(checks)}")
 
-    # Adder path, None in a block without a full adder. OpenSTA writes no check where no timed
-    # path passes through one, which judge() fails.
-    adder = [line.strip() for _, line in found["adder"]]
-    adder = None if adder == ["none"] else read_checks(found["adder"], source, "adder path")
+    # Paths through full adders and through carry-select multiplexers, None in a block without
+    # one. OpenSTA writes no check where no timed path passes through one, which judge() fails.
+    through = {}
+    for name in THROUGH:
+        lines = [line.strip() for _, line in found[name]]
+        through[name] = None if lines == ["none"] else read_checks(found[name], source, f"{name} path")
 
     # area
     area = [line.split() for _, line in found["area"]]
@@ -133,7 +142,8 @@ def read_corner(path):
         "libcells": [line.strip() for _, line in found["libcells"]],
         "check": checks[0],
         "path": checks[0]["source_path"],
-        "adder": adder,
+        "adder": through["adder"],
+        "group": through["group"],
         "slew": slew_violations(found["slew"], source),
         "area": number(area[0][1], source, found["area"][0][0]),
         "pins": pins,
@@ -177,7 +187,7 @@ def unmarked(pins, marks):
 
 def judge(corner):
     """Faults of one corner: no PADL Liberty, no PADL cell on the critical path, no timed path through the
-    full adders of the block, an untimed or unmarked PADL pin, a slow PADL input."""
+    full adders or carry-select multiplexers of the block, an untimed or unmarked PADL pin, a slow PADL input."""
     faults = []
     name = corner["corner"]
     if not any(cell.startswith("padl_") for cell in corner["libcells"]):
@@ -185,13 +195,14 @@ def judge(corner):
     # A port's point names the top module as its cell, and the top may be named padl_*
     if not any(cell.startswith("padl_") for _, cell in cells_on_path(corner)):
         faults.append(f"{name}: the critical path holds no PADL instance")
-    adders = any(cell.startswith("padl_fa_") for cell, *_ in corner["pins"].values())
-    if corner["adder"] is None and adders:
-        faults.append(f"{name}: the block holds full adders, and the adder section names none")
-    elif corner["adder"] == []:
-        faults.append(f"{name}: no timed path passes through a full adder")
-    elif corner["adder"] and not full_adders_on(corner["adder"][0]["source_path"]):
-        faults.append(f"{name}: the adder path holds no full adder")
+    for section, (prefix, kind, kinds, _) in THROUGH.items():
+        present = any(cell.startswith(prefix) for cell, *_ in corner["pins"].values())
+        if corner[section] is None and present:
+            faults.append(f"{name}: the block holds {kinds}, and the {section} section names none")
+        elif corner[section] == []:
+            faults.append(f"{name}: no timed path passes through a {kind}")
+        elif corner[section] and not through_cells(corner[section][0]["source_path"], section):
+            faults.append(f"{name}: the {section} path holds no {kind}")
     untimed = [pin for pin, (_, direction, rise, fall) in corner["pins"].items() if None in (rise, fall)]
     if untimed:
         faults.append(f"{name}: {len(untimed)} PADL pins have no arrival, for example {untimed[0]}")
@@ -225,25 +236,41 @@ def cells_on_path(corner):
     return cells_on(corner["path"])
 
 
+def through_cells(points, section):
+    """Instances on a path of the kind of cell that a section's path passes through."""
+    return [name for name, cell in cells_on(points) if cell.startswith(THROUGH[section][0])]
+
+
 def full_adders_on(points):
-    return [name for name, cell in cells_on(points) if cell.startswith("padl_fa_")]
+    return through_cells(points, "adder")
 
 
-def adder_lines(corner):
-    """The adder section of one corner in the written report."""
-    lines = ["", f"## Adder path, {corner['corner']}", ""]
-    if corner["adder"] is None:
-        return lines + ["The block holds no full adder."]
-    if not corner["adder"]:
-        return lines + ["No timed path passes through a full adder."]
-    check = corner["adder"][0]
+def through_lines(corner, section):
+    """A section of one corner in the written report."""
+    _, kind, kinds, heading = THROUGH[section]
+    lines = ["", f"## {heading}, {corner['corner']}", ""]
+    if corner[section] is None:
+        return lines + [f"The block holds no {kind}."]
+    if not corner[section]:
+        return lines + [f"No timed path passes through a {kind}."]
+    check = corner[section][0]
     points = check["source_path"]
-    count = len(full_adders_on(points))
-    lines += [f"Worst path through a full adder: `{check['startpoint']}` to `{check['endpoint']}`, arrival "
+    count = len(through_cells(points, section))
+    lines += [f"Worst path through a {kind}: `{check['startpoint']}` to `{check['endpoint']}`, arrival "
               f"{check['data_arrival_time'] * 1e9:.3f} ns, slack {check['slack'] * 1e9:.3f} ns, "
-              f"{count} full adder{'' if count == 1 else 's'} on it.", ""]
+              f"{count} {kind if count == 1 else kinds} on it.", ""]
     lines += path_rows(points)
     return lines + ["", "Cells on it: " + ", ".join(f"`{name}` ({cell})" for name, cell in cells_on(points))]
+
+
+def through_summary(corner, section):
+    """A section of one corner in a few words, for the progress line."""
+    _, kind, kinds, _ = THROUGH[section]
+    if corner[section] is None:
+        return f"no {kind}"
+    if not corner[section]:
+        return f"no {section} path"
+    return f"{len(through_cells(corner[section][0]['source_path'], section))} {kinds} on the {section} path"
 
 
 def run_name():
@@ -280,8 +307,9 @@ def write(corners, faults, block, path, run, skew_corner):
         if corner["slew"]:
             lines += ["", "| Pin | Limit (ns) | Slew (ns) | Slack (ns) |", "|---|---|---|---|"]
             lines += [f"| `{pin}` | {limit} | {slew} | {slack} |" for pin, limit, slew, slack in corner["slew"]]
-    for corner in corners:
-        lines += adder_lines(corner)
+    for section in THROUGH:
+        for corner in corners:
+            lines += through_lines(corner, section)
     for corner in (corner for corner in corners if corner["corner"] == skew_corner):
         skews = pair_skews(corner["pins"])
         worst = worst_skew(skews)
@@ -296,8 +324,8 @@ def write(corners, faults, block, path, run, skew_corner):
     lines += ["", "## Verdict", ""]
     lines += [f"- FAIL {fault}" for fault in faults] or ["- PASS: PADL Liberty in OpenROAD, a PADL instance on "
                                                          "every critical path, a timed path through the full adders "
-                                                         "where the block has them, no slew violation at a PADL "
-                                                         "input"]
+                                                         "and through the carry-select multiplexers where the block "
+                                                         "has them, no slew violation at a PADL input"]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -322,14 +350,9 @@ def main(argv=None):
     faults = []
     for corner in corners:
         found = judge(corner)
-        if corner["adder"] is None:
-            adder = "no full adder"
-        elif not corner["adder"]:
-            adder = "no adder path"
-        else:
-            adder = f"{len(full_adders_on(corner['adder'][0]['source_path']))} full adders on the adder path"
+        paths = ", ".join(through_summary(corner, section) for section in THROUGH)
         say(f"blockreport: {corner['corner']}: {len(corner['libcells'])} PADL library cells, "
-            f"{len(cells_on_path(corner))} cells on the critical path, {adder}, {len(corner['slew'])} slew "
+            f"{len(cells_on_path(corner))} cells on the critical path, {paths}, {len(corner['slew'])} slew "
             f"violations, {len(found)} faults")
         faults += found
     write(corners, faults, arguments.block, arguments.output, run_name(), arguments.skew_corner)

@@ -49,26 +49,35 @@ foreach cell [get_lib_cells -quiet */padl_*] {
 section $out path
 report_checks -path_delay max -group_path_count 1 -format json >> $out
 
-# Worst path through an output of a full adder, which starts at the adder's
-# inputs and ends at its sum or carry-out registers, or none in a block
-# without one
-section $out adder
-set adder_pins {}
-foreach inst [get_cells *] {
-  if {![string match padl_fa_* [get_property $inst ref_name]]} {
-    continue
-  }
-  foreach pin [get_pins -of_objects $inst] {
-    if {[get_property $pin direction] eq "output"} {
-      lappend adder_pins $pin
+# Worst path through an output of any instance of the cells that match a
+# pattern, or none in a block without one
+proc through {out pattern} {
+  set pins {}
+  foreach inst [get_cells *] {
+    if {![string match $pattern [get_property $inst ref_name]]} {
+      continue
+    }
+    foreach pin [get_pins -of_objects $inst] {
+      if {[get_property $pin direction] eq "output"} {
+        lappend pins $pin
+      }
     }
   }
+  if {[llength $pins] == 0} {
+    line $out none
+  } else {
+    report_checks -path_delay max -group_path_count 1 -through $pins -format json >> $out
+  }
 }
-if {[llength $adder_pins] == 0} {
-  line $out none
-} else {
-  report_checks -path_delay max -group_path_count 1 -through $adder_pins -format json >> $out
-}
+
+# Adder path, from the adder's inputs to its sum or carry-out registers
+section $out adder
+through $out padl_fa_*
+
+# CCS group path, from the operand or carry-in registers through the
+# conditional carries and the group select to the group carry's register
+section $out group
+through $out padl_ccs_*
 
 # slew violations
 section $out slew

@@ -15,7 +15,7 @@ from flow import blockreport
 CASES = ROOT / "tests" / "cases" / "blockreport"
 NETLIST = ROOT / "tests" / "fixtures" / "function" / "showcase_6_final.v"
 ADDER = CASES / "adder_path.json"
-NO_ADDER = "\n== adder\nnone\n== slew\n"
+GROUP = {name: CASES / f"group_path_{name}.json" for name in ("typ", "slow")}
 
 
 def corner(name):
@@ -31,17 +31,31 @@ def edited(tmp_path, name, old, new):
     return path
 
 
-def with_adder(tmp_path, name, checks=None, extra_pins=()):
-    """A case with its adder section replaced by checks (the hand-written adder path when None) and pin
-    lines added to its padl_pins section."""
-    checks = json.loads(ADDER.read_text())["checks"] if checks is None else checks
+def with_section(tmp_path, name, section, checks, extra_pins=()):
+    """A case with the none of one section replaced by checks and pin lines added to its padl_pins section."""
     text = (CASES / f"{name}.txt").read_text()
-    assert text.count(NO_ADDER) == 1 and text.count("\n== end") == 1
-    text = text.replace(NO_ADDER, "\n== adder\n" + json.dumps({"checks": checks}, indent=2) + "\n== slew\n")
+    empty = f"\n== {section}\nnone\n"
+    assert text.count(empty) == 1 and text.count("\n== end") == 1
+    text = text.replace(empty, f"\n== {section}\n" + json.dumps({"checks": checks}, indent=2) + "\n")
     text = text.replace("\n== end", "".join(f"\n{line}" for line in extra_pins) + "\n== end")
-    path = tmp_path / f"{name}_adder.txt"
+    path = tmp_path / f"{name}_{section}.txt"
     path.write_text(text)
     return path
+
+
+def with_adder(tmp_path, name, checks=None, extra_pins=()):
+    """A case with the hand-written adder path, or the checks given, in its adder section."""
+    checks = json.loads(ADDER.read_text())["checks"] if checks is None else checks
+    return with_section(tmp_path, name, "adder", checks, extra_pins)
+
+
+def group_checks(corner_name):
+    return json.loads(GROUP[corner_name].read_text())["checks"]
+
+
+def with_group(tmp_path, name, checks=None, extra_pins=()):
+    """A case with the captured group path of its corner, or the checks given, in its group section."""
+    return with_section(tmp_path, name, "group", group_checks(name) if checks is None else checks, extra_pins)
 
 
 def adder_check(cells):
@@ -103,6 +117,7 @@ def test_adder_path_read_and_written(tmp_path):
         assert "`ripple[0].u_fa` (padl_fa_1)" in section
     # The critical path of each corner stays in its own section
     assert text.index("## Critical path, slow") < text.index("## Adder path, typ")
+    assert text.index("## Adder path, slow") < text.index("## CCS group path, typ")
 
 
 def test_block_without_adder_says_so(tmp_path):
@@ -113,7 +128,8 @@ def test_block_without_adder_says_so(tmp_path):
     print("blockreport case without a full adder", flush=True)
     for name in ("typ", "slow"):
         assert f"## Adder path, {name}\n\nThe block holds no full adder.\n" in text
-    assert corner("slow")["adder"] is None
+        assert f"## CCS group path, {name}\n\nThe block holds no carry-select multiplexer.\n" in text
+    assert corner("slow")["adder"] is None and corner("slow")["group"] is None
 
 
 @pytest.mark.parametrize("count, failing", [(0, True), (1, False), (8, False)])
@@ -149,6 +165,71 @@ def test_adder_path_without_padl_liberty_fails(tmp_path):
     found = blockreport.read_corner(with_adder(tmp_path, "no_padl_liberty", []))
     print(f"blockreport adder section without the PADL Liberty: {found['adder']}", flush=True)
     assert "typ: no timed path passes through a full adder" in blockreport.judge(found)
+
+
+# CCS group path
+
+GROUP_CELLS = ["group[1].u_c1", "group[2].u_c1", "group[3].u_c1", "u_gco"]
+
+
+def test_group_path_read_and_written(tmp_path):
+    paths = [with_group(tmp_path, name) for name in ("typ", "slow")]
+    for path in paths:
+        found = blockreport.read_corner(path)
+        assert blockreport.judge(found) == []
+        assert blockreport.through_cells(found["group"][0]["source_path"], "group") == GROUP_CELLS
+    output = tmp_path / "report.md"
+    assert blockreport.main([*map(str, paths), "--skew-corner", "slow", "--block", "padl_showcase",
+                             "-o", str(output)]) == 0
+    text = output.read_text()
+    for name in ("typ", "slow"):
+        check = group_checks(name)[0]
+        section = text.split(f"## CCS group path, {name}\n")[1].split("\n## ")[0]
+        summary = section.splitlines()[1]
+        print(f"blockreport group path, {name}: {summary}", flush=True)
+        assert summary == (f"Worst path through a carry-select multiplexer: `{check['startpoint']}` to "
+                           f"`{check['endpoint']}`, arrival {check['data_arrival_time'] * 1e9:.3f} ns, slack "
+                           f"{check['slack'] * 1e9:.3f} ns, 4 carry-select multiplexers on it.")
+        assert check["endpoint"] == "gco$_DFF_P_/D"
+        assert "`u_gco` (padl_ccs_1)" in section
+
+
+@pytest.mark.parametrize("count, failing", [(0, True), (1, False), (4, False)])
+def test_multiplexers_on_the_group_path(tmp_path, count, failing):
+    print(f"blockreport group path with {count} of 4 carry-select multiplexers left on it", flush=True)
+    check = group_checks("slow")[0]
+    for point in check["source_path"]:
+        if point.get("instance") in GROUP_CELLS[count:]:
+            point["cell"] = "padl_xor2_1"
+    found = blockreport.read_corner(with_group(tmp_path, "slow", [check]))
+    assert len(blockreport.through_cells(found["group"][0]["source_path"], "group")) == count
+    assert blockreport.judge(found) == (["slow: the group path holds no carry-select multiplexer"] if failing else [])
+
+
+def test_group_path_count(tmp_path):
+    check = group_checks("slow")[0]
+    print("blockreport group section with no, one and two paths", flush=True)
+    found = blockreport.read_corner(with_group(tmp_path, "slow", []))
+    assert blockreport.judge(found) == ["slow: no timed path passes through a carry-select multiplexer"]
+    assert blockreport.judge(blockreport.read_corner(with_group(tmp_path, "slow", [check]))) == []
+    with pytest.raises(blockreport.ReportError, match="expected at most one group path, found 2"):
+        blockreport.read_corner(with_group(tmp_path, "slow", [check, check]))
+
+
+def test_multiplexer_pins_need_a_group_path(tmp_path):
+    pins = ["u_gco/S padl_ccs_1 input 0.701 0.701 1 1", "u_gco/S_N padl_ccs_1 input 0.701 0.701 1 1"]
+    print("blockreport carry-select multiplexer pins with and without a group path", flush=True)
+    found = blockreport.read_corner(edited(tmp_path, "slow", "\n== end", "".join(f"\n{pin}" for pin in pins)
+                                           + "\n== end"))
+    assert blockreport.judge(found) == ["slow: the block holds carry-select multiplexers, and the group section "
+                                        "names none"]
+    assert blockreport.judge(blockreport.read_corner(with_group(tmp_path, "slow", extra_pins=pins))) == []
+
+
+def test_group_path_without_padl_liberty_fails(tmp_path):
+    found = blockreport.read_corner(with_group(tmp_path, "no_padl_liberty", []))
+    print(f"blockreport group section without the PADL Liberty: {found['group']}", flush=True)
+    assert "typ: no timed path passes through a carry-select multiplexer" in blockreport.judge(found)
 
 
 def test_report_script_writes_the_sections_in_order():
@@ -317,7 +398,10 @@ def test_stage_delay_by_hand():
     ("== adder\nnone\n", '== adder\n{"checks": {}}\n', "checks is not a list"),
     ("== adder\nnone\n", '== adder\n{"checks": [{"startpoint": "a"}]}\n', "adder path lacks a point or a figure"),
     ("== adder\nnone\n", "== adder\nnone\n== adder\nnone\n", "appears twice"),
-    ("== adder\nnone\n== slew\n", "== slew\n== adder\nnone\n", "sections"),
+    ("== adder\nnone\n== group\n", "== group\n== adder\nnone\n", "sections"),
+    ("== group\nnone\n", "", "sections"),
+    ("== group\nnone\n", "== group\nnone\nnone\n", "cannot read the group path"),
+    ("== group\nnone\n", '== group\n{"checks": [{"endpoint": "gco"}]}\n', "group path lacks a point or a figure"),
 ])
 def test_garbled_report_fails(tmp_path, old, new, message):
     print(f"blockreport garbled case: {message}", flush=True)

@@ -10,6 +10,8 @@ Every `.txt` file here is a raw report that `flow/report.tcl` wrote on one route
 | `slew_everywhere.txt` | slow | `set_max_transition 0.075` on the whole design |
 | `slew_ports.txt` | slow | `set_max_transition 0.05` on the outputs only |
 
-The cases were captured before `flow/report.tcl` gained its adder section. That section was added to each of them as the line `none`, which is what the script writes on a block without a full adder.
+The cases were captured before `flow/report.tcl` gained its adder and group sections. Each of those sections was added to them as the line `none`, which is what the script writes on a block without a full adder or without a carry-select multiplexer.
 
 `adder_path.json` is a path in the form of `report_checks -format json` with the fields that `flow/blockreport.py` reads, from the carry-in register through the splitter and the eight full adders of the ripple to the carry-out register. It was written by hand, and its figures are chosen for the tests and measure nothing. The tests put it into the adder section of a case. Replace it with the adder section of a captured case once the showcase is routed with `padl_fa_1`.
+
+`group_path_typ.json` and `group_path_slow.json` are the group sections that `flow/report.tcl` wrote on the routed `padl_showcase` with its carry group (`make block` with `NUM_CORES=2` on the change that adds the group), at the typical and slow corners. Each is the worst path through a `padl_ccs_1`, from `b_q[0]` through the adder's operand buffer, two buffers that the flow inserted, `u_or0`, the splitter of C_0(1), the three multiplexers of the carry-in-1 chain and the group select to the `gco` register. The tests put them into the group section of the case of the same corner.
