@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases" / "paircheck"
 PADL = ROOT / "lib" / "padl_typ_1p20V_25C.lib"
 BUFINV_4 = CASES / "bufinv_4.lib"
 FA_1 = CASES / "fa_1.lib"
+CCS_1 = CASES / "ccs_1.lib"
 FANOUT = CASES / "fanout.toml"
 PROJECT_FANOUT = ROOT / "flow" / "fanout.toml"
 ROUTED = ROOT / "tests" / "fixtures" / "function" / "showcase_6_final.v"
@@ -287,6 +288,62 @@ def test_old_showcase_fails_the_drive_rule(capsys):
                                                  + fault.format(i=i) for i in range(8)}, fanout=PROJECT_FANOUT)
     progress("the routed fixture of the old showcase fails the drive rule on its 8 row B pairs")
     assert all("data pair" not in line for (instance, _), line in pairs.items() if instance.startswith("\\tree"))
+
+
+# carry group of multiplexers
+
+GROUP_PAIRS = 11
+
+
+def group(tmp_path, old, new):
+    """The carry group case with one connection changed."""
+    text = (CASES / "group.v").read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "group.v"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_carry_group_passes(capsys):
+    pairs = assert_verdicts(capsys, "group.v", GROUP_PAIRS, {}, fanout=PROJECT_FANOUT, liberty=(PADL, CCS_1))
+    progress("X/X_N of a multiplexer into the next A0 or A1 pair passes and is no splitter's load; "
+             "S pairs on an XOR or padl_bufinv_1 pass")
+    assert pairs[("\\group[1].u_c0", "A1/A1_N")].endswith(", 1 data pair on u_carry0 (padl_bufinv_4, limit 1)")
+    assert pairs[("\\group[1].u_c1", "A0/A0_N")].endswith(
+        ", 1 data pair on \\group[1].u_g1 (padl_bufinv_4, limit 1)")
+    assert pairs[("\\group[1].u_c0", "S/S_N")].endswith(": S from \\row[1].u_xor/X, S_N from \\row[1].u_xor/X_N")
+    assert pairs[("u_gco", "S/S_N")].endswith(": S from u_select/X, S_N from u_select/X_N")
+    for pin, chain in (("A0", 0), ("A1", 1)):
+        assert pairs[("u_gco", f"{pin}/{pin}_N")].endswith(
+            f": {pin} from \\group[1].u_c{chain}/X, {pin}_N from \\group[1].u_c{chain}/X_N")
+
+
+@pytest.mark.parametrize("old, new, faults", [
+    (".A0(\\g0_t[1] ),\n    .A0_N(\\g0_c[1] ),", ".A0(\\g1_t[1] ),\n    .A0_N(\\g1_c[1] ),",
+     {("\\group[1].u_c0", "A0/A0_N"): "2 data pairs on \\group[1].u_g1 (padl_bufinv_4, limit 1): "
+                                       "over the data-pin fan-out limit of \\group[1].u_g1",
+      ("\\group[1].u_c1", "A0/A0_N"): "2 data pairs on \\group[1].u_g1 (padl_bufinv_4, limit 1): "
+                                       "over the data-pin fan-out limit of \\group[1].u_g1"}),
+    (".A1(\\carry0_t[0] ),\n    .A1_N(\\carry0_c[0] ),", ".A1(select_t),\n    .A1_N(select_c),",
+     {("\\group[1].u_c0", "A1/A1_N"): "1 data pair on u_select (padl_bufinv_1, limit 0): "
+                                       "over the data-pin fan-out limit of u_select"}),
+    (".A0(\\carry0_t[1] ),\n    .A0_N(\\carry0_c[1] ),", ".A0(\\carry0_c[1] ),\n    .A0_N(\\carry0_t[1] ),",
+     {("u_gco", "A0/A0_N"): "rails swapped"}),
+    (".A1_N(\\carry1_c[1] ),", ".A1_N(\\carry0_c[1] ),", {("u_gco", "A1/A1_N"): "rails driven by two instances"}),
+    (".S_N(select_c),", ".S_N(\\x_c[1] ),", {("u_gco", "S/S_N"): "rails driven by two instances"})],
+    ids=["two data pairs on one splitter", "data pair on padl_bufinv_1", "rails swapped", "two instances",
+         "select from two instances"])
+def test_broken_carry_group_fails(tmp_path, capsys, old, new, faults):
+    pairs = assert_verdicts(capsys, group(tmp_path, old, new), GROUP_PAIRS, faults, fanout=PROJECT_FANOUT,
+                            liberty=(PADL, CCS_1))
+    for key in faults:
+        progress(f"carry group {key[0]} {key[1]}: {pairs[key]}")
+
+
+def test_multiplexer_data_pins():
+    found = paircheck.read_data_pins(paircheck.read_cells([CCS_1]))
+    progress(f"data pins of the multiplexer: {found}")
+    assert found == {"padl_ccs_1": {"A0", "A1"}}
 
 
 # fan-out table and data pins
