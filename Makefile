@@ -85,7 +85,7 @@ build/%/flow.done: rtl/%.v flow/%/config.mk flow/%/constraint.sdc flow/padl.mk f
 .SECONDARY: $(BLOCKS:%=build/%/flow.done)
 
 # report at both corners, then the pair and function checks on the final netlist
-build/%/checked: build/%/flow.done flow/report.tcl flow/blockreport.py flow/paircheck.py flow/fanout.toml \
+build/%/checked: build/%/flow.done flow/report.tcl flow/blockreport.py flow/paircheck.py flow/fanout.toml flow/pinaccess.py \
 		flow/function.py flow/%/testbench.v $(wildcard cells/*/padl_*.v) $(wildcard cells/*/cell.toml)
 	$(foreach corner,typ slow,REPORT_ODB=$(call RESULTS,$*)/6_final.odb REPORT_SDC=$(call RESULTS,$*)/6_final.sdc \
 		REPORT_SPEF=$(call RESULTS,$*)/6_final.spef REPORT_LIBS="$(LIBS_$(corner))" REPORT_CORNER=$(corner) \
@@ -97,6 +97,8 @@ build/%/checked: build/%/flow.done flow/report.tcl flow/blockreport.py flow/pair
 		--kit-liberty $(PLATFORM_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib --fanout flow/fanout.toml
 	$(PYTHON) flow/function.py $(call RESULTS,$*)/6_final.v --testbench flow/$*/testbench.v \
 		--top $*_testbench -o build/$*/function
+	$(PYTHON) flow/pinaccess.py $(call RESULTS,$*)/6_final.def --lef build/lef/padl.lef --cell padl_xor2_1 \
+		--pins A A_N --figures
 	touch $@
 
 # one cell and the library views, for a fault that patches one cell

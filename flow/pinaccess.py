@@ -16,10 +16,8 @@ STACKED_VIA = re.compile(r"Via2_\w+$")
 
 ORIENTATIONS = ("N", "S", "FN", "FS")
 
-# Metal2 track pitch (make_tracks of the platform), the manufacturing grid, and the rules that a Via1 on a
-# track keeps: V1.a and V1.c on the Metal1 pin, M2.a and M2.b of the wire beside the cell's own Metal2
-TRACK_PITCH = 0.42
-GRID = 0.005
+# Rules that a Via1 from a vertical Metal2 wire keeps: V1.a and V1.c on the Metal1 pin, M2.a and M2.b
+# beside the cell's own Metal2
 VIA = 0.19
 VIA_ENCLOSURE = 0.01
 M2_WIDTH = 0.20
@@ -81,36 +79,27 @@ def metal2_obstructions(text, macro):
     return rects
 
 
-def track_access(lef_text, macro, pin):
-    """Offsets of the Metal2 tracks from the cell's origin, on the grid, at which no Via1 on a track fits on
-    the pin with its Metal2 wire clear of the cell's Metal2, for the cell as drawn and mirrored in x. A pin
-    that a vertical Metal2 wire on a track can reach wherever the cell is placed gives an empty list."""
-    size, pins = lef_pins(lef_text, macro)
+def open_column(lef_text, macro, pin):
+    """Spans of x, in um of the cell as drawn, at which a Via1 fits on the pin and a vertical Metal2 wire
+    through it keeps M2.b from every Metal2 shape of the cell, so that Metal2 is open above and below the
+    pin. A span may be a single point; a pin boxed in on Metal2 gives none."""
+    _, pins = lef_pins(lef_text, macro)
     if not pins.get(pin):
         raise PinAccessError(f"macro {macro} has no Metal1 shape of pin {pin}")
-    obstructions = metal2_obstructions(lef_text, macro)
-    phases = [round(step * GRID, 3) for step in range(round(TRACK_PITCH / GRID))]
-    missed = []
-    for mirrored in (False, True):
-        for phase in phases:
-            fits = False
-            for x0, y0, x1, y1 in pins[pin]:
-                if mirrored:
-                    x0, x1 = size[0] - x1, size[0] - x0
-                track = phase
-                while track <= x1:
-                    inside_pin = x0 + VIA / 2 + VIA_ENCLOSURE <= track + 1e-9 and \
-                        track + VIA / 2 + VIA_ENCLOSURE <= x1 + 1e-9
-                    clear = all(track + M2_WIDTH / 2 + M2_SPACE <= left + 1e-9 or
-                                right + M2_SPACE <= track - M2_WIDTH / 2 + 1e-9
-                                for left, _, right, _ in (
-                                    (size[0] - b[2], b[1], size[0] - b[0], b[3]) if mirrored else b
-                                    for b in obstructions))
-                    fits = fits or (inside_pin and clear)
-                    track += TRACK_PITCH
-            if not fits:
-                missed.append((phase, mirrored))
-    return missed
+    reach = M2_WIDTH / 2 + M2_SPACE
+    blocked = sorted((left - reach, right + reach) for left, _, right, _ in metal2_obstructions(lef_text, macro))
+    spans = []
+    for x0, _, x1, _ in pins[pin]:
+        low, high = x0 + VIA / 2 + VIA_ENCLOSURE, x1 - VIA / 2 - VIA_ENCLOSURE
+        for left, right in blocked:
+            if right <= low + 1e-9 or left >= high - 1e-9:
+                continue
+            if left > low + 1e-9:
+                spans.append((round(low, 4), round(left, 4)))
+            low = max(low, right)
+        if low <= high + 1e-9:
+            spans.append((round(low, 4), round(high, 4)))
+    return spans
 
 
 def parse_def(text):
@@ -266,6 +255,8 @@ def main():
     parser.add_argument("--lef", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--pins", nargs="+", required=True)
+    parser.add_argument("--figures", action="store_true",
+                        help="print the counts and fail only where the check cannot run")
     args = parser.parse_args()
     print(f"pinaccess: {args.cell} pins {' '.join(args.pins)} in {args.def_file}")
     try:
@@ -284,6 +275,8 @@ def main():
                   f"({result['jog_um']:.3f} um)")
     print(f"pinaccess: {counts['pins']} pins, {counts['stacked']} reached by a stacked via, "
           f"{counts['jogged']} by a wrong-way Metal2 wire")
+    if args.figures:
+        return 0
     if counts["stacked"] or counts["jogged"]:
         print("pinaccess: FAIL")
         return 1

@@ -573,7 +573,7 @@ MACRO padl_xor2_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN padl_xor2_1 0 0 ;
-  SIZE 5.76 BY 3.78 ;
+  SIZE 5.28 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -581,7 +581,7 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.65 0.43 4.29 1.42 ;
+        RECT 3.65 0.43 3.97 1.42 ;
     END
   END A
   PIN A_N
@@ -589,7 +589,7 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.65 1.94 4.29 3.17 ;
+        RECT 3.65 1.94 3.97 3.17 ;
     END
   END A_N
   PIN B
@@ -625,7 +625,7 @@ MACRO padl_xor2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.15 0.67 5.37 3.095 ;
+        RECT 4.73 0.67 4.95 3.095 ;
     END
   END X_N
   PIN VDD
@@ -635,8 +635,8 @@ MACRO padl_xor2_1
     PORT
       LAYER Metal1 ;
         RECT 0.71 2.155 0.87 3.56 ;
-        RECT 4.67 2.155 4.83 3.56 ;
-        RECT 0 3.56 5.76 4 ;
+        RECT 4.25 2.155 4.41 3.56 ;
+        RECT 0 3.56 5.28 4 ;
     END
   END VDD
   PIN VSS
@@ -645,9 +645,9 @@ MACRO padl_xor2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0 -0.22 5.28 0.22 ;
         RECT 0.71 0.22 0.87 1.27 ;
-        RECT 4.67 0.22 4.83 1.27 ;
+        RECT 4.25 0.22 4.41 1.27 ;
     END
   END VSS
   OBS
@@ -656,9 +656,9 @@ MACRO padl_xor2_1
       RECT 1.73 0.85 1.89 2.92 ;
       RECT 2.75 0.85 2.91 1.6 ;
       RECT 0.58 1.55 0.74 1.6 ;
-      RECT 4.8 1.55 4.96 1.81 ;
+      RECT 4.38 1.55 4.54 1.81 ;
       RECT 0.58 1.6 1.73 1.76 ;
-      RECT 2.75 1.6 4.8 1.76 ;
+      RECT 2.75 1.6 4.38 1.76 ;
       RECT 0.58 1.76 0.74 1.81 ;
       RECT 2.75 1.76 2.91 2.92 ;
       RECT 2.24 2.32 2.4 2.475 ;

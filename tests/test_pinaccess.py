@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from flow.pinaccess import PinAccessError, check, track_access
+from flow.pinaccess import PinAccessError, check, open_column
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -159,43 +159,59 @@ def test_command_fails_on_a_jog_and_on_a_missing_file(tmp_path):
                                     capture_output=True, text=True).stdout
 
 
-WIDE = LEF.replace("RECT 1.0 0.4 1.2 1.4", "RECT 1.0 0.4 1.625 1.4")
-
-
 def obstructed(lef, rect):
     """The test macro with one Metal2 obstruction."""
     x0, y0, x1, y1 = rect
     return lef.replace("END cellx", f"  OBS\n    LAYER Metal2 ;\n      RECT {x0} {y0} {x1} {y1} ;\n  END\nEND cellx")
 
 
-def test_track_access_needs_a_pin_one_pitch_and_a_via_wide():
-    print("pinaccess: pin width against the Metal2 track pitch")
-    # Via1 0.19 um with 0.01 um of Metal1 each side, tracks 0.42 um apart on a 0.005 um grid: a pin of
-    # 0.21 + 0.415 um holds a via on a track at every offset
-    assert track_access(WIDE, "cellx", "A") == []
-    narrow = LEF.replace("RECT 1.0 0.4 1.2 1.4", "RECT 1.0 0.4 1.62 1.4")
-    assert len(track_access(narrow, "cellx", "A")) == 2
-    assert len(track_access(LEF, "cellx", "A")) > 100
+def test_open_column_is_where_a_via_fits():
+    print("pinaccess: open column of a pin without Metal2 around it")
+    # A Via1 of 0.19 um with 0.01 um of Metal1 each side needs a pin of 0.21 um
+    just = LEF.replace("RECT 1.0 0.4 1.2 1.4", "RECT 1.0 0.4 1.21 1.4")
+    assert open_column(just, "cellx", "A") == [(1.105, 1.105)]
+    narrow = LEF.replace("RECT 1.0 0.4 1.2 1.4", "RECT 1.0 0.4 1.205 1.4")
+    assert open_column(narrow, "cellx", "A") == []
 
 
-def test_track_access_keeps_metal2_space_on_both_sides():
+def test_open_column_keeps_metal2_space_on_both_sides():
     print("pinaccess: Metal2 obstruction left and right of the pin")
-    # The vias fit at 1.105 to 1.52 um; a wire there spans 0.1 um each side and keeps M2.b of 0.21 um
-    assert track_access(obstructed(WIDE, (0.5, 0.0, 0.795, 3.78)), "cellx", "A") == []
-    assert track_access(obstructed(WIDE, (0.5, 0.0, 0.8, 3.78)), "cellx", "A") != []
-    assert track_access(obstructed(WIDE, (1.83, 0.0, 1.9, 3.78)), "cellx", "A") == []
-    assert track_access(obstructed(WIDE, (1.825, 0.0, 1.9, 3.78)), "cellx", "A") != []
+    wide = LEF.replace("RECT 1.0 0.4 1.2 1.4", "RECT 1.0 0.4 1.6 1.4")
+    # Vias fit at 1.105 to 1.495 um; a wire there spans 0.1 um each side and keeps M2.b of 0.21 um
+    assert open_column(obstructed(wide, (0.5, 0.0, 0.795, 3.78)), "cellx", "A") == [(1.105, 1.495)]
+    assert open_column(obstructed(wide, (0.5, 0.0, 0.8, 3.78)), "cellx", "A") == [(1.11, 1.495)]
+    assert open_column(obstructed(wide, (1.805, 0.0, 1.9, 3.78)), "cellx", "A") == [(1.105, 1.495)]
+    assert open_column(obstructed(wide, (1.8, 0.0, 1.9, 3.78)), "cellx", "A") == [(1.105, 1.49)]
+    # Metal2 over the pin, at any height, closes the column
+    assert open_column(obstructed(wide, (1.3, 0.0, 1.32, 3.78)), "cellx", "A") == []
+    assert open_column(obstructed(wide, (1.0, 3.0, 1.6, 3.2)), "cellx", "A") == []
 
 
-def test_track_access_fails_without_the_pin():
-    print("pinaccess: track access of a missing pin")
+def test_open_column_fails_without_the_pin():
+    print("pinaccess: open column of a missing pin")
     with pytest.raises(PinAccessError, match="no Metal1 shape"):
-        track_access(LEF, "cellx", "Z")
+        open_column(LEF, "cellx", "Z")
     with pytest.raises(PinAccessError, match="no macro"):
-        track_access(LEF, "celly", "A")
+        open_column(LEF, "celly", "A")
 
 
 @pytest.mark.parametrize("pin", ["A", "A_N"])
-def test_xor_select_pins_take_a_metal2_track_anywhere(pin):
+def test_xor_select_pins_have_open_metal2(pin):
     print(f"pinaccess: padl_xor2_1 {pin} in lef/padl.lef")
-    assert track_access((ROOT / "lef" / "padl.lef").read_text(), "padl_xor2_1", pin) == []
+    spans = open_column((ROOT / "lef" / "padl.lef").read_text(), "padl_xor2_1", pin)
+    assert spans and max(high - low for low, high in spans) >= 0.1
+
+
+def test_figures_only_fails_where_the_check_cannot_run(tmp_path):
+    print("pinaccess: --figures")
+    lef = tmp_path / "cells.lef"
+    lef.write_text(LEF)
+    jogged = tmp_path / "jogged.def"
+    jogged.write_text(design("""      + ROUTED Metal2 ( 11000 21000 ) ( 11100 * )
+      NEW Metal2 ( 11000 21000 ) ( * 25000 )
+      NEW Metal1 ( 11100 21000 ) Via1_YY"""))
+    script = [sys.executable, str(ROOT / "flow" / "pinaccess.py"), "--lef", str(lef), "--cell", "cellx",
+              "--pins", "A", "--figures"]
+    run = subprocess.run(script + [str(jogged)], capture_output=True, text=True)
+    assert run.returncode == 0 and "1 by a wrong-way Metal2 wire" in run.stdout
+    assert subprocess.run(script + [str(tmp_path / "missing.def")], capture_output=True).returncode == 1

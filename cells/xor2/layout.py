@@ -11,7 +11,7 @@ from layout.dpl import LaneCell  # noqa: E402
 from layout.devices import GATE_LENGTH  # noqa: E402
 from tech.rules import um  # noqa: E402
 
-SITES = 12
+SITES = 11
 
 # Device widths in um, as in padl_xor2_1.cdl
 WIDTHS = {
@@ -19,7 +19,7 @@ WIDTHS = {
 }
 
 # Left Activ edges of the X inverter, the pass network and the X_N inverter
-LEFT = {"x": 0.13, "pass": 1.15, "xn": 4.60}
+LEFT = {"x": 0.13, "pass": 1.15, "xn": 4.18}
 
 # Row edges: the inverters as in padl_bufinv_1; the pass network is pulled in from the
 # rails to make room for the B channel and the A poly bar below it, and the B_N channel
@@ -30,12 +30,12 @@ PASS_EDGES = (0.73, 3.07)
 # Middle-band track of the pass nodes to the inverter gates
 TRACK = 1.68
 
-# The A and A_N pins share one column beside the pass network, clear of its Metal2 by M2.b and a
-# Metal2 half width, so that a router reaches A from below and A_N from above on Metal2 alone.
-# They are wide enough that a Via1 on a Metal2 track fits on them wherever the cell is placed
-# (track pitch 0.42 um), and end M1.b short of the pass_xn track that crosses the column.
-PIN_OFFSET = 0.42
-PIN_WIDTH = 0.64
+# The A and A_N pins share one column beside the pass network, so that a router reaches A from below
+# and A_N from above on Metal2 alone. The bars end in contacts on the column's axis, which keeps a
+# vertical Metal2 wire M2.b clear of the network's Metal2, and the pins reach left to M1.b from the
+# network's last column. They end M1.b short of the pass_xn track that crosses the column.
+PIN_OFFSET = 0.52
+PIN_LEFT = 0.31
 A_TOP = TRACK - STRAP - 0.18
 A_N_BOTTOM = TRACK + STRAP + 0.18
 
@@ -116,9 +116,9 @@ def build(drive):
 
     # A and A_N pins on contacts to the bars
     y = cell.bar_contact(column, True)
-    cell.pin("A", column - PIN, y - 0.13, column - PIN + PIN_WIDTH, A_TOP)
+    cell.pin("A", right + PIN_LEFT, y - 0.13, column + PIN, A_TOP)
     y = cell.bar_contact(column, False)
-    cell.pin("A_N", column - PIN, A_N_BOTTOM, column - PIN + PIN_WIDTH, y + 0.13)
+    cell.pin("A_N", right + PIN_LEFT, A_N_BOTTOM, column + PIN, y + 0.13)
 
     return cell.finish()
 
