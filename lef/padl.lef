@@ -174,7 +174,7 @@ MACRO padl_ccs_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.08 0.43 5.3 1.6 ;
+        RECT 5.12 0.43 5.34 1.6 ;
     END
   END S
   PIN S_N
@@ -182,7 +182,7 @@ MACRO padl_ccs_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.08 2 5.3 3.17 ;
+        RECT 5.12 2 5.34 3.17 ;
     END
   END S_N
   PIN A0
@@ -190,13 +190,13 @@ MACRO padl_ccs_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.505 0.835 5.715 1.125 ;
-        RECT 5.53 1.125 5.69 2.63 ;
-        RECT 6.36 2.265 6.52 3.1 ;
-        RECT 8.4 2.265 8.56 3.34 ;
-        RECT 5.505 2.63 5.715 2.92 ;
-        RECT 5.53 2.92 5.69 3.1 ;
-        RECT 5.53 3.1 8.4 3.34 ;
+        RECT 5.585 0.835 5.795 1.125 ;
+        RECT 5.61 1.125 5.77 2.63 ;
+        RECT 6.44 2.265 6.6 3.1 ;
+        RECT 8.48 2.265 8.64 3.34 ;
+        RECT 5.585 2.63 5.795 2.92 ;
+        RECT 5.61 2.92 5.77 3.1 ;
+        RECT 5.61 3.1 8.48 3.34 ;
     END
   END A0
   PIN A0_N
@@ -218,11 +218,11 @@ MACRO padl_ccs_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 5.995 0.44 8.4 0.655 ;
-        RECT 8.4 0.44 8.56 1.195 ;
-        RECT 5.995 0.655 6.155 2.63 ;
-        RECT 6.36 0.655 6.52 1.195 ;
-        RECT 5.97 2.63 6.18 2.92 ;
+        RECT 6.075 0.44 8.48 0.655 ;
+        RECT 8.48 0.44 8.64 1.195 ;
+        RECT 6.075 0.655 6.235 2.63 ;
+        RECT 6.44 0.655 6.6 1.195 ;
+        RECT 6.05 2.63 6.26 2.92 ;
     END
   END A1
   PIN A1_N
@@ -250,7 +250,7 @@ MACRO padl_ccs_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.51 0.67 9.67 3.095 ;
+        RECT 9.59 0.67 9.75 3.095 ;
     END
   END X_N
   PIN VDD
@@ -261,8 +261,8 @@ MACRO padl_ccs_1
       LAYER Metal1 ;
         RECT 0.2 2.155 0.36 3.56 ;
         RECT 1.22 2.155 1.38 3.56 ;
-        RECT 9 2.155 9.16 3.56 ;
-        RECT 10.02 2.155 10.18 3.56 ;
+        RECT 9.08 2.155 9.24 3.56 ;
+        RECT 10.1 2.155 10.26 3.56 ;
         RECT 0 3.56 10.56 4 ;
     END
   END VDD
@@ -275,37 +275,37 @@ MACRO padl_ccs_1
         RECT 0 -0.22 10.56 0.22 ;
         RECT 0.2 0.22 0.36 1.27 ;
         RECT 1.22 0.22 1.38 1.27 ;
-        RECT 9 0.22 9.16 1.27 ;
-        RECT 10.02 0.22 10.18 1.27 ;
+        RECT 9.08 0.22 9.24 1.27 ;
+        RECT 10.1 0.22 10.26 1.27 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
       RECT 2.76 0.835 3.08 1.125 ;
-      RECT 7.3 0.835 7.62 1.125 ;
+      RECT 7.38 0.835 7.7 1.125 ;
       RECT 2.33 0.935 2.49 1.62 ;
       RECT 3.35 0.935 3.51 2.865 ;
-      RECT 6.87 0.935 7.03 1.62 ;
-      RECT 7.89 0.935 8.05 1.62 ;
+      RECT 6.95 0.935 7.11 1.62 ;
+      RECT 7.97 0.935 8.13 1.62 ;
       RECT 2.84 1.125 3 1.195 ;
-      RECT 7.38 1.125 7.54 1.195 ;
+      RECT 7.46 1.125 7.62 1.195 ;
       RECT 1.09 1.57 1.25 1.62 ;
-      RECT 9.13 1.57 9.29 1.83 ;
+      RECT 9.21 1.57 9.37 1.83 ;
       RECT 1.09 1.62 3.35 1.78 ;
-      RECT 6.87 1.62 9.13 1.78 ;
+      RECT 6.95 1.62 9.21 1.78 ;
       RECT 1.09 1.78 1.25 1.83 ;
       RECT 2.33 1.78 2.49 2.865 ;
-      RECT 6.87 1.78 7.03 2.865 ;
-      RECT 7.89 1.78 8.05 2.865 ;
+      RECT 6.95 1.78 7.11 2.865 ;
+      RECT 7.97 1.78 8.13 2.865 ;
       RECT 2.84 2.265 3 2.63 ;
-      RECT 7.38 2.265 7.54 2.63 ;
+      RECT 7.46 2.265 7.62 2.63 ;
       RECT 2.76 2.63 3.08 2.92 ;
-      RECT 7.3 2.63 7.62 2.92 ;
+      RECT 7.38 2.63 7.7 2.92 ;
     LAYER Metal2 ;
       RECT 2.775 0.88 4.915 1.08 ;
-      RECT 5.465 0.88 7.605 1.08 ;
+      RECT 5.545 0.88 7.685 1.08 ;
       RECT 2.775 2.675 4.45 2.875 ;
-      RECT 5.93 2.675 7.605 2.875 ;
+      RECT 6.01 2.675 7.685 2.875 ;
   END
 END padl_ccs_1
 
@@ -366,9 +366,11 @@ MACRO padl_fa_1
         RECT 10.955 0.835 11.165 1.125 ;
         RECT 10.98 1.125 11.14 2.63 ;
         RECT 11.81 2.265 11.97 3.1 ;
-        RECT 13.85 2.265 14.01 3.34 ;
+        RECT 13.85 2.265 14.01 2.63 ;
         RECT 10.955 2.63 11.165 2.92 ;
+        RECT 13.825 2.63 14.035 2.92 ;
         RECT 10.98 2.92 11.14 3.1 ;
+        RECT 13.85 2.92 14.01 3.34 ;
         RECT 10.98 3.1 13.85 3.34 ;
         RECT 11.21 3.34 11.37 3.36 ;
     END

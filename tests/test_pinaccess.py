@@ -195,11 +195,12 @@ def test_open_column_fails_without_the_pin():
         open_column(LEF, "celly", "A")
 
 
-@pytest.mark.parametrize("pin", ["A", "A_N"])
-def test_xor_select_pins_have_open_metal2(pin):
-    print(f"pinaccess: padl_xor2_1 {pin} in lef/padl.lef")
-    spans = open_column((ROOT / "lef" / "padl.lef").read_text(), "padl_xor2_1", pin)
-    assert spans and max(high - low for low, high in spans) >= 0.1
+@pytest.mark.parametrize("cell, pin, width", [("padl_xor2_1", "A", 0.1), ("padl_xor2_1", "A_N", 0.1),
+                                              ("padl_ccs_1", "S", 0.0), ("padl_ccs_1", "S_N", 0.0)])
+def test_select_pins_have_open_metal2(cell, pin, width):
+    print(f"pinaccess: {cell} {pin} in lef/padl.lef")
+    spans = open_column((ROOT / "lef" / "padl.lef").read_text(), cell, pin)
+    assert spans and max(high - low for low, high in spans) >= width
 
 
 def test_figures_only_fails_where_the_check_cannot_run(tmp_path):

@@ -23,9 +23,10 @@ INVERTER_EDGES = (0.60, 3.185)
 # Track of the pass nodes into the inverter gates
 NODE = 1.70
 
-# The select pins share one column between the islands' outer wraps; S runs up from the low bar and S_N
-# down from the high bar, M1.b apart in the middle band
-CLEAR = 0.42
+# The select pins share one column between the islands' outer wraps, far enough from the crossover
+# landings on those wraps that a vertical Metal2 wire over the column keeps M2.b; S runs up from the low
+# bar and S_N down from the high bar, M1.b apart in the middle band
+CLEAR = 0.46
 S_TOP, S_N_BOTTOM = 1.60, 2.00
 
 

@@ -6,8 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from layout.cell import PIN, STRAP, main  # noqa: E402
-from layout.dpl import (BAR_HIGH, BAR_LOW, CHANNEL_HIGH, CHANNEL_LOW, INNER, LANE, NARROW_EDGES,  # noqa: E402
-                        OUTER, TOP_LANE, LaneCell, inverter, inverter_gate, network)
+from layout.dpl import (ACCESS, BAR_HIGH, BAR_LOW, CHANNEL_HIGH, CHANNEL_LOW, CROSS_HIGH, INNER, LANE,  # noqa: E402
+                        NARROW_EDGES, OUTER, TOP_LANE, LaneCell, inverter, inverter_gate, network)
 from tech.rules import um  # noqa: E402
 
 SITES = 52
@@ -67,6 +67,11 @@ def build(drive):
     cell.wire(carry.column(4), CHANNEL_LOW[0], ci_n_x + STRAP, CHANNEL_LOW[1])
     cell.wire(ci_x - STRAP, CHANNEL_HIGH[0], carry_n.column(0), CHANNEL_HIGH[1])
     cell.wire(carry_n.column(4), CHANNEL_LOW[0], a_x + STRAP, CHANNEL_LOW[1])
+
+    # CI lies under the top lane, so a router reaches it only between the lanes: widen its end column to a
+    # Via1 landing there, which Metal2 can reach along the band from past the end of the top lane
+    x = carry_n.column(4)
+    cell.wire(x - ACCESS, CROSS_HIGH - 0.145, x + ACCESS, CROSS_HIGH + 0.145)
 
     # multiplexer selects: gate 3 of the carry network and gate 0 of the other take the outer bar's
     # rail, and gates 1 and 2 of each are joined across the middle column
