@@ -5,8 +5,9 @@ Reviews of the PADL design found the faults in the table below before the parts
 that they concern were built. R1 to R12 come from the first review, S1 to S12
 from the reviews and trials that followed it, C1 to C4 from the second
 review, which found its cases by reading the design, S13 and S14 from the
-first routed showcase, S15 to S20 from the third review, and S21 to S24 from
-the full adder's layout, characterisation, showcase and carry chain. A fault is rated high when
+first routed showcase, S15 to S20 from the third review, S21 to S24 from
+the full adder's layout, characterisation, showcase and carry chain, and S25 to S29 from the
+carry-select cell, its chains and the showcase's CCS group. A fault is rated high when
 it gives a wrong result or silently breaks a check, medium when it hits a limit
 or overruns a budget, and low when it is only an inconvenience. Where the test
 or run that keeps a fault fixed is not built yet, its row gives the step of the
@@ -591,3 +592,68 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - ``benches/chain.sp`` prints ``carry_over_kit_ripple`` (0.989 typical,
        1.027 slow) in every ``signoff run``. The study's row is pending as
        ``plan:study:adder32_ripple:path``.
+   * - S25
+     - The A and A_N pins of ``padl_xor2_1`` sat in the middle of the pass
+       network, boxed in on Metal2 by the cell's own crossovers of B and B_N.
+       In the routed showcase of commit 6931da0, ``flow/pinaccess.py`` found a
+       wrong-way Metal2 wire on the way to every one of the 30 A and A_N pins,
+       and detailed routing took ten optimisation iterations (138 s).
+     - medium
+     - The select bars run on to a pin column beside the network, where no
+       Metal2 of the cell lies (11 sites, 19.96 um2 against 18.14 um2). The
+       router now reaches those pins as it reaches kit pins, and still chooses
+       a stacked via for 9 and a wrong-way wire for 15 of the 30 (the D pins
+       of ``sg13g2_dfrbpq_1``: 7 and 20 of 33). Detailed routing took six
+       iterations (78 s) with the CCS group added. A 12-site trial
+       whose pins also held a Via1 on a Metal2 track at every placement
+       routed no better (12 stacked, 11 jogged of 30), because A and A_N
+       share one column and both nets leave it on the same side.
+     - ``tests/test_pinaccess.py`` checks the open column in ``lef/padl.lef``;
+       ``make block`` prints the routed figures in every CI run. The routed
+       part is pending as ``block:padl_showcase:xor_pin_routes``.
+   * - S26
+     - Two lanes and the top lane of ``padl_fa_1`` cover CI, the top channel
+       of the CO_N carry network, so a router reaches it only in a band of
+       0.76 um between them. In four showcase placements tried in this step
+       (the redrawn XOR, the CCS group, and density 0.60) the detailed router
+       still held one Metal2 spacing or short fault between a carry net and
+       its ``padl_fa_1`` when each run was stopped, after 7 to 50
+       iterations.
+     - high
+     - Two Via1 landings at the crossover level on the CI rail: on the wrap
+       (``layout/dpl.py``) and on the network's last column, which Metal2 can
+       reach along the band from past the end of the top lane. The lasting
+       fix is a redraw that opens Metal2 above or below CI.
+     - ``make block`` in every CI run. Pending as
+       ``cell:padl_fa_1:pin_access``.
+   * - S27
+     - With the carry on its select pair (the paper's form) a stage of
+       ``padl_ccs_1`` took 68.0 ps (typical) in ngspice against 55.6 ps in
+       OpenSTA, because its data pairs on ``padl_bufinv_4`` droop while the
+       select switches, which no table holds.
+     - medium
+     - None yet. The data form, which passes the carry, is 4 to 5% faster and
+       within 1% of OpenSTA, so the showcase's group uses it.
+     - ``chain_ccs_select_ratio`` in ``benches/chain.sp``, pending as
+       ``padl:spec:chain_ccs_select_ratio``.
+   * - S28
+     - The architecture's schematic trials gave 95 to 105 ps a stage for the
+       select form against about 70 ps for the data form. On extracted cells
+       with real drivers the two differ by 4 to 5% (68.0 against 64.8 ps,
+       typical). At a fan-out of five only the select form is measured.
+     - low
+     - The study's RTL takes the faster form stage by stage from the chain
+       bench, not from the trials.
+     - ``ccs_data_over_ccs_select`` in every ``signoff run``.
+   * - S29
+     - The CCS group takes P_j from the X pair of the XOR row, whose X rail
+       also drives a kit register. The loads of the two rails then differ,
+       and the arrival difference of the S pair of ``group[2].u_c0`` reached
+       44.8 ps at the slow corner (``make block`` of the change that adds the
+       group), past the 30 ps rail-skew limit of the splitters.
+     - medium
+     - None yet. The rail-skew bench (step 10) sweeps past the worst value
+       that the block report gives, and a matched load on the X_N rail or a
+       separate XOR for the group would remove it.
+     - The block report's rail arrival differences in every CI run;
+       ``plan:bench:rail_skew`` holds the value.

@@ -341,12 +341,12 @@ def test_skew_by_hand():
 
 
 def test_area_against_netlist_and_lef():
-    # Recompute the cell area from the final netlist of the same run and the LEF sizes. The netlist
-    # is the old showcase, which the pair check now fails on the drive rule, and its area still
-    # must match the reports of its own run.
+    # Recompute the cell area from the final netlist of the same run and the LEF sizes of that time.
+    # The netlist is the old showcase, which the pair check now fails on the drive rule, and its area
+    # still must match the reports of its own run.
     sizes = {}
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
-    for lef in (kit, ROOT / "lef" / "padl.lef"):
+    for lef in (kit, ROOT / "tests" / "fixtures" / "function" / "showcase_padl.lef"):
         for name, width, height in re.findall(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", lef.read_text(), re.S):
             sizes[name] = float(width) * float(height)
     cells = re.findall(r"^\s*(sg13g2_\w+|padl_\w+)\s", NETLIST.read_text(), re.M)

@@ -370,7 +370,8 @@ def test_splitters_from_liberty():
 def test_data_pins_from_cell_files():
     found = paircheck.read_data_pins(paircheck.read_cells([PADL, BUFINV_4]))
     progress(f"data pins: {found}")
-    assert found == {"padl_bufinv_1": set(), "padl_bufinv_4": set(), "padl_fa_1": {"A", "B", "CI"}, "padl_xor2_1": {"B"}}
+    assert found == {"padl_bufinv_1": set(), "padl_bufinv_4": set(), "padl_fa_1": {"A", "B", "CI"}, "padl_xor2_1": {"B"},
+                     "padl_ccs_1": {"A0", "A1"}}
 
 
 @pytest.mark.parametrize("old, new, says", [

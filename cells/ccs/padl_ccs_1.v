@@ -17,4 +17,22 @@ module padl_ccs_1 (S, S_N, A0, A0_N, A1, A1_N, X, X_N);
 
   assign X = legal ? (S & A1) | (!S & A0) : 1'bx;
   assign X_N = legal ? !((S & A1) | (!S & A0)) : 1'bx;
+
+  // Written by python -m char.specify from lib/padl_typ_1p20V_25C.lib; do not edit.
+  // Each delay is the table entry at input slew index 1 (0.0966 ns)
+  // and load index 1 of the output's own load axis, counted from 0.
+  specify
+    (S => X) = (0.1362, 0.1302);
+    (S_N => X) = (0.1362, 0.1302);
+    (A0 => X) = (0.1316, 0.1247);
+    (A0_N => X) = (0.1316, 0.1247);
+    (A1 => X) = (0.1315, 0.1247);
+    (A1_N => X) = (0.1315, 0.1247);
+    (S => X_N) = (0.1362, 0.1302);
+    (S_N => X_N) = (0.1362, 0.1302);
+    (A0 => X_N) = (0.1316, 0.1247);
+    (A0_N => X_N) = (0.1316, 0.1247);
+    (A1 => X_N) = (0.1315, 0.1246);
+    (A1_N => X_N) = (0.1315, 0.1246);
+  endspecify
 endmodule

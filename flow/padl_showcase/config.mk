@@ -14,7 +14,8 @@ export SDC_FILE = $(PADL_ROOT)/flow/padl_showcase/constraint.sdc
 # is sized, plus a tie cell for every register and a buffer for every port. At 35 it comes to
 # about 0.42 with a padl_fa_1 of 20 to 28 sites.
 export CORE_UTILIZATION = 35
-# Place at a density of 0.50. At 0.60 the placement of the padl_bufinv_4 splitters left a Metal2
-# short between the A and A_N nets of one padl_xor2_1 after all 64 iterations of detailed routing,
-# because the cell's own Metal2 boxes in those pins (cell:padl_xor2_1:pin_access in signoff/pending).
+# Place at a density of 0.50. At 0.60, tried again after the A pins of padl_xor2_1 were opened,
+# detailed routing still held a Metal2 fault at the CI pin of a padl_fa_1 when it was stopped after
+# seven iterations, because that pin is boxed in by the cell's own Metal2 (cell:padl_fa_1:pin_access
+# in signoff/pending).
 export PLACE_DENSITY = 0.50

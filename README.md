@@ -8,8 +8,9 @@ PADL is a cell library for IHP SG13G2 that adds dual-rail double pass-transistor
 |---|---|---|---|---|---|---|
 | `padl_bufinv_1` | A | X, X_N | X = A, X_N = !A | 9 sites (4.32 um) | from A: 85.6, 87.1 ps / 87.6, 87.7 ps to X / X_N at 0.0045 pF | 0 (select pairs and kit inputs only) |
 | `padl_bufinv_4` | A | X, X_N | X = A, X_N = !A | 16 sites (7.68 um) | from A: 97.4, 100.9 ps / 92.7, 101.5 ps to X / X_N at 0.0209 pF | 1 |
-| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 10 sites (4.80 um) | from A: 141.8, 129.4 ps / 141.6, 129.5 ps to X / X_N at 0.0233 pF | |
+| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 11 sites (5.28 um) | from A: 141.4, 128.9 ps / 142.3, 130.2 ps to X / X_N at 0.0233 pF | |
 | `padl_fa_1` | A, A_N, B, B_N, CI, CI_N | S, S_N, CO, CO_N | S = A ^ B ^ CI, CO = maj(A, B, CI) | 52 sites (24.96 um) | from CI: 136.8, 130.8 ps / 136.5, 131.7 ps to CO / CO_N at 0.0463 pF | |
+| `padl_ccs_1` | S, S_N, A0, A0_N, A1, A1_N | X, X_N | X = S ? A1 : A0, X_N = !X | 22 sites (10.56 um) | from A1: 131.5, 124.7 ps / 131.5, 124.6 ps to X / X_N at 0.0456 pF | |
 
 The widths are those of `lef/padl.lef`, written by `make` (`layout/lef.py`). The delays are the entries of `lib/padl_typ_1p20V_25C.lib` at an input slew of 0.0966 ns and the second load of each output's own load axis, written by `make` (`python -m char` and `python -m char.liberty`) and copied by `make views`. The data-pin fan-out limits are those of `flow/fanout.toml`, measured by `benches/shared_rail.sp` (see below). The remaining cells of the library are listed in `signoff/pending` until they are drawn.
 
@@ -28,16 +29,18 @@ OpenSTA checks both, so OpenROAD's `repair_design` keeps the edge at A sharp. Th
 
 ### `padl_xor2_1`
 
-`padl_xor2_1` is a double pass-transistor XOR2/XNOR2. The A pair selects and the B pair is passed, so X = A ? !B : B, and each pass node is restored by an inverter of the size of `sg13g2_inv_1`. Every pull-up and pull-down of a pass node runs through one nMOS and one pMOS pass transistor (0.50 and 0.90 um). Both rails of every pair must be driven, and a pair with both rails equal gives `x` on both outputs of the Verilog model. `signoff/padl.toml` gives the legal inputs as `(A ^ A_N) & (B ^ B_N)`. The B pins load their driver about 2.5 times as much as the A pins (9.4 against 3.8 fF), because the B rails carry the charge of the pass nodes.
+`padl_xor2_1` is a double pass-transistor XOR2/XNOR2. The A pair selects and the B pair is passed, so X = A ? !B : B, and each pass node is restored by an inverter of the size of `sg13g2_inv_1`. Every pull-up and pull-down of a pass node runs through one nMOS and one pMOS pass transistor (0.50 and 0.90 um). Both rails of every pair must be driven, and a pair with both rails equal gives `x` on both outputs of the Verilog model. `signoff/padl.toml` gives the legal inputs as `(A ^ A_N) & (B ^ B_N)`. The B pins load their driver about 2.3 times as much as the A pins (9.4 against 4.0 fF), because the B rails carry the charge of the pass nodes.
+
+The A and A_N pins sit in one column beside the pass network, A below and A_N above the pass-node track that crosses it, each on a poly bar that joins its gates. No Metal2 of the cell lies over that column, so a router reaches A from below and A_N from above with a Via1 from a vertical Metal2 wire, and `tests/test_pinaccess.py` checks in `lef/padl.lef` that the column is open. The B and B_N pins are the channels under and over the pass network, and the cell's own Metal2 crosses the middle of the network to close each B rail. The cell is 11 sites wide (19.96 um2).
 
 A data pair on a real driver droops while the select pair switches, and the select-to-output delay grows beyond the Liberty, which is characterised with ideal sources on every pin. The data-pin fan-out limit of a splitter is the largest number of `padl_xor2_1` B pairs on one splitter for which the A-to-X delay stays within 1.10 times the Liberty delay (`data_ratio_max` in `benches/limits.sp`). `benches/shared_rail.sp` measures it for 1, 2, 3, 4 and 8 cells on each splitter at 0.0966 ns and 0.01 pF, at both corners. The `data_fanout` row of `signoff/padl.toml` holds `padl_bufinv_4` to at least one pair, and it is met. The pair check of every block fails a splitter that drives more data pairs than its limit.
 
 | Delay over Liberty | 1 cell | 2 | 3 | 4 | 8 | Limit |
 |---|---|---|---|---|---|---|
-| `padl_bufinv_1`, typical | 1.224 | 1.398 | 1.556 | 1.701 | 2.215 | 0 |
-| `padl_bufinv_1`, slow | 1.245 | 1.449 | 1.636 | 1.809 | 2.420 | 0 |
-| `padl_bufinv_4`, typical | 1.078 | 1.129 | 1.178 | 1.225 | 1.400 | 1 |
-| `padl_bufinv_4`, slow | 1.080 | 1.136 | 1.192 | 1.246 | 1.451 | 1 |
+| `padl_bufinv_1`, typical | 1.221 | 1.390 | 1.543 | 1.683 | 2.170 | 0 |
+| `padl_bufinv_1`, slow | 1.239 | 1.437 | 1.618 | 1.785 | 2.363 | 0 |
+| `padl_bufinv_4`, typical | 1.077 | 1.127 | 1.175 | 1.222 | 1.392 | 1 |
+| `padl_bufinv_4`, slow | 1.078 | 1.133 | 1.187 | 1.240 | 1.440 | 1 |
 
 The figures come from `signoff run signoff/padl.toml --only spec`, which runs the bench on the extracted cells.
 
@@ -45,17 +48,22 @@ Between PADL cells the same effect appears in chains. `benches/chain.sp` chains 
 
 | Chain | Stage, ngspice (ps) | Stage, OpenSTA (ps) | Ratio | Over kit |
 |---|---|---|---|---|
-| `padl_xor2_1` through A, each B pair on `padl_bufinv_1` | 73.4 / 118.5 | 55.9 / 89.3 | 1.315 / 1.328, not met | 0.646 / 0.652 |
-| `padl_xor2_1` through A, each B pair on `padl_bufinv_4` | 61.3 / 98.6 | 54.9 / 88.8 | 1.117 / 1.111, not met | 0.539 / 0.542 |
-| `padl_xor2_1` through B, the A pairs on `padl_bufinv_1` | 73.4 / 120.0 | 76.2 / 123.2 | 0.963 / 0.974 | 0.645 / 0.660 |
-| `padl_xor2_1` through A and B in turn, as in a parity tree | 73.0 / 118.8 | 65.9 / 105.9 | 1.108 / 1.122, not met | 0.642 / 0.653 |
+| `padl_xor2_1` through A, each B pair on `padl_bufinv_1` | 74.6 / 120.3 | 57.5 / 92.5 | 1.296 / 1.301, not met | 0.656 / 0.662 |
+| `padl_xor2_1` through A, each B pair on `padl_bufinv_4` | 62.7 / 100.8 | 56.6 / 92.1 | 1.107 / 1.095, not met (typical) | 0.551 / 0.554 |
+| `padl_xor2_1` through B, the A pairs on `padl_bufinv_1` | 73.8 / 120.7 | 76.7 / 124.3 | 0.963 / 0.971 | 0.649 / 0.664 |
+| `padl_xor2_1` through A and B in turn, as in a parity tree | 74.0 / 120.4 | 66.9 / 107.9 | 1.106 / 1.117, not met | 0.651 / 0.662 |
 | `sg13g2_xor2_1` through A, B held low by `sg13g2_inv_1` | 113.7 / 181.8 | 139.5 / 217.3 | 0.815 / 0.837, printed only | |
-| `padl_fa_1` in a ripple through CI, a bit | 78.1 / 128.3 | 79.5 / 132.9 | 0.983 / 0.966 | 0.989 / 1.027 of the kit's ripple |
-| kit-only map of the 8-bit ripple RTL, a bit from `c0` to `s[7]` | 79.0 / 125.0 | 92.3 / 143.9 | 0.857 / 0.869, printed only | |
+| `padl_fa_1` in a ripple through CI, a bit | 78.2 / 128.4 | 79.6 / 132.9 | 0.983 / 0.966 | 0.989 / 1.027 of the kit's ripple |
+| kit-only map of the 8-bit ripple RTL, a bit from `c0` to `s[7]` | 79.0 / 125.0 | 92.2 / 143.9 | 0.857 / 0.869, printed only | |
+| `padl_ccs_1` through A1, the carry on the data pair | 64.8 / 105.3 | 64.7 / 104.7 | 1.001 / 1.005 | 0.953 / 0.965 of the select form |
+| `padl_ccs_1` through S, the carry on the select pair | 68.0 / 109.1 | 55.6 / 90.0 | 1.224 / 1.212, not met | |
+| `padl_ccs_1` through S at a fan-out of five | 125.7 / 201.8 | 118.8 / 188.5 | 1.058 / 1.071 | |
 
 The carry chain holds ten `padl_fa_1`, each CO pair on the next CI pair with 3 fF on each carry rail, and the A and B pairs of every bit on their own `padl_bufinv_4`, held so that every bit propagates. A carry edge enters at bit 0 through a `padl_bufinv_4`, and the delay a bit is taken over bits 3 to 8. Its spec rows hold the ratio to OpenSTA within 0.90 to 1.10 and the delay a bit at the typical corner to at most 53 ps, the rate of the kit-only build of the 32-bit ripple RTL (1.70 ns). The bit takes 78.1 ps, which misses the row, so it is listed in `signoff/pending`. The kit ripple is the one-equation-a-bit RTL of `benches/ripple8.v` mapped onto kit cells alone by `benches/ripple8.tcl` (Yosys and `abc` with ORFS's speed script and a 600 ps period). `benches/ripple.py` finds OpenSTA's worst path from `c0` at both corners and writes the whole mapped adder into `benches/chain.sp` between marked lines, every side input held by its real gate. Run `python benches/ripple.py` after a change to the RTL or the script, and a test fails while the deck is stale.
 
-Each cell gives the typical and then the slow figure, from `signoff run signoff/padl.toml` at both corners on the extracted cells. A PADL stage takes about 0.65 times a stage of the kit's XOR in ngspice. Count on a select stage taking 31 to 33% longer than its table delay where its data pair comes from a unit-drive PADL output, and 11 to 12% longer on `padl_bufinv_4`. Stages through the B pair are within 4% of the table. OpenSTA times the kit's XOR 20 to 23% slower than ngspice, so a comparison of the two Liberty files favours PADL twice. The rows that miss are listed in `signoff/pending` with these values.
+The carry-select chains hold eight `padl_ccs_1` each, with 3 fF on each rail between stages, and a stage is taken over stages 3 to 6. With the carry on the A1 pairs, every S pair is held high on its own `padl_bufinv_1` and every A0 pair follows the side level on its own `padl_bufinv_4`. With the carry on the S pairs, every A0 pair is held low and every A1 pair high, each on its own `padl_bufinv_4`, and in the fan-out chain each stage also drives the S pairs of four more `padl_ccs_1`, whose data pairs are held the same way. The select chains have their own input, with edges 4.7 ns apart, and their own OpenSTA session. The spec rows hold the three ratios within 0.90 to 1.10. `ccs_data_over_ccs_select` prints the data-form stage over the select-form stage, and the data form is the faster one. The data form was measured at a fan-out of one only.
+
+Each cell gives the typical and then the slow figure, from `signoff run signoff/padl.toml` at both corners on the extracted cells. A PADL stage takes about 0.65 times a stage of the kit's XOR in ngspice. Count on a select stage taking about 30% longer than its table delay where its data pair comes from a unit-drive PADL output, and 9 to 11% longer on `padl_bufinv_4`. Stages through the B pair are within 4% of the table. OpenSTA times the kit's XOR 20 to 23% slower than ngspice, so a comparison of the two Liberty files favours PADL twice. The rows that miss are listed in `signoff/pending` with these values.
 
 ### `padl_fa_1`
 
@@ -72,6 +80,31 @@ The carry path from CI to CO is one transmission gate and one inverter. Its widt
 The arcs from A, B and CI to S and from A and B to CO change with the state of the other inputs by more than the tolerance of the `arcs` check, so the Liberty gives each state a `when` arc beside the default arc. The arcs from CI to CO and CO_N are default arcs only.
 
 The layout (`cells/fa/layout.py`, with `layout/dpl.py`) draws each of the four DPL networks (propagate, sum and one per carry rail) as an island whose middle column changes rail between the nMOS and pMOS rows. Each rail is closed through a Metal2 crossover to a Metal1 wrap beside the island, so that the middle band stays free for three Metal2 lanes that carry prop, prop_n and the internal pass nodes from island to island. A fourth lane over the top channels takes A_N to the carry multiplexer of CO. The gate bars of the propagate and sum networks pass under and over the inverters, so every inverter is drawn in fingers of 0.37/0.56 um between raised row edges. The cell is 52 sites wide (94.35 um2), twice the 47.17 um2 of `sg13g2_xor2_1`, `sg13g2_xor2_1` and `sg13g2_mux2_1`, the nearest composition of kit cells. `cells/fa/compare.sp` compares the two on their `signoff extract` netlists in ngspice (its header says how to run it).
+
+Note that the lanes leave CI, the top channel of the CO_N carry network, without open Metal2 above or below it. A router reaches CI only in the band between the upper lane and the top lane, on one of two Via1 landings at the crossover level: on the wrap beside the network, by a stacked Via2 where a Metal3 track falls into the band, or on the network's last column, by a Metal2 wire along the band from past the end of the top lane. The detailed router has needed many iterations for this pin in some placements (`cell:padl_fa_1:pin_access` in `signoff/pending`).
+
+### `padl_ccs_1`
+
+`padl_ccs_1` is the double pass-transistor multiplexer of the conditional carry selection, X = S ? A1 : A0. Each rail of the output has its own pass network of two transmission gates, one for each data pair, and the S pair drives the gates of both. Each branch is the carry branch of `padl_fa_1` (1.00/1.50 um in two fingers), and each restoring inverter is two `sg13g2_inv_1` (1.48/2.24 um), so a data pair passes to the output through one transmission gate and one inverter. Both branches have the same widths, because either data pair may carry a chain. `signoff/padl.toml` gives the legal inputs as `(S ^ S_N) & (A0 ^ A0_N) & (A1 ^ A1_N)`.
+
+| Pin | Input capacitance (typical) | Role |
+|---|---|---|
+| S, S_N | 7.0, 6.9 fF | select, gates only |
+| A0, A0_N | 13.7, 13.7 fF | data, passed |
+| A1, A1_N | 13.0, 13.0 fF | data, passed |
+
+X and X_N have a `max_capacitance` of 0.596 pF. The arcs from the data pairs are unate, and the arcs from S are non-unate, because the sense follows the data pairs. Every side state of a pair gives arcs within the tolerance of the `arcs` check, so the Liberty holds default arcs only.
+
+The cell serves a carry chain in either of two forms, which both give C_j(k) = G_j + P_j C_j-1(k):
+
+| Form | S | A0 | A1 |
+|---|---|---|---|
+| carry on the data pair | P_j | G_j | C_j-1(k) |
+| carry on the select pair, as in the paper | C_j-1(k) | X_j Y_j | X_j + Y_j |
+
+In chains of eight extracted cells (see the chain bench above) the data form takes 64.8 ps (typical) and 105.3 ps (slow) a stage, and the select form 68.0 and 109.1 ps, so the data form is faster by 4 to 5%. Use the data form in a chain. At a fan-out of five, as in a group select, the select form takes 125.7 and 201.8 ps a stage. Count on a select-form stage taking about 22% longer than its table delay where its data pairs come from `padl_bufinv_4`, because the data pair droops while the select switches, as in `padl_xor2_1`.
+
+The layout (`cells/ccs/layout.py`) puts the X inverter, the X network, the X_N network and the X_N inverter in a row, 22 sites wide (39.92 um2). The wraps of both networks face the middle of the cell, and the S and S_N pins share one column between them, S on a contact to the poly bar under the networks and S_N on a contact to the bar over them. No Metal2 of the cell lies over that column. A0_N and A1_N are the channels over and under the X network, and A0 and A1 those of the X_N network. A Metal2 wire from below reaches A1 and A1_N, and one from above reaches A0 and A0_N.
 
 ## Building
 
@@ -107,7 +140,7 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 
 ## The showcase block
 
-`padl_showcase` (`rtl/padl_showcase.v`) shows the flow on a small registered datapath. Kit flip-flops register the 8-bit inputs `a` and `b` and the carry in `ci`. A row of eight `padl_xor2_1` forms `x = a ^ b`, with a `padl_bufinv_1` on each bit of `a` (select pairs) and a `padl_bufinv_4` on each bit of `b` (data pairs), and a tree of seven `padl_xor2_1` forms the parity of the row. An 8-bit ripple adder of `padl_fa_1` forms `sum` and `co` from the same registers, with its own `padl_bufinv_4` on every operand bit and on the carry in, because every pair of the full adder is passed. Each CO pair goes straight to the next CI pair. A kit buffer (`sg13g2_buf_2`) takes each operand register to the adder's splitter, because a register on two `padl_bufinv_4` misses their `max_transition` and the flow cannot buffer a net whose loads are PADL pins. Both rails pass from cell to cell, and every output is registered again. Its constraints (`flow/padl_showcase/constraint.sdc`) give a 1.5 ns clock, so the register-to-register paths through the PADL cells are the critical ones.
+`padl_showcase` (`rtl/padl_showcase.v`) shows the flow on a small registered datapath. Kit flip-flops register the 8-bit inputs `a` and `b` and the carry in `ci`. A row of eight `padl_xor2_1` forms `x = a ^ b`, with a `padl_bufinv_1` on each bit of `a` (select pairs) and a `padl_bufinv_4` on each bit of `b` (data pairs), and a tree of seven `padl_xor2_1` forms the parity of the row. An 8-bit ripple adder of `padl_fa_1` forms `sum` and `co` from the same registers, with its own `padl_bufinv_4` on every operand bit and on the carry in, because every pair of the full adder is passed. Each CO pair goes straight to the next CI pair. A kit buffer (`sg13g2_buf_2`) takes each operand register to the adder's splitter, because a register on two `padl_bufinv_4` misses their `max_transition` and the flow cannot buffer a net whose loads are PADL pins. A 4-bit CCS group on the low nibble forms the conditional carries C_j(0) and C_j(1) with two chains of three `padl_ccs_1` in the data form (C_j(k) = P_j ? C_j-1(k) : G_j), each P_j pair taken from the X pair of the row's XOR of bit j. C_0(0) and C_0(1) come from kit gates (`sg13g2_and2_2`, `sg13g2_or2_2`), each on its own `padl_bufinv_4`, and each G_j comes from an `sg13g2_and2_2` with a `padl_bufinv_4` for each chain, because a `padl_bufinv_4` drives one data pair. A seventh `padl_ccs_1` selects the group carry by the carry in, and the register `gco` takes it. The carry in reaches its `padl_bufinv_1` and the adder's splitter each through a kit buffer. Both rails pass from cell to cell, and every output is registered again. Its constraints (`flow/padl_showcase/constraint.sdc`) give a 1.5 ns clock, so the register-to-register paths through the PADL cells are the critical ones.
 
 `make block` runs ORFS in `build/padl_showcase` with `NUM_CORES` (2 by default) and checks the result:
 
@@ -115,18 +148,30 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 |---|---|---|
 | place and route | ORFS with `flow/padl_showcase/config.mk` | the flow stops |
 | timing at both corners | `flow/report.tcl` in OpenROAD, once for each corner with that corner's Liberty and the routed parasitics | the script stops |
-| block report | `flow/blockreport.py`, which writes `build/padl_showcase/report.md` | OpenROAD holds no `padl_*` library cell, a critical path holds no PADL instance, a PADL pin has no arrival, a PADL instance or pair net is not `dont_touch`, a slew at a PADL input is over its limit, or a block with full adders has no path through one |
+| block report | `flow/blockreport.py`, which writes `build/padl_showcase/report.md` | OpenROAD holds no `padl_*` library cell, a critical path holds no PADL instance, a PADL pin has no arrival, a PADL instance or pair net is not `dont_touch`, a slew at a PADL input is over its limit, or a block with full adders or carry-select multiplexers has no path through one |
 | pair check | `flow/paircheck.py` on the final netlist, with `flow/fanout.toml` | an input pair is not driven by the X and X_N (or CO and CO_N) outputs of one PADL cell in that orientation, through equal chains of identical kit buffers, or a splitter drives more data pairs (`data_pins` in `cells/<function>/cell.toml`) than its data-pin fan-out limit, or a splitter has no limit |
-| function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b`, its parity or `a + b + ci`, or is `x`, over 455 vectors: fixed patterns, carries that ripple from every bit and out of the top with both carry-ins, and a fixed-seed random set |
+| function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b`, its parity, `a + b + ci` or the carry out of `a[3:0] + b[3:0] + ci` (`gco`), or is `x`, over 495 vectors: fixed patterns, carries that ripple from every bit and out of the top with both carry-ins, a generate and a kill at each bit of the group and a carry through all four with both carry-ins, and a fixed-seed random set |
+| pin access | `flow/pinaccess.py` on the routed DEF, with the LEF | the DEF or LEF cannot be read, or an A or A_N pin of a `padl_xor2_1` has no Via1 on it; otherwise it prints how many of those pins the router reached by a stacked Via1 and Via2 or by a wrong-way (horizontal) Metal2 wire |
 
-`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path and the worst path through a full adder at each corner with the cells on them, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The core is sized at a utilization of 35% and placed at a density of 0.50 (`flow/padl_showcase/config.mk`), because at 0.60 the detailed router left a Metal2 short at the A pins of one `padl_xor2_1`, whose own Metal2 boxes those pins in (`cell:padl_xor2_1:pin_access` in `signoff/pending`). The clean-clone `.ci/run` of commit c4815c4 (`make block` with `NUM_CORES=2`) gave:
+`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path, the worst path through a full adder and the worst path through a carry-select multiplexer at each corner with the cells on them, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The core is sized at a utilization of 35% and placed at a density of 0.50 (`flow/padl_showcase/config.mk`). `make block` on commit 88defb4 (`NUM_CORES=2`) gave:
 
-| Corner | Critical path | Data arrival | Slack | Cell area | Slew violations |
+| Corner | Path | Data arrival | Slack | Cell area | Slew violations |
 |---|---|---|---|---|---|
-| typical | `b_q[0]` through a kit buffer, a `padl_bufinv_4` and eight `padl_fa_1` to `sum[7]` | 1.421 ns | 0.187 ns | 4456.2 um2 | none |
-| slow | the same | 2.319 ns | -0.654 ns | 4456.2 um2 | none |
+| typical | critical: `b_q[0]` through a kit buffer, a `padl_bufinv_4` and eight `padl_fa_1` to `sum[7]` | 1.436 ns | 0.166 ns | 5218.2 um2 | none |
+| slow | the same | 2.338 ns | -0.684 ns | 5218.2 um2 | none |
+| typical | CCS group: `b_q[0]` through kit buffers, `sg13g2_or2_2`, a `padl_bufinv_4` and four `padl_ccs_1` to `gco` | 1.143 ns | 0.474 ns | | |
+| slow | the same | 1.815 ns | -0.131 ns | | |
 
-The adder path enters bit 0 through its B pair and ripples through the carry pins. OpenSTA puts a bit at about 78 ps (typical) and 130 ps (slow), which the carry chain of the chain bench confirms in ngspice (see below). At the slow corner the path misses the 1.5 ns clock, which stays as it is so that the flow's repair works on the PADL paths. The largest arrival difference of a pair at the slow corner was 23.4 ps, at the B pair of a tree XOR. Detailed routing finished in two optimisation iterations and 145 s with no violation, and the block stage took 257 s.
+The adder path enters bit 0 through its B pair and ripples through the carry pins. OpenSTA puts a bit at about 78 ps (typical) and 130 ps (slow), which the carry chain of the chain bench confirms in ngspice (see below). In the CCS group a `padl_ccs_1` stage takes 58 to 65 ps (typical) from its A1 pair to its output, and the group select 45 ps. At the slow corner both paths miss the 1.5 ns clock, which stays as it is so that the flow's repair works on the PADL paths. The largest arrival difference of a pair at the slow corner was 44.8 ps, at the S pair of `group[2].u_c0`, which is the X pair of `row[2].u_xor`: its X rail also drives the `x[2]` register, and the pair runs to the group. That is past the rail-skew limit of 30 ps (`plan:bench:rail_skew` in `signoff/pending`). Detailed routing finished in six optimisation iterations and 78 s with no violation, and `make block` took 192 s.
+
+The A and A_N pins of `padl_xor2_1` were redrawn in this change (see `padl_xor2_1` above). `flow/pinaccess.py` counts how the router reached them:
+
+| Routed showcase | Detailed routing | A and A_N pins (30) by a stacked via | by a wrong-way Metal2 wire | neither |
+|---|---|---|---|---|
+| before the redraw, clean-clone `.ci/run` of 6931da0 | 10 iterations, 138 s | 0 | 30 | 0 |
+| after the redraw, with the CCS group, `make block` on 88defb4 | 6 iterations, 78 s | 9 | 15 | 7 |
+
+The D pins of the kit's `sg13g2_dfrbpq_1` in the same block were reached by a stacked via 7 times and by a wrong-way wire 20 times out of 33. Metal2 is now open above and below the A pins, so the router makes these choices by its own costs, and the step's aim of none is not met (`block:padl_showcase:xor_pin_routes` in `signoff/pending`).
 
 ## Characterisation
 
@@ -166,7 +211,7 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | `char/` | the characteriser, the Liberty reader and writer, the `specify` writer and the kit comparison |
 | `lef/`, `lib/` | the committed library LEF and Liberty files |
 | `rtl/` | block RTL (`padl_showcase.v`) |
-| `flow/` | the ORFS settings for PADL (`padl.mk`) and their hook (`padl_dont_touch.tcl`), one folder of settings and testbench for each block, the report script (`report.tcl`), the block report, pair check and function check (`blockreport.py`, `paircheck.py`, `function.py`), and the data-pin fan-out limit of each splitter (`fanout.toml`) |
+| `flow/` | the ORFS settings for PADL (`padl.mk`) and their hook (`padl_dont_touch.tcl`), one folder of settings and testbench for each block, the report script (`report.tcl`), the block report, pair check, function check and pin access count (`blockreport.py`, `paircheck.py`, `function.py`, `pinaccess.py`), and the data-pin fan-out limit of each splitter (`fanout.toml`) |
 | `benches/` | limits shared by the benches and the characteriser (`limits.sp`), the shared-rail bench (`shared_rail.sp` with its script `shared_rail.py`) and the chain bench (`chain.sp` with its script `chain.py`, which also runs OpenSTA) |
 | `signoff/` | the sign-off configuration and the pending list |
 | `tests/` | pytest tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere (a routed netlist of the showcase), `faults/` the planted faults that `signoff` must catch |
