@@ -604,7 +604,8 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        router now reaches those pins as it reaches kit pins, and still chooses
        a stacked via for 9 and a wrong-way wire for 15 of the 30 (the D pins
        of ``sg13g2_dfrbpq_1``: 7 and 20 of 33). Detailed routing took six
-       iterations (78 s) with the CCS group added. A 12-site trial
+       iterations (74 s) with the CCS group added (clean-clone ``.ci/run``
+       of 33b7778). A 12-site trial
        whose pins also held a Via1 on a Metal2 track at every placement
        routed no better (12 stacked, 11 jogged of 30), because A and A_N
        share one column and both nets leave it on the same side.

@@ -153,7 +153,7 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 | function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b`, its parity, `a + b + ci` or the carry out of `a[3:0] + b[3:0] + ci` (`gco`), or is `x`, over 495 vectors: fixed patterns, carries that ripple from every bit and out of the top with both carry-ins, a generate and a kill at each bit of the group and a carry through all four with both carry-ins, and a fixed-seed random set |
 | pin access | `flow/pinaccess.py` on the routed DEF, with the LEF | the DEF or LEF cannot be read, or an A or A_N pin of a `padl_xor2_1` has no Via1 on it; otherwise it prints how many of those pins the router reached by a stacked Via1 and Via2 or by a wrong-way (horizontal) Metal2 wire |
 
-`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path, the worst path through a full adder and the worst path through a carry-select multiplexer at each corner with the cells on them, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The core is sized at a utilization of 35% and placed at a density of 0.50 (`flow/padl_showcase/config.mk`). `make block` on commit 88defb4 (`NUM_CORES=2`) gave:
+`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path, the worst path through a full adder and the worst path through a carry-select multiplexer at each corner with the cells on them, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The core is sized at a utilization of 35% and placed at a density of 0.50 (`flow/padl_showcase/config.mk`). The clean-clone `.ci/run` of commit 33b7778 (`make block` with `NUM_CORES=2`) gave the same figures as `make block` on 88defb4:
 
 | Corner | Path | Data arrival | Slack | Cell area | Slew violations |
 |---|---|---|---|---|---|
@@ -162,14 +162,14 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 | typical | CCS group: `b_q[0]` through kit buffers, `sg13g2_or2_2`, a `padl_bufinv_4` and four `padl_ccs_1` to `gco` | 1.143 ns | 0.474 ns | | |
 | slow | the same | 1.815 ns | -0.131 ns | | |
 
-The adder path enters bit 0 through its B pair and ripples through the carry pins. OpenSTA puts a bit at about 78 ps (typical) and 130 ps (slow), which the carry chain of the chain bench confirms in ngspice (see below). In the CCS group a `padl_ccs_1` stage takes 58 to 65 ps (typical) from its A1 pair to its output, and the group select 45 ps. At the slow corner both paths miss the 1.5 ns clock, which stays as it is so that the flow's repair works on the PADL paths. The largest arrival difference of a pair at the slow corner was 44.8 ps, at the S pair of `group[2].u_c0`, which is the X pair of `row[2].u_xor`: its X rail also drives the `x[2]` register, and the pair runs to the group. That is past the rail-skew limit of 30 ps (`plan:bench:rail_skew` in `signoff/pending`). Detailed routing finished in six optimisation iterations and 78 s with no violation, and `make block` took 192 s.
+The adder path enters bit 0 through its B pair and ripples through the carry pins. OpenSTA puts a bit at about 78 ps (typical) and 130 ps (slow), which the carry chain of the chain bench confirms in ngspice (see below). In the CCS group a `padl_ccs_1` stage takes 58 to 65 ps (typical) from its A1 pair to its output, and the group select 45 ps. At the slow corner both paths miss the 1.5 ns clock, which stays as it is so that the flow's repair works on the PADL paths. The largest arrival difference of a pair at the slow corner was 44.8 ps, at the S pair of `group[2].u_c0`, which is the X pair of `row[2].u_xor`: its X rail also drives the `x[2]` register, and the pair runs to the group. That is past the rail-skew limit of 30 ps (`plan:bench:rail_skew` in `signoff/pending`). Detailed routing finished in six optimisation iterations and 74 s with no violation, and the block stage took 184 s.
 
 The A and A_N pins of `padl_xor2_1` were redrawn in this change (see `padl_xor2_1` above). `flow/pinaccess.py` counts how the router reached them:
 
 | Routed showcase | Detailed routing | A and A_N pins (30) by a stacked via | by a wrong-way Metal2 wire | neither |
 |---|---|---|---|---|
 | before the redraw, clean-clone `.ci/run` of 6931da0 | 10 iterations, 138 s | 0 | 30 | 0 |
-| after the redraw, with the CCS group, `make block` on 88defb4 | 6 iterations, 78 s | 9 | 15 | 7 |
+| after the redraw, with the CCS group, clean-clone `.ci/run` of 33b7778 | 6 iterations, 74 s | 9 | 15 | 7 |
 
 The D pins of the kit's `sg13g2_dfrbpq_1` in the same block were reached by a stacked via 7 times and by a wrong-way wire 20 times out of 33. Metal2 is now open above and below the A pins, so the router makes these choices by its own costs, and the step's aim of none is not met (`block:padl_showcase:xor_pin_routes` in `signoff/pending`).
 
