@@ -6,6 +6,11 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tech.rules import um  # noqa: E402
+
 # Preferred direction of the routing layers on ihp-sg13g2 (sg13g2_tech.lef)
 VERTICAL = {"Metal2", "Metal4", "TopMetal1"}
 HORIZONTAL = {"Metal1", "Metal3", "Metal5", "TopMetal2"}
@@ -16,12 +21,11 @@ STACKED_VIA = re.compile(r"Via2_\w+$")
 
 ORIENTATIONS = ("N", "S", "FN", "FS")
 
-# Rules that a Via1 from a vertical Metal2 wire keeps: V1.a and V1.c on the Metal1 pin, M2.a and M2.b
-# beside the cell's own Metal2
-VIA = 0.19
-VIA_ENCLOSURE = 0.01
-M2_WIDTH = 0.20
-M2_SPACE = 0.21
+# Rules that a Via1 from a vertical Metal2 wire keeps on the Metal1 pin and beside the cell's own Metal2
+VIA = um("V1.a")
+VIA_ENCLOSURE = um("V1.c")
+M2_WIDTH = um("M2.a")
+M2_SPACE = um("M2.b")
 
 
 class PinAccessError(Exception):
