@@ -71,8 +71,6 @@ def build(drive):
     for net, island, channel in (("A1_N", net_x, CHANNEL_LOW), ("A0_N", net_x, CHANNEL_HIGH),
                                  ("A1", net_xn, CHANNEL_LOW), ("A0", net_xn, CHANNEL_HIGH)):
         cell.pin(net, island.column(0), channel[0], island.column(4), channel[1])
-    print(f"layout: right edge of the X_N inverter {inv_xn.n.right:.3f} um, cell {cell.width:.2f} um",
-          file=sys.stderr)
     return cell.finish()
 
 
