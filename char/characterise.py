@@ -32,6 +32,9 @@ SETTLE_NS_AT_MAX_CAPACITANCE = 9.0
 # moved delays by under 1 ps and slews by under 2%, at a tenth of the CPU time.
 OPTIONS = ".option reltol=1e-4 trtol=1"
 MAX_STEP_NS = 0.05
+# reference step that the tables are held to
+FINE_OPTIONS = ".option reltol=1e-4"
+FINE_STEP_NS = 0.001
 SETTLED = 0.02
 THRESHOLDS = (0.2, 0.5, 0.8)
 
@@ -137,14 +140,14 @@ class Cell:
 class Deck:
     """One transient: copies of a cell, each with its own sources and loads, switching one group both ways."""
 
-    def __init__(self, cell, corner, group, side, slew, copies, max_capacitance=None):
+    def __init__(self, cell, corner, group, side, slew, copies, max_capacitance=None, fine=False):
         self.cell, self.corner, self.group, self.side = cell, corner, group, side
         self.slew, self.copies = slew, copies
         self.vdd = CORNERS[corner]["vdd"]
         self.ramp = slew / (THRESHOLDS[2] - THRESHOLDS[0])
         self.window = self.ramp + SETTLE_NS + settling(copies, max_capacitance)
         self.step = min(max(self.ramp / 50, 0.001), 0.005)
-        self.tmax = MAX_STEP_NS
+        self.options, self.tmax = (FINE_OPTIONS, FINE_STEP_NS) if fine else (OPTIONS, MAX_STEP_NS)
 
     def node(self, copy, pin):
         return f"c{copy}_{pin.lower()}"
@@ -153,7 +156,7 @@ class Deck:
         cell, vdd = self.cell, self.vdd
         side = " ".join(f"{pin}={value}" for pin, value in self.side.items()) or "none"
         lines = spice.header(f"{cell.name} {self.corner} {'/'.join(self.group)} side {side} slew {self.slew} ns",
-                             self.corner, cell.netlist) + [OPTIONS]
+                             self.corner, cell.netlist) + [self.options]
         for copy, load in enumerate(self.copies):
             lines.append(f"* copy {copy}")
             lines.append(f"v{copy}_vdd {self.node(copy, 'VDD')} 0 {vdd}")
