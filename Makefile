@@ -26,7 +26,7 @@ LIBS_typ := $(PLATFORM_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib build/lib/padl_typ_
 LIBS_slow := $(PLATFORM_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib build/lib/padl_slow_1p08V_125C.lib
 RESULTS = build/$(1)/results/ihp-sg13g2/$(1)/base
 
-.PHONY: all library cell extract char views block test kitcheck runs venv clean
+.PHONY: all library cell extract char views block test kitcheck stepcheck runs venv clean
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 
@@ -61,6 +61,19 @@ char: $(CELLS:%=build/char/%.json)
 
 build/char/%.json: build/extracted/%.spice cells/$$(call function,$$*)/cell.toml build/lef/padl.lef signoff/padl.toml benches/limits.sp $(CHAR)
 	$(PYTHON) -m char $* -o $@ --jobs $(JOBS)
+
+# kit cells of the kit comparison, characterised alone for the step check
+build/char/sg13g2_%.json: build/extracted/sg13g2_%.spice $(CHAR)
+	$(PYTHON) -m char sg13g2_$* -o $@ --jobs $(JOBS)
+
+# every table entry against a characterisation at the fine reference step, which takes
+# about 25 times the CPU time of the library, so CI runs two points of it in the tests only
+stepcheck: $(CELLS:%=build/stepcheck/%.json) $(KIT_CHECK:%=build/stepcheck/%.json)
+	status=0; for c in $(CELLS) $(KIT_CHECK); do \
+		$(PYTHON) -m char.stepcheck build/char/$$c.json build/stepcheck/$$c.json || status=1; done; exit $$status
+
+build/stepcheck/%.json: build/char/%.json
+	$(PYTHON) -m char $* --fine-from $< --folder build/stepcheck/$* -o $@ --jobs $(JOBS)
 
 build/lib/padl_%.lib: $(CELLS:%=build/char/%.json) char/liberty.py
 	$(PYTHON) -m char.liberty --corner $* -o $@ $(CELLS:%=build/char/%.json)
@@ -125,4 +138,4 @@ test: all
 	$(STAGE) signoff $(SIGNOFF) run signoff/padl.toml
 
 clean:
-	rm -rf build/gds build/lef build/lib build/char build/cells build/signoff build/extracted
+	rm -rf build/gds build/lef build/lib build/char build/cells build/signoff build/extracted build/stepcheck

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from char.cells import describe
-from char.characterise import characterise
+from char.characterise import Runner, characterise
 from char.spice import SimulationError, kit_liberty
 
 
@@ -20,6 +20,8 @@ def main(argv=None):
     parser.add_argument("--kit-liberty", default=None)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--folder", help="run folders; default: build/char/CELL")
+    parser.add_argument("--fine-from", metavar="RESULT",
+                        help="simulate at the fine reference step, on the grid of an earlier result of the cell")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -30,8 +32,15 @@ def main(argv=None):
         cell, skew_limit = describe(arguments.cell, netlist, arguments.config, arguments.lef, kit)
         print(f"char: {cell.name}: inputs {' '.join(cell.inputs)}, outputs {' '.join(cell.outputs)}, "
               f"{len(cell.conditions)} arc conditions, {arguments.jobs} jobs", flush=True)
-        result = characterise(cell, folder, arguments.jobs, skew_limit)
-    except (OSError, ValueError, SimulationError) as error:
+        runner = None
+        if arguments.fine_from:
+            earlier = json.loads(Path(arguments.fine_from).read_text())
+            if earlier.get("cell") != cell.name:
+                raise ValueError(f"{arguments.fine_from} is no result of {cell.name}")
+            cell.max_capacitance = earlier["max_capacitance"]
+            runner = Runner(folder, arguments.jobs, fine=True)
+        result = characterise(cell, folder, arguments.jobs, skew_limit, runner)
+    except (OSError, ValueError, KeyError, SimulationError) as error:
         print(f"char: {arguments.cell}: {error}", file=sys.stderr)
         return 1
     Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)

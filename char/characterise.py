@@ -28,10 +28,12 @@ SETTLE_NS_PER_PF = 30.0
 # table deck settles within a fixed window at any drive. The per-pF bound, set by a unit drive, is kept where
 # it is shorter (splitters limited by rail skew).
 SETTLE_NS_AT_MAX_CAPACITANCE = 9.0
-# Bound the step only loosely and tighten the error control instead: against a 1 ps step this
-# moved delays by under 1 ps and slews by under 2%, at a tenth of the CPU time.
-OPTIONS = ".option reltol=1e-4 trtol=1"
-MAX_STEP_NS = 0.05
+# Bound the step only loosely and tighten the error control instead. The default charge floor of the truncation
+# error (chgtol, 1e-14 C) is ten times the charge of a 1 fF node, so it left 20 to 30 ps between time points on
+# the 40 ps output edges of the lightest loads and stretched their 20-80% transitions by 6%; at 1e-15 C the
+# error control reaches those nodes and lets the step grow again in the quiet parts of a deck.
+OPTIONS = ".option reltol=1e-4 trtol=1 chgtol=1e-15"
+MAX_STEP_NS = 0.2
 # reference step that the tables are held to
 FINE_OPTIONS = ".option reltol=1e-4"
 FINE_STEP_NS = 0.001
@@ -62,12 +64,17 @@ def slowest(candidates):
     return max(range(len(candidates)), key=lambda index: delays[index])
 
 
-def differ(first, second):
-    """Whether two figures of side states, in ns, are further apart than ARCS_TOLERANCE."""
+def excess(first, second):
+    """Distance of two figures, in ns, over ARCS_TOLERANCE; above 1 they differ."""
     if not (numpy.isfinite(first) and numpy.isfinite(second)):
         raise ValueError(f"figures {first} and {second} ns cannot be compared")
     smaller = min(abs(first), abs(second))
-    return abs(first - second) > max(ARCS_TOLERANCE["share"] * smaller, ARCS_TOLERANCE["least_ns"])
+    return abs(first - second) / max(ARCS_TOLERANCE["share"] * smaller, ARCS_TOLERANCE["least_ns"])
+
+
+def differ(first, second):
+    """Whether two figures of side states, in ns, are further apart than ARCS_TOLERANCE."""
+    return excess(first, second) > 1
 
 
 def settling(copies, max_capacitance=None):
@@ -140,23 +147,22 @@ class Cell:
 class Deck:
     """One transient: copies of a cell, each with its own sources and loads, switching one group both ways."""
 
-    def __init__(self, cell, corner, group, side, slew, copies, max_capacitance=None, fine=False):
+    def __init__(self, cell, corner, group, side, slew, copies, max_capacitance=None):
         self.cell, self.corner, self.group, self.side = cell, corner, group, side
         self.slew, self.copies = slew, copies
         self.vdd = CORNERS[corner]["vdd"]
         self.ramp = slew / (THRESHOLDS[2] - THRESHOLDS[0])
         self.window = self.ramp + SETTLE_NS + settling(copies, max_capacitance)
         self.step = min(max(self.ramp / 50, 0.001), 0.005)
-        self.options, self.tmax = (FINE_OPTIONS, FINE_STEP_NS) if fine else (OPTIONS, MAX_STEP_NS)
 
     def node(self, copy, pin):
         return f"c{copy}_{pin.lower()}"
 
-    def lines(self):
+    def lines(self, options=OPTIONS, max_step=MAX_STEP_NS):
         cell, vdd = self.cell, self.vdd
         side = " ".join(f"{pin}={value}" for pin, value in self.side.items()) or "none"
         lines = spice.header(f"{cell.name} {self.corner} {'/'.join(self.group)} side {side} slew {self.slew} ns",
-                             self.corner, cell.netlist) + [self.options]
+                             self.corner, cell.netlist) + [options]
         for copy, load in enumerate(self.copies):
             lines.append(f"* copy {copy}")
             lines.append(f"v{copy}_vdd {self.node(copy, 'VDD')} 0 {vdd}")
@@ -180,7 +186,7 @@ class Deck:
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=8",
-            f"tran {self.step:.4g}n {START + 2 * self.window + 0.01:.6g}n 0 {self.tmax:.4g}n",
+            f"tran {self.step:.4g}n {START + 2 * self.window + 0.01:.6g}n 0 {max_step:.4g}n",
             f"wrdata waves.txt {' '.join(vectors)}",
             ".endc",
             ".end",
@@ -232,11 +238,13 @@ class Deck:
 
 
 class Runner:
-    """Runs decks in their own folders over a fixed number of jobs, and counts runs and CPU time."""
+    """Runs decks in their own folders over a fixed number of jobs, at the table step or the fine reference step,
+    and counts runs and CPU time."""
 
-    def __init__(self, folder, jobs):
+    def __init__(self, folder, jobs, fine=False):
         self.folder = Path(folder)
         self.jobs = jobs
+        self.control = (FINE_OPTIONS, FINE_STEP_NS) if fine else (OPTIONS, MAX_STEP_NS)
         self.count = {}
         self.cpu = {}
         self.lock = threading.Lock()
@@ -248,7 +256,7 @@ class Runner:
 
     def one(self, name, deck):
         folder = self.folder / name
-        self.tally(deck.corner, spice.run(folder, deck.lines()))
+        self.tally(deck.corner, spice.run(folder, deck.lines(*self.control)))
         return deck.measure(spice.read_waves(folder / "waves.txt"))
 
     def all(self, named):

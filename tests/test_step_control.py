@@ -54,7 +54,7 @@ def point_deck(cell, library, point):
     edges = [edge for edge in (1, 0) if candidate(cell, group, side, edge, output, out_edge)]
     if len(edges) != 1:
         raise ValueError(f"{len(edges)} input edges give {table} of {output} when {when}")
-    deck = Deck(cell, corner, group, side, KIT_SLEWS[slew_index], [copy], limits, fine=True)
+    deck = Deck(cell, corner, group, side, KIT_SLEWS[slew_index], [copy], limits)
     return deck, edges[0], float(values[slew_index][load_index])
 
 
@@ -69,8 +69,9 @@ def fine_runs(tmp_path_factory):
         deck, edge, value = point_deck(cell, library, point)
         named.append((f"point{index}", deck))
         expected[f"point{index}"] = edge, value
-    print(f"step control: {len(named)} points of padl_fa_1 at a {named[0][1].tmax * 1000:g} ps step", flush=True)
-    found = Runner(tmp_path_factory.mktemp("fine"), 2).all(named)
+    runner = Runner(tmp_path_factory.mktemp("fine"), 2, fine=True)
+    print(f"step control: {len(named)} points of padl_fa_1 at a {runner.control[1] * 1000:g} ps step", flush=True)
+    found = runner.all(named)
     return {name: (found[name][0][edge]["outputs"], value) for name, (edge, value) in expected.items()}
 
 

@@ -14,7 +14,7 @@ module padl_bufinv_1 (A, X, X_N);
   // Each delay is the table entry at input slew index 1 (0.0966 ns)
   // and load index 1 of the output's own load axis, counted from 0.
   specify
-    (A => X) = (0.0856, 0.0871);
-    (A => X_N) = (0.0876, 0.0877);
+    (A => X) = (0.0857, 0.0873);
+    (A => X_N) = (0.0877, 0.0878);
   endspecify
 endmodule

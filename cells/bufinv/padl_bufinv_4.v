@@ -14,7 +14,7 @@ module padl_bufinv_4 (A, X, X_N);
   // Each delay is the table entry at input slew index 1 (0.0966 ns)
   // and load index 1 of the output's own load axis, counted from 0.
   specify
-    (A => X) = (0.0974, 0.1009);
-    (A => X_N) = (0.0927, 0.1015);
+    (A => X) = (0.0975, 0.1010);
+    (A => X_N) = (0.0928, 0.1016);
   endspecify
 endmodule

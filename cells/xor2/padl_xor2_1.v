@@ -20,13 +20,13 @@ module padl_xor2_1 (A, A_N, B, B_N, X, X_N);
   // Each delay is the table entry at input slew index 1 (0.0966 ns)
   // and load index 1 of the output's own load axis, counted from 0.
   specify
-    (A => X) = (0.1414, 0.1289);
-    (A_N => X) = (0.1414, 0.1289);
-    (B => X) = (0.1360, 0.1260);
-    (B_N => X) = (0.1360, 0.1260);
-    (A => X_N) = (0.1423, 0.1302);
-    (A_N => X_N) = (0.1423, 0.1302);
-    (B => X_N) = (0.1366, 0.1269);
-    (B_N => X_N) = (0.1366, 0.1269);
+    (A => X) = (0.1414, 0.1291);
+    (A_N => X) = (0.1414, 0.1291);
+    (B => X) = (0.1360, 0.1261);
+    (B_N => X) = (0.1360, 0.1261);
+    (A => X_N) = (0.1424, 0.1302);
+    (A_N => X_N) = (0.1424, 0.1302);
+    (B => X_N) = (0.1367, 0.1270);
+    (B_N => X_N) = (0.1367, 0.1270);
   endspecify
 endmodule
