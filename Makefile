@@ -133,7 +133,7 @@ runs: $(CELLS:%=build/char/%.json)
 	$(PYTHON) -m char.report runs $^
 
 test: all
-	$(STAGE) tests $(PYTHON) -m pytest -q tests
+	$(STAGE) tests $(PYTHON) -m pytest -q -n 2 --dist loadfile tests
 	$(STAGE) kitcheck $(MAKE) --no-print-directory kitcheck
 	$(STAGE) signoff $(SIGNOFF) run signoff/padl.toml
 

@@ -80,3 +80,17 @@ def test_command_fails_on_an_entry_outside(tmp_path):
     assert stepcheck.main([str(ours), str(fine)]) == 1
     fine.write_text(json.dumps(result([0.1, 0.2])))
     assert stepcheck.main([str(ours), str(fine)]) == 0
+
+
+def test_fine_characterisation_of_another_cell_or_a_missing_result_fails(tmp_path):
+    from char.__main__ import main
+    from tests.conftest import ROOT
+
+    earlier = tmp_path / "earlier.json"
+    earlier.write_text(json.dumps({"cell": "padl_bufinv_1", "max_capacitance": {"X": 0.3, "X_N": 0.3}}))
+    common = ["--netlist", str(ROOT / "build" / "extracted" / "padl_xor2_1.spice"),
+              "--lef", str(ROOT / "lef" / "padl.lef"), "--folder", str(tmp_path / "runs")]
+    assert main(["padl_xor2_1", "-o", str(tmp_path / "fine.json"), "--fine-from", str(earlier)] + common) == 1
+    assert main(["padl_xor2_1", "-o", str(tmp_path / "fine.json"), "--fine-from", str(tmp_path / "none.json")]
+                + common) == 1
+    assert not (tmp_path / "fine.json").exists()
