@@ -67,7 +67,7 @@ build/char/sg13g2_%.json: build/extracted/sg13g2_%.spice $(CHAR)
 	$(PYTHON) -m char sg13g2_$* -o $@ --jobs $(JOBS)
 
 # every table entry against a characterisation at the fine reference step, which takes
-# about 25 times the CPU time of the library, so CI runs two points of it in the tests only
+# about 23 times the CPU time of the library, so CI runs two points of it in the tests only
 stepcheck: $(CELLS:%=build/stepcheck/%.json) $(KIT_CHECK:%=build/stepcheck/%.json)
 	status=0; for c in $(CELLS) $(KIT_CHECK); do \
 		$(PYTHON) -m char.stepcheck build/char/$$c.json build/stepcheck/$$c.json || status=1; done; exit $$status

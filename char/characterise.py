@@ -29,12 +29,12 @@ SETTLE_NS_PER_PF = 30.0
 # it is shorter (splitters limited by rail skew).
 SETTLE_NS_AT_MAX_CAPACITANCE = 9.0
 # Bound the step only loosely and tighten the error control instead. The default charge floor of the truncation
-# error (chgtol, 1e-14 C) is ten times the charge of a 1 fF node, so it left 20 to 30 ps between time points on
-# the 40 ps output edges of the lightest loads and stretched their 20-80% transitions by 6%; at 1e-15 C the
-# error control reaches those nodes and lets the step grow again in the quiet parts of a deck.
+# error (chgtol, 1e-14 C) is ten times the charge of a 1 fF node, so the error control ignored the lightest loads
+# and left 20 to 30 ps between time points on their 40 ps output edges, which stretched a 20-80% transition by
+# 6%. At 1e-15 C it reaches those nodes, and the step still grows in the quiet parts of a deck.
 OPTIONS = ".option reltol=1e-4 trtol=1 chgtol=1e-15"
 MAX_STEP_NS = 0.2
-# reference step that the tables are held to
+# fine step that make stepcheck and the tests compare the tables with
 FINE_OPTIONS = ".option reltol=1e-4"
 FINE_STEP_NS = 0.001
 SETTLED = 0.02

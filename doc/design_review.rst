@@ -6,8 +6,9 @@ that they concern were built. R1 to R12 come from the first review, S1 to S12
 from the reviews and trials that followed it, C1 to C4 from the second
 review, which found its cases by reading the design, S13 and S14 from the
 first routed showcase, S15 to S20 from the third review, S21 to S24 from
-the full adder's layout, characterisation, showcase and carry chain, and S25 to S29 from the
-carry-select cell, its chains and the showcase's CCS group. A fault is rated high when
+the full adder's layout, characterisation, showcase and carry chain, S25 to S29 from the
+carry-select cell, its chains and the showcase's CCS group, and S30 from the characteriser's
+step control. A fault is rated high when
 it gives a wrong result or silently breaks a check, medium when it hits a limit
 or overruns a budget, and low when it is only an inconvenience. Where the test
 or run that keeps a fault fixed is not built yet, its row gives the step of the
@@ -658,3 +659,9 @@ exists, the row of ``signoff/pending`` that stands for it until then.
        separate XOR for the group would remove it.
      - The block report's rail arrival differences in every CI run;
        ``plan:bench:rail_skew`` holds the value.
+   * - S30
+     - Light-load transitions of ``padl_fa_1`` S and S_N ran 5.4 to 6.1% long,
+       because the default ``chgtol`` hid fF nodes from the step control.
+     - high
+     - The decks run with ``chgtol=1e-15`` and a 0.2 ns step limit.
+     - ``tests/test_step_control.py`` and ``make stepcheck``.

@@ -6,11 +6,11 @@ PADL is a cell library for IHP SG13G2 that adds dual-rail double pass-transistor
 
 | Cell | Inputs | Outputs | Function | Width | Typical delay (rise, fall) | Data-pin fan-out limit |
 |---|---|---|---|---|---|---|
-| `padl_bufinv_1` | A | X, X_N | X = A, X_N = !A | 9 sites (4.32 um) | from A: 85.6, 87.1 ps / 87.6, 87.7 ps to X / X_N at 0.0045 pF | 0 (select pairs and kit inputs only) |
-| `padl_bufinv_4` | A | X, X_N | X = A, X_N = !A | 16 sites (7.68 um) | from A: 97.4, 100.9 ps / 92.7, 101.5 ps to X / X_N at 0.0209 pF | 1 |
-| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 11 sites (5.28 um) | from A: 141.4, 128.9 ps / 142.3, 130.2 ps to X / X_N at 0.0233 pF | |
-| `padl_fa_1` | A, A_N, B, B_N, CI, CI_N | S, S_N, CO, CO_N | S = A ^ B ^ CI, CO = maj(A, B, CI) | 52 sites (24.96 um) | from CI: 136.8, 130.8 ps / 136.5, 131.7 ps to CO / CO_N at 0.0463 pF | |
-| `padl_ccs_1` | S, S_N, A0, A0_N, A1, A1_N | X, X_N | X = S ? A1 : A0, X_N = !X | 22 sites (10.56 um) | from A1: 131.5, 124.7 ps / 131.5, 124.6 ps to X / X_N at 0.0456 pF | |
+| `padl_bufinv_1` | A | X, X_N | X = A, X_N = !A | 9 sites (4.32 um) | from A: 85.7, 87.3 ps / 87.7, 87.8 ps to X / X_N at 0.0045 pF | 0 (select pairs and kit inputs only) |
+| `padl_bufinv_4` | A | X, X_N | X = A, X_N = !A | 16 sites (7.68 um) | from A: 97.5, 101.0 ps / 92.8, 101.6 ps to X / X_N at 0.0209 pF | 1 |
+| `padl_xor2_1` | A, A_N, B, B_N | X, X_N | X = A ^ B, X_N = !(A ^ B) | 11 sites (5.28 um) | from A: 141.4, 129.1 ps / 142.4, 130.2 ps to X / X_N at 0.0233 pF | |
+| `padl_fa_1` | A, A_N, B, B_N, CI, CI_N | S, S_N, CO, CO_N | S = A ^ B ^ CI, CO = maj(A, B, CI) | 52 sites (24.96 um) | from CI: 136.9, 130.9 ps / 136.5, 131.8 ps to CO / CO_N at 0.0463 pF | |
+| `padl_ccs_1` | S, S_N, A0, A0_N, A1, A1_N | X, X_N | X = S ? A1 : A0, X_N = !X | 22 sites (10.56 um) | from A1: 131.6, 124.7 ps / 131.6, 124.7 ps to X / X_N at 0.0456 pF | |
 
 The widths are those of `lef/padl.lef`, written by `make` (`layout/lef.py`). The delays are the entries of `lib/padl_typ_1p20V_25C.lib` at an input slew of 0.0966 ns and the second load of each output's own load axis, written by `make` (`python -m char` and `python -m char.liberty`) and copied by `make views`. The data-pin fan-out limits are those of `flow/fanout.toml`, measured by `benches/shared_rail.sp` (see below). The remaining cells of the library are listed in `signoff/pending` until they are drawn.
 
@@ -22,8 +22,8 @@ The two rails of a splitter part when the input edge is slow, because the X_N in
 
 | Cell | `max_transition` of A | `max_capacitance` of X, X_N |
 |---|---|---|
-| `padl_bufinv_1` | 0.1498 ns | 0.0472 pF |
-| `padl_bufinv_4` | 0.2077 ns | 0.266 pF |
+| `padl_bufinv_1` | 0.1507 ns | 0.0472 pF |
+| `padl_bufinv_4` | 0.2093 ns | 0.266 pF |
 
 OpenSTA checks both, so OpenROAD's `repair_design` keeps the edge at A sharp. The skew of both cells over the whole grid is in `cells/bufinv/skew.md`. The `max_transition` rule holds the slow corner only. At the typical corner, interpolated between the slews of that report, A falling at the limits gives about 32 ps on `padl_bufinv_1` and 38 ps on `padl_bufinv_4`, so the typical corner is not yet held to the rail-skew limit (`char:splitter_skew_typical` in `signoff/pending`).
 
@@ -37,10 +37,10 @@ A data pair on a real driver droops while the select pair switches, and the sele
 
 | Delay over Liberty | 1 cell | 2 | 3 | 4 | 8 | Limit |
 |---|---|---|---|---|---|---|
-| `padl_bufinv_1`, typical | 1.221 | 1.390 | 1.543 | 1.683 | 2.170 | 0 |
-| `padl_bufinv_1`, slow | 1.239 | 1.437 | 1.618 | 1.785 | 2.363 | 0 |
-| `padl_bufinv_4`, typical | 1.077 | 1.127 | 1.175 | 1.222 | 1.392 | 1 |
-| `padl_bufinv_4`, slow | 1.078 | 1.133 | 1.187 | 1.240 | 1.440 | 1 |
+| `padl_bufinv_1`, typical | 1.218 | 1.388 | 1.540 | 1.680 | 2.166 | 0 |
+| `padl_bufinv_1`, slow | 1.238 | 1.436 | 1.617 | 1.783 | 2.361 | 0 |
+| `padl_bufinv_4`, typical | 1.075 | 1.125 | 1.173 | 1.219 | 1.389 | 1 |
+| `padl_bufinv_4`, slow | 1.077 | 1.132 | 1.186 | 1.239 | 1.438 | 1 |
 
 The figures come from `signoff run signoff/padl.toml --only spec`, which runs the bench on the extracted cells.
 
@@ -48,22 +48,22 @@ Between PADL cells the same effect appears in chains. `benches/chain.sp` chains 
 
 | Chain | Stage, ngspice (ps) | Stage, OpenSTA (ps) | Ratio | Over kit |
 |---|---|---|---|---|
-| `padl_xor2_1` through A, each B pair on `padl_bufinv_1` | 74.6 / 120.3 | 57.5 / 92.5 | 1.296 / 1.301, not met | 0.656 / 0.662 |
-| `padl_xor2_1` through A, each B pair on `padl_bufinv_4` | 62.7 / 100.8 | 56.6 / 92.1 | 1.107 / 1.095, not met (typical) | 0.551 / 0.554 |
-| `padl_xor2_1` through B, the A pairs on `padl_bufinv_1` | 73.8 / 120.7 | 76.7 / 124.3 | 0.963 / 0.971 | 0.649 / 0.664 |
-| `padl_xor2_1` through A and B in turn, as in a parity tree | 74.0 / 120.4 | 66.9 / 107.9 | 1.106 / 1.117, not met | 0.651 / 0.662 |
+| `padl_xor2_1` through A, each B pair on `padl_bufinv_1` | 74.6 / 120.3 | 57.2 / 92.2 | 1.303 / 1.305, not met | 0.656 / 0.662 |
+| `padl_xor2_1` through A, each B pair on `padl_bufinv_4` | 62.7 / 100.8 | 56.3 / 91.7 | 1.113 / 1.099, not met (typical) | 0.551 / 0.554 |
+| `padl_xor2_1` through B, the A pairs on `padl_bufinv_1` | 73.8 / 120.7 | 76.6 / 124.4 | 0.965 / 0.971 | 0.649 / 0.664 |
+| `padl_xor2_1` through A and B in turn, as in a parity tree | 74.0 / 120.4 | 66.7 / 107.8 | 1.109 / 1.117, not met | 0.651 / 0.662 |
 | `sg13g2_xor2_1` through A, B held low by `sg13g2_inv_1` | 113.7 / 181.8 | 139.5 / 217.3 | 0.815 / 0.837, printed only | |
-| `padl_fa_1` in a ripple through CI, a bit | 78.2 / 128.4 | 79.6 / 132.9 | 0.983 / 0.966 | 0.989 / 1.027 of the kit's ripple |
+| `padl_fa_1` in a ripple through CI, a bit | 78.2 / 128.4 | 79.5 / 133.2 | 0.983 / 0.964 | 0.989 / 1.027 of the kit's ripple |
 | kit-only map of the 8-bit ripple RTL, a bit from `c0` to `s[7]` | 79.0 / 125.0 | 92.2 / 143.9 | 0.857 / 0.869, printed only | |
-| `padl_ccs_1` through A1, the carry on the data pair | 64.8 / 105.3 | 64.7 / 104.7 | 1.001 / 1.005 | 0.953 / 0.965 of the select form |
-| `padl_ccs_1` through S, the carry on the select pair | 68.0 / 109.1 | 55.6 / 90.0 | 1.224 / 1.212, not met | |
-| `padl_ccs_1` through S at a fan-out of five | 125.7 / 201.8 | 118.8 / 188.5 | 1.058 / 1.071 | |
+| `padl_ccs_1` through A1, the carry on the data pair | 64.8 / 105.3 | 64.8 / 104.7 | 1.001 / 1.005 | 0.953 / 0.965 of the select form |
+| `padl_ccs_1` through S, the carry on the select pair | 68.0 / 109.1 | 55.5 / 89.9 | 1.226 / 1.214, not met | |
+| `padl_ccs_1` through S at a fan-out of five | 125.7 / 201.8 | 118.9 / 188.7 | 1.057 / 1.069 | |
 
 The carry chain holds ten `padl_fa_1`, each CO pair on the next CI pair with 3 fF on each carry rail, and the A and B pairs of every bit on their own `padl_bufinv_4`, held so that every bit propagates. A carry edge enters at bit 0 through a `padl_bufinv_4`, and the delay a bit is taken over bits 3 to 8. Its spec rows hold the ratio to OpenSTA within 0.90 to 1.10 and the delay a bit at the typical corner to at most 53 ps, the rate of the kit-only build of the 32-bit ripple RTL (1.70 ns). The bit takes 78.1 ps, which misses the row, so it is listed in `signoff/pending`. The kit ripple is the one-equation-a-bit RTL of `benches/ripple8.v` mapped onto kit cells alone by `benches/ripple8.tcl` (Yosys and `abc` with ORFS's speed script and a 600 ps period). `benches/ripple.py` finds OpenSTA's worst path from `c0` at both corners and writes the whole mapped adder into `benches/chain.sp` between marked lines, every side input held by its real gate. Run `python benches/ripple.py` after a change to the RTL or the script, and a test fails while the deck is stale.
 
 The carry-select chains hold eight `padl_ccs_1` each, with 3 fF on each rail between stages, and a stage is taken over stages 3 to 6. With the carry on the A1 pairs, every S pair is held high on its own `padl_bufinv_1` and every A0 pair follows the side level on its own `padl_bufinv_4`. With the carry on the S pairs, every A0 pair is held low and every A1 pair high, each on its own `padl_bufinv_4`, and in the fan-out chain each stage also drives the S pairs of four more `padl_ccs_1`, whose data pairs are held the same way. The select chains have their own input, with edges 4.7 ns apart, and their own OpenSTA session. The spec rows hold the three ratios within 0.90 to 1.10. `ccs_data_over_ccs_select` prints the data-form stage over the select-form stage, and the data form is the faster one. The data form was measured at a fan-out of one only.
 
-Each cell gives the typical and then the slow figure, from `signoff run signoff/padl.toml` at both corners on the extracted cells. A PADL stage takes about 0.65 times a stage of the kit's XOR in ngspice. Count on a select stage taking about 30% longer than its table delay where its data pair comes from a unit-drive PADL output, and 9 to 11% longer on `padl_bufinv_4`. Stages through the B pair are within 4% of the table. OpenSTA times the kit's XOR 20 to 23% slower than ngspice, so a comparison of the two Liberty files favours PADL twice. The rows that miss are listed in `signoff/pending` with these values.
+Each cell gives the typical and then the slow figure, from `signoff run signoff/padl.toml` at both corners on the extracted cells. A PADL stage takes about 0.65 times a stage of the kit's XOR in ngspice. Count on a select stage taking about 30% longer than its table delay where its data pair comes from a unit-drive PADL output, and 10 to 11% longer on `padl_bufinv_4`. Stages through the B pair are within 4% of the table. OpenSTA times the kit's XOR 20 to 23% slower than ngspice, so a comparison of the two Liberty files favours PADL twice. The rows that miss are listed in `signoff/pending` with these values.
 
 ### `padl_fa_1`
 
@@ -75,7 +75,7 @@ Each cell gives the typical and then the slow figure, from `signoff run signoff/
 | carry | two transmission-gate multiplexers, CO = prop ? CI : A (carry branch 1.00/1.50 um, generate branch 0.60/0.60 um) | CO, CO_N through inverters of two `sg13g2_inv_1` |
 | sum | an inversion select, S = CI ? prop_n : prop, where the carry drives only the gates of 0.30 um devices and the local prop rails are passed | S, S_N through inverters of `sg13g2_inv_1` |
 
-The carry path from CI to CO is one transmission gate and one inverter. Its widths were chosen for a ripple in which each CO pair drives the next CI pair, so the CI pins load their driver with 16.7 fF (CI) and 16.3 fF (CI_N), against 10.5 and 11.2 fF for B and B_N and 19.3 and 21.5 fF for A and A_N, whose rails also reach the generate branch. `signoff/padl.toml` gives the legal inputs as `(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)`. The outputs have a `max_capacitance` of 0.303 pF (S, S_N) and 0.606 pF (CO, CO_N). The figures are those of `lib/padl_typ_1p20V_25C.lib`.
+The carry path from CI to CO is one transmission gate and one inverter. Its widths were chosen for a ripple in which each CO pair drives the next CI pair, so the CI pins load their driver with 16.7 fF (CI) and 16.3 fF (CI_N), against 10.6 and 11.3 fF for B and B_N and 19.3 and 21.6 fF for A and A_N, whose rails also reach the generate branch. `signoff/padl.toml` gives the legal inputs as `(A ^ A_N) & (B ^ B_N) & (CI ^ CI_N)`. The outputs have a `max_capacitance` of 0.303 pF (S), 0.302 pF (S_N) and 0.606 pF (CO, CO_N). The figures are those of `lib/padl_typ_1p20V_25C.lib`.
 
 The arcs from A, B and CI to S and from A and B to CO change with the state of the other inputs by more than the tolerance of the `arcs` check, so the Liberty gives each state a `when` arc beside the default arc. The arcs from CI to CO and CO_N are default arcs only.
 
@@ -89,8 +89,8 @@ Note that the lanes leave CI, the top channel of the CO_N carry network, without
 
 | Pin | Input capacitance (typical) | Role |
 |---|---|---|
-| S, S_N | 7.0, 6.9 fF | select, gates only |
-| A0, A0_N | 13.7, 13.7 fF | data, passed |
+| S, S_N | 6.9, 6.8 fF | select, gates only |
+| A0, A0_N | 13.6, 13.6 fF | data, passed |
 | A1, A1_N | 13.0, 13.0 fF | data, passed |
 
 X and X_N have a `max_capacitance` of 0.596 pF. The arcs from the data pairs are unate, and the arcs from S are non-unate, because the sense follows the data pairs. Every side state of a pair gives arcs within the tolerance of the `arcs` check, so the Liberty holds default arcs only.
@@ -153,16 +153,16 @@ The hook connects VDD and VSS before it sets any mark, because OpenROAD's `globa
 | function check | `flow/function.py` with `flow/padl_showcase/testbench.v` in Icarus Verilog, with the PADL and kit Verilog models | a registered output differs from `a ^ b`, its parity, `a + b + ci` or the carry out of `a[3:0] + b[3:0] + ci` (`gco`), or is `x`, over 495 vectors: fixed patterns, carries that ripple from every bit and out of the top with both carry-ins, a generate and a kill at each bit of the group and a carry through all four with both carry-ins, and a fixed-seed random set |
 | pin access | `flow/pinaccess.py` on the routed DEF, with the LEF | the DEF or LEF cannot be read, or an A or A_N pin of a `padl_xor2_1` has no Via1 on it; otherwise it prints how many of those pins the router reached by a stacked Via1 and Via2 or by a wrong-way (horizontal) Metal2 wire |
 
-`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path, the worst path through a full adder and the worst path through a carry-select multiplexer at each corner with the cells on them, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The core is sized at a utilization of 35% and placed at a density of 0.50 (`flow/padl_showcase/config.mk`). The clean-clone `.ci/run` of commit 33b7778 (`make block` with `NUM_CORES=2`) gave the same figures as `make block` on 88defb4:
+`signoff run` then checks the routed `6_final.odb` and `6_final.gds` (`[routed]` in `signoff/padl.toml`) with the kit's DRC and LVS decks. The report lists the critical path, the worst path through a full adder and the worst path through a carry-select multiplexer at each corner with the cells on them, the cell area, every slew violation, and the arrival difference of the two rails of every PADL input pair at the slow corner. The core is sized at a utilization of 35% and placed at a density of 0.50 (`flow/padl_showcase/config.mk`). `make block` with `NUM_CORES=2` on the Liberty of commit 5d8108b, and the clean-clone `.ci/run` of 490ecaf, gave these figures:
 
 | Corner | Path | Data arrival | Slack | Cell area | Slew violations |
 |---|---|---|---|---|---|
-| typical | critical: `b_q[0]` through a kit buffer, a `padl_bufinv_4` and eight `padl_fa_1` to `sum[7]` | 1.436 ns | 0.166 ns | 5218.2 um2 | none |
-| slow | the same | 2.338 ns | -0.684 ns | 5218.2 um2 | none |
-| typical | CCS group: `b_q[0]` through kit buffers, `sg13g2_or2_2`, a `padl_bufinv_4` and four `padl_ccs_1` to `gco` | 1.143 ns | 0.474 ns | | |
-| slow | the same | 1.815 ns | -0.131 ns | | |
+| typical | critical: `b_q[0]` through a kit buffer, a `padl_bufinv_4` and eight `padl_fa_1` to `sum[7]` | 1.425 ns | 0.177 ns | 5218.2 um2 | none |
+| slow | the same | 2.324 ns | -0.669 ns | 5218.2 um2 | none |
+| typical | CCS group: `b_q[0]` through kit buffers, `sg13g2_or2_2`, a `padl_bufinv_4` and four `padl_ccs_1` to `gco` | 1.139 ns | 0.478 ns | | |
+| slow | the same | 1.808 ns | -0.124 ns | | |
 
-The adder path enters bit 0 through its B pair and ripples through the carry pins. OpenSTA puts a bit at about 78 ps (typical) and 130 ps (slow), which the carry chain of the chain bench confirms in ngspice (see below). In the CCS group a `padl_ccs_1` stage takes 58 to 65 ps (typical) from its A1 pair to its output, and the group select 45 ps. At the slow corner both paths miss the 1.5 ns clock, which stays as it is so that the flow's repair works on the PADL paths. The largest arrival difference of a pair at the slow corner was 44.8 ps, at the S pair of `group[2].u_c0`, which is the X pair of `row[2].u_xor`: its X rail also drives the `x[2]` register, and the pair runs to the group. That is past the rail-skew limit of 30 ps (`plan:bench:rail_skew` in `signoff/pending`). Detailed routing finished in six optimisation iterations and 74 s with no violation, and the block stage took 184 s.
+The adder path enters bit 0 through its B pair and ripples through the carry pins. OpenSTA puts a bit at about 78 ps (typical) and 130 ps (slow), which the carry chain of the chain bench confirms in ngspice (see below). In the CCS group a `padl_ccs_1` stage takes 58 to 65 ps (typical) from its A1 pair to its output, and the group select 46 ps. At the slow corner both paths miss the 1.5 ns clock, which stays as it is so that the flow's repair works on the PADL paths. The largest arrival difference of a pair at the slow corner was 38.4 ps, at the A pair of `tree[5].u_xor`. That pair is the X pair of `row[2].u_xor`, whose X rail also drives the `x[2]` register, and it also reaches the S pairs of `group[2].u_c0` and `group[2].u_c1` (38.2 and 37.4 ps). That is past the rail-skew limit of 30 ps (`plan:bench:rail_skew` in `signoff/pending`). Detailed routing finished in eight optimisation iterations with no violation.
 
 The A and A_N pins of `padl_xor2_1` were redrawn in this change (see `padl_xor2_1` above). `flow/pinaccess.py` counts how the router reached them:
 
@@ -170,8 +170,9 @@ The A and A_N pins of `padl_xor2_1` were redrawn in this change (see `padl_xor2_
 |---|---|---|---|---|
 | before the redraw, clean-clone `.ci/run` of 6931da0 | 10 iterations, 138 s | 0 | 30 | 0 |
 | after the redraw, with the CCS group, clean-clone `.ci/run` of 33b7778 | 6 iterations, 74 s | 9 | 15 | 7 |
+| the same, with the Liberty of 5d8108b, `make block` | 8 iterations | 7 | 11 | 12 |
 
-The D pins of the kit's `sg13g2_dfrbpq_1` in the same block were reached by a stacked via 7 times and by a wrong-way wire 20 times out of 33. Metal2 is now open above and below the A pins, so the router makes these choices by its own costs, and the step's aim of none is not met (`block:padl_showcase:xor_pin_routes` in `signoff/pending`).
+The D pins of the kit's `sg13g2_dfrbpq_1` in the last of these blocks were reached by a stacked via 7 times and by a wrong-way wire 17 times out of 33. Metal2 is now open above and below the A pins, so the router makes these choices by its own costs, and the step's aim of none is not met (`block:padl_showcase:xor_pin_routes` in `signoff/pending`).
 
 ## Characterisation
 
@@ -184,8 +185,23 @@ The Liberty files `lib/padl_typ_1p20V_25C.lib` (`mos_tt`, 1.20 V, 25 C) and `lib
 | Liberty of one corner | `python -m char.liberty --corner CORNER -o FILE build/char/*.json` |
 | run count and CPU time | `make runs` |
 | comparison of the characteriser with the kit's Liberty | `make kitcheck` |
+| every table entry against a characterisation at a 1 ps maximum step | `make stepcheck` |
 
 Tables have the kit's seven input slews (0.0186 to 2.5074 ns) and seven loads from 0.001 pF to the output's own `max_capacitance`, spaced as the kit spaces 0.001 to 0.3 pF. Delays are taken at 50% and slews from 20% to 80%, with a straight input ramp. Both rails of an input pair switch in the same transient. Each ngspice run holds the seven loads of one slew as separate copies of the cell, runs on one thread in its own folder under `build/char/`, and the runs are spread over `JOBS` jobs (2 by default). Every side state of an input is first simulated at the shortest and the longest slew. Where two states differ in delay or transition by more than the tolerance of `signoff`'s `arcs` check (5% or 2 ps, whichever is larger) at either corner point of the grid, at either corner, each of them gets full tables and an arc of its own with a `when` condition that names the true pins of the other inputs, as in the kit's Liberty. Beside them, the default arc without `when` takes the slowest delay and the longest transition of the states at every point, so that a tool that reads only the default arc never sees an edge sharper than the cell gives. States that agree share the default arc, which is simulated in full only for the slowest state. `padl_bufinv_1` and `padl_bufinv_4` have no side state, and the two states of `padl_xor2_1` agree within about 1 ps, so their arcs are default arcs. `padl_fa_1` has `when` arcs from A and B to every output and from CI to S and S_N. After each edge, a table deck waits the input ramp, 0.5 ns and the shorter of 9 ns and 30 ns for each pF of its heaviest load, because an output at its own `max_capacitance` has a transition of at most 1.2 ns at the typical corner. A deck whose outputs have not settled by then fails.
+
+ngspice runs every deck with `reltol=1e-4`, `trtol=1`, `chgtol=1e-15` and a maximum step of 0.2 ns (`OPTIONS` and `MAX_STEP_NS` in `char/characterise.py`). The charge floor matters most. At its default of 1e-14 C the error control does not see a node of a few fF, and the time points on the 40 ps output edges at the lightest loads then lie far enough apart to stretch a transition by 6%. `make stepcheck` characterises every cell again on the same grid with a maximum step of 1 ps and compares every delay and transition entry with that run (`python -m char.stepcheck`), against the 5% or 2 ps of the `arcs` check. The fine runs take about 23 times the CPU time of the library, so CI re-simulates only two of their points, the light-load transitions of `padl_fa_1` in `tests/test_step_control.py`. On the Liberty of commit 5d8108b every entry lay within a third of the tolerance:
+
+| Cell | Entries a corner | Worst entry, typical | Worst entry, slow |
+|---|---|---|---|
+| `padl_bufinv_1` | 392 | +1.16% (0.20 of the tolerance) | +1.54% (0.31) |
+| `padl_bufinv_4` | 392 | +0.73% (0.15) | +0.93% (0.19) |
+| `padl_xor2_1` | 784 | +1.10% (0.22) | +1.20% (0.24) |
+| `padl_fa_1` | 8624 | +1.29% (0.26) | +1.30% (0.26) |
+| `padl_ccs_1` | 1176 | +0.83% (0.17) | +0.87% (0.15) |
+| `sg13g2_inv_1` | 196 | +1.30% (0.26) | +1.51% (0.30) |
+| `sg13g2_xor2_1` | 1176 | +1.74% (0.33) | +1.81% (0.36) |
+
+Each worst entry is a transition at the lightest load, or at the second one for `padl_bufinv_4` at the typical corner. The `max_transition` of the splitters from the fine runs was 0.1505 ns (`padl_bufinv_1`) and 0.2097 ns (`padl_bufinv_4`), against 0.1507 and 0.2093 ns in the Liberty.
 
 The `max_capacitance` of an output is the load at which its slower output transition, at the shortest input slew and the typical corner, reaches 1.2 ns, which is what `sg13g2_inv_1` gives at its own 0.3 pF. A splitter's outputs are limited further by the rail-skew limit. Input capacitance is the charge over swing of the pin's source in every legal state, and the largest value is written. Leakage is given for every legal input vector, and internal energy is the energy drawn from the supply on an edge, less leakage and the charge of the rising loads, shared among the outputs that switch.
 
