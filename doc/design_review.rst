@@ -7,8 +7,8 @@ from the reviews and trials that followed it, C1 to C4 from the second
 review, which found its cases by reading the design, S13 and S14 from the
 first routed showcase, S15 to S20 from the third review, S21 to S24 from
 the full adder's layout, characterisation, showcase and carry chain, S25 to S29 from the
-carry-select cell, its chains and the showcase's CCS group, and S30 from the characteriser's
-step control. A fault is rated high when
+carry-select cell, its chains and the showcase's CCS group, S30 from the characteriser's
+step control, and S31 from the splitter limits on a kit driver. A fault is rated high when
 it gives a wrong result or silently breaks a check, medium when it hits a limit
 or overruns a budget, and low when it is only an inconvenience. Where the test
 or run that keeps a fault fixed is not built yet, its row gives the step of the
@@ -665,3 +665,9 @@ exists, the row of ``signoff/pending`` that stands for it until then.
      - high
      - The decks run with ``chgtol=1e-15`` and a 0.2 ns step limit.
      - ``tests/test_step_control.py`` and ``make stepcheck``.
+   * - S31
+     - Both splitter limits come from straight ramps. On a kit buffer within
+       them, the slow-corner rails part by over 30 ps.
+     - medium
+     - None yet. The README says that the limits hold straight ramps only.
+     - ``plan:bench:rail_skew`` (step 10).

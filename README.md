@@ -18,14 +18,14 @@ The widths are those of `lef/padl.lef`, written by `make` (`layout/lef.py`). The
 
 A rail splitter turns a single-rail signal into a rail pair. X comes through two inverters and X_N through an always-on transmission gate and an inverter, so that both outputs are two stages from A. `padl_bufinv_1` has output inverters of the size of `sg13g2_inv_1`, and `padl_bufinv_4` has output inverters of four fingers, the size of `sg13g2_inv_4`. Use `padl_bufinv_4` on every pair that reaches a data pin (B of `padl_xor2_1`). `padl_bufinv_1` drives select pairs and kit inputs only, because a data pair on a unit driver droops while the select pair switches (see `padl_xor2_1` below). Note that A of `padl_bufinv_4` loads its driver with 20.0 fF, against 7.5 fF for `padl_bufinv_1`, because its transmission gate passes A straight to the gate of a four-finger inverter.
 
-The two rails of a splitter part when the input edge is slow, because the X_N inverter sees the ramp of A through the gate, and when the load is heavy, because X rises through a pMOS while X_N falls through an nMOS. The Liberty therefore limits both against the rail-skew limit of 30 ps (`benches/limits.sp`). The `max_capacitance` of X and X_N is the largest load at which the skew stays within the limit at the shortest input slew at both corners. The `max_transition` of A is the largest input slew at which the slow-corner skew stays within it at every load up to that `max_capacitance`. Both values are written in both Liberty files.
+The two rails of a splitter part when the input edge is slow, because the X_N inverter sees the ramp of A through the gate, and when the load is heavy, because X rises through a pMOS while X_N falls through an nMOS. The Liberty therefore limits both against the rail-skew limit of 30 ps (`benches/limits.sp`). The `max_capacitance` of X and X_N is the largest load at which the skew stays within the limit at the shortest input slew at both corners. The `max_transition` of A is the largest input slew at which the slow-corner skew stays within it at every load up to that `max_capacitance`. Both are found with straight input ramps. From a kit buffer within `max_transition`, the slow-corner skew of both splitters passes the limit at the heavier loads within `max_capacitance`, so meeting both limits in OpenSTA does not keep a splitter's rails within 30 ps. Both values are written in both Liberty files.
 
 | Cell | `max_transition` of A | `max_capacitance` of X, X_N |
 |---|---|---|
 | `padl_bufinv_1` | 0.1507 ns | 0.0472 pF |
 | `padl_bufinv_4` | 0.2093 ns | 0.266 pF |
 
-OpenSTA checks both, so OpenROAD's `repair_design` keeps the edge at A sharp. The skew of both cells over the whole grid is in `cells/bufinv/skew.md`. The `max_transition` rule holds the slow corner only. At the typical corner, interpolated between the slews of that report, A falling at the limits gives about 32 ps on `padl_bufinv_1` and 38 ps on `padl_bufinv_4`, so the typical corner is not yet held to the rail-skew limit (`char:splitter_skew_typical` in `signoff/pending`).
+OpenSTA checks both, so OpenROAD's `repair_design` keeps the edge at A sharp. The skew of both cells over the whole grid is in `cells/bufinv/skew.md`. Even on straight ramps, the `max_transition` rule holds the slow corner only. At the typical corner, interpolated between the slews of that report, A falling at the limits gives about 32 ps on `padl_bufinv_1` and 38 ps on `padl_bufinv_4`, so the typical corner is not yet held to the rail-skew limit (`char:splitter_skew_typical` in `signoff/pending`).
 
 ### `padl_xor2_1`
 
@@ -44,7 +44,7 @@ A data pair on a real driver droops while the select pair switches, and the sele
 
 The figures come from `signoff run signoff/padl.toml --only spec`, which runs the bench on the extracted cells.
 
-Between PADL cells the same effect appears in chains. `benches/chain.sp` chains eight extracted XORs, each on the previous stage's output pair, and takes the delay of a stage over stages 3 to 6, the slowest of both input edges and both side levels. `benches/chain.py` times the same netlist in OpenSTA, with only the corner's own Liberty read (the project's for the PADL chains, the kit's for the kit chain), and prints the ratio of ngspice to OpenSTA and the PADL stage over the kit stage. The spec rows hold each PADL ratio within 0.90 to 1.10 (`sta_ratio_min` and `sta_ratio_max` in `benches/limits.sp`) and each PADL XOR stage at 0.70 times a kit XOR stage or less. The list of chains is fixed:
+Between PADL cells the same effect appears in chains. `benches/chain.sp` chains eight extracted XORs, each on the previous stage's output pair, and takes the delay of a stage over stages 3 to 6, the slowest of both input edges and both side levels. The kit cells of every chain are also the netlists of `signoff extract`. `benches/chain.py` times the same netlist in OpenSTA, with only the corner's own Liberty read (the project's for the PADL chains, the kit's for the kit chain), and prints the ratio of ngspice to OpenSTA and the PADL stage over the kit stage. The spec rows hold each PADL ratio within 0.90 to 1.10 (`sta_ratio_min` and `sta_ratio_max` in `benches/limits.sp`) and each PADL XOR stage at 0.70 times a kit XOR stage or less. The list of chains is fixed:
 
 | Chain | Stage, ngspice (ps) | Stage, OpenSTA (ps) | Ratio | Over kit |
 |---|---|---|---|---|
