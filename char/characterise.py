@@ -158,7 +158,7 @@ class Deck:
     def node(self, copy, pin):
         return f"c{copy}_{pin.lower()}"
 
-    def lines(self, options=OPTIONS, max_step=MAX_STEP_NS):
+    def lines(self, options, max_step):
         cell, vdd = self.cell, self.vdd
         side = " ".join(f"{pin}={value}" for pin, value in self.side.items()) or "none"
         lines = spice.header(f"{cell.name} {self.corner} {'/'.join(self.group)} side {side} slew {self.slew} ns",
